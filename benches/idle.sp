@@ -1,0 +1,23 @@
+idle: whole modulator from the PD preset at zero input
+* ----------------------------------------------------------------------------
+* idle.sp : zero-input run lengths, power and integrator swings
+* ----------------------------------------------------------------------------
+
+.include $ROOT/circuits/integrator1.sp
+.include $ROOT/circuits/integrator2.sp
+.include $ROOT/circuits/modulator.sp
+.include $ROOT/benches/pins.inc
+
+.option method=gear reltol=1e-3
+.param vin=0
+
+.control
+set num_threads=1
+save v(clk) v(dout) v(xdut.run) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
++ i(vdd) i(vrefp_src) i(vrefn_src)
+tran 50p 2.8u
+wrdata idle.txt v(clk) v(dout) v(xdut.run)
+wrdata swing.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+wrdata supply.txt i(vdd) i(vrefp_src) i(vrefn_src)
+.endc
+.end

@@ -1,0 +1,21 @@
+wake: whole modulator from PD release
+* ----------------------------------------------------------------------------
+* wake.sp : PD release to settled biases and the fs/8 cycle
+* ----------------------------------------------------------------------------
+
+.include $ROOT/circuits/integrator1.sp
+.include $ROOT/circuits/integrator2.sp
+.include $ROOT/circuits/modulator.sp
+.include $ROOT/benches/pins.inc
+
+.option method=gear reltol=1e-3
+.param vin=0
+
+.control
+set num_threads=1
+save v(clk) v(dout) v(xdut.run) v(xdut.ibop1) v(xdut.ibop2) v(xdut.vcmref)
+tran 50p 2.3u
+wrdata wake.txt v(clk) v(dout) v(xdut.run)
+wrdata bias.txt v(xdut.ibop1) v(xdut.ibop2) v(xdut.vcmref)
+.endc
+.end

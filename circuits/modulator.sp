@@ -1,0 +1,95 @@
+* ----------------------------------------------------------------------------
+* modulator.sp : limit-cycle sigma-delta modulator, top level
+* ----------------------------------------------------------------------------
+
+.subckt modulator VDD VSS INP INN VREFP VREFN CLK PD DOUT READY
+
+* ------------------------------------------------------------------- bias ---
+
+Xbias VDD VSS PD VREFP VREFN IBOP1 IBOP2 VCMREF BIAS_OK bias
+
+* ------------------------------------------------------------ loop filter ---
+
+Xint1 INP INN D1P0 D1P1 D1P2 D1P3 D1N0 D1N1 D1N2 D1N3 X2P X2N X1P X1N
++ VCMREF IBOP1 RST PD VDD VSS integrator1
+Xint2 X1P X1N D2P D2N INP INN X2P X2N VCMREF IBOP2 RST PD VDD VSS integrator2
+
+* -------------------------------------------------------------- quantiser ---
+
+Xcmp X2P X2N CLKB CMPP CMPN VDD VSS comparator
+
+* the unused SR output gets the same load as CMPP, to keep the latch balanced
+Xcmpload CMPN_LOAD CMPN VDD VSS sg13g2_inv_1
+
+* ------------------------------------------------------------------ clock ---
+
+* always-on buffer; the clock is stopped while PD is asserted
+Xclkbuf CLKB CLK VDD VSS sg13g2_buf_4
+
+* ------------------------------------------------------------------ logic ---
+
+Xrail VDD VSS PD VDDL DOUT_L DOUT RUN_L RUN logic_rail
+
+Xlogic CLKB PD BIAS_OK CMPP DAC2P DAC2N
++ TAPP0 TAPP1 TAPP2 TAPP3 TAPN0 TAPN1 TAPN2 TAPN3
++ DOUT_L RUN_L VDDL VSS loop_logic
+
+* integrators stay shorted until the loop is released
+Xrst RST RUN VDD VSS sg13g2_inv_1
+
+* lock detector not built yet, so READY is held low
+Xready READY VDD VSS sg13g2_tielo
+
+* ------------------------------------------------------------ DAC drivers ---
+
+* predrivers on the switched rail: on VDD they would leak about 0.2 uA each
+* in PD at ff, 1.32 V, 105 C
+
+Xd1p0 TAPP0 D1P0 VREFP VREFN PD VDDL VSS dac_driver
+Xd1p1 TAPP1 D1P1 VREFP VREFN PD VDDL VSS dac_driver
+Xd1p2 TAPP2 D1P2 VREFP VREFN PD VDDL VSS dac_driver
+Xd1p3 TAPP3 D1P3 VREFP VREFN PD VDDL VSS dac_driver
+Xd1n0 TAPN0 D1N0 VREFP VREFN PD VDDL VSS dac_driver
+Xd1n1 TAPN1 D1N1 VREFP VREFN PD VDDL VSS dac_driver
+Xd1n2 TAPN2 D1N2 VREFP VREFN PD VDDL VSS dac_driver
+Xd1n3 TAPN3 D1N3 VREFP VREFN PD VDDL VSS dac_driver
+
+Xd2p DAC2P D2P VREFP VREFN PD VDDL VSS dac_driver
+Xd2n DAC2N D2N VREFP VREFN PD VDDL VSS dac_driver
+
+* ------------------------------------------------------ reference decoupling ---
+
+* 4 x 2.5 pF a pin against the 10 ohm source: the DAC steps of about
+* 25 uA a unit then move the reference by well under 1 mV
+Xcrefp1 VREFP VSS cap_cmim w=41u l=41u
+Xcrefp2 VREFP VSS cap_cmim w=41u l=41u
+Xcrefp3 VREFP VSS cap_cmim w=41u l=41u
+Xcrefp4 VREFP VSS cap_cmim w=41u l=41u
+Xcrefn1 VREFN VSS cap_cmim w=41u l=41u
+Xcrefn2 VREFN VSS cap_cmim w=41u l=41u
+Xcrefn3 VREFN VSS cap_cmim w=41u l=41u
+Xcrefn4 VREFN VSS cap_cmim w=41u l=41u
+
+* ------------------------------------------------------ wire loads, estimated ---
+
+Cw_x1p  X1P   VSS 10f
+Cw_x1n  X1N   VSS 10f
+Cw_x2p  X2P   VSS 10f
+Cw_x2n  X2N   VSS 10f
+Cw_clk  CLKB  VSS 20f
+Cw_cmp  CMPP  VSS 5f
+Cw_cmpn CMPN  VSS 5f
+Cw_d2p  D2P   VSS 10f
+Cw_d2n  D2N   VSS 10f
+Cw_d1p0 D1P0  VSS 10f
+Cw_d1p1 D1P1  VSS 10f
+Cw_d1p2 D1P2  VSS 10f
+Cw_d1p3 D1P3  VSS 10f
+Cw_d1n0 D1N0  VSS 10f
+Cw_d1n1 D1N1  VSS 10f
+Cw_d1n2 D1N2  VSS 10f
+Cw_d1n3 D1N3  VSS 10f
+Cw_rst  RST   VSS 10f
+Cw_vcm  VCMREF VSS 10f
+
+.ends modulator

@@ -1,0 +1,89 @@
+// ----------------------------------------------------------------------------
+// loop_logic.sv : register chain, DAC flops and loop release
+// ----------------------------------------------------------------------------
+
+module loop_logic #(
+    parameter int         TAP_FIRST = 0,
+    parameter logic [4:0] PRESET    = 5'b00011
+) (
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       bias_ok,
+    input  logic       cmp,
+    output logic       dac2_p,
+    output logic       dac2_n,
+    output logic [3:0] tap_p,
+    output logic [3:0] tap_n,
+    output logic       dout,
+    output logic       run
+);
+
+    localparam int LAST = TAP_FIRST + 3;
+
+    if (TAP_FIRST != 0 && TAP_FIRST != 1) begin : g_bad_tap_first
+        $error("TAP_FIRST must be 0 or 1");
+    end
+
+    // ------------------------------------------------------------------------
+    // Release synchroniser
+    // ------------------------------------------------------------------------
+
+    logic       release_n;
+    logic [1:0] sync;
+
+    assign release_n = pd | ~bias_ok;
+
+    always_ff @(posedge clk or posedge release_n)
+        if (release_n) sync <= 2'b00;
+        else           sync <= {sync[0], ~release_n};
+
+    assign run = sync[1];
+
+    // ------------------------------------------------------------------------
+    // Register chain and its complement
+    // ------------------------------------------------------------------------
+
+    // Every DAC output has a flop of its own, so that no two output ports
+    // share a net and the P and N flops of a pair see equal loads. The
+    // synthesis script maps flops before any merging, which keeps the copies.
+    logic [LAST:0] chain_p;
+    logic [LAST:0] chain_n;
+    logic          dac2_p_q;
+    logic          dac2_n_q;
+    logic          dout_q;
+
+    always_ff @(posedge clk or negedge run)
+        if (!run) begin
+            chain_p <= PRESET[LAST:0];
+            chain_n <= ~PRESET[LAST:0];
+        end else begin
+            chain_p <= {chain_p[LAST-1:0], cmp};
+            chain_n <= {chain_n[LAST-1:0], ~cmp};
+        end
+
+    // ------------------------------------------------------------------------
+    // Inner DAC and output copies of q0
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge run)
+        if (!run) begin
+            dac2_p_q <= PRESET[0];
+            dac2_n_q <= ~PRESET[0];
+            dout_q   <= PRESET[0];
+        end else begin
+            dac2_p_q <= cmp;
+            dac2_n_q <= ~cmp;
+            dout_q   <= cmp;
+        end
+
+    // ------------------------------------------------------------------------
+    // Outputs
+    // ------------------------------------------------------------------------
+
+    assign dac2_p = dac2_p_q;
+    assign dac2_n = dac2_n_q;
+    assign tap_p  = chain_p[LAST -: 4];
+    assign tap_n  = chain_n[LAST -: 4];
+    assign dout   = dout_q;
+
+endmodule

@@ -1,0 +1,174 @@
+// ----------------------------------------------------------------------------
+// tb_loop_logic.sv : self-checking testbench of loop_logic
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1ps
+
+module tb_loop_logic;
+
+    parameter int         TAP_FIRST = 0;
+    parameter logic [4:0] PRESET    = 5'b00011;
+    parameter int         SEED      = 7;
+
+    localparam int PERIOD = 3125;
+
+    // Inputs start unknown, as on a rail that has just come up.
+    logic       clk     = 1'b0;
+    logic       pd      = 1'bx;
+    logic       bias_ok = 1'bx;
+    logic       cmp     = 1'bx;
+    logic       dac2_p, dac2_n, dout, run;
+    logic [3:0] tap_p, tap_n;
+
+`ifdef GATE
+    loop_logic dut (.*);
+`else
+    loop_logic #(.TAP_FIRST(TAP_FIRST), .PRESET(PRESET)) dut (.*);
+`endif
+
+    int         passed  = 0;
+    int         failed  = 0;
+    int         unknown = 0;
+    int         seed    = SEED;
+    logic [4:0] chain;
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+
+    task automatic check(input bit condition, input string what);
+        if (condition) passed++;
+        else begin
+            failed++;
+            $display("FAIL at %0t ps: %s", $time, what);
+        end
+    endtask
+
+    task automatic check_outputs(input bit running, input string when);
+        logic [11:0] outputs;
+        logic [3:0]  taps;
+
+        outputs = {dac2_p, dac2_n, tap_p, tap_n, dout, run};
+        taps    = chain[TAP_FIRST +: 4];
+        if ($isunknown(outputs)) unknown++;
+
+        check(!$isunknown(outputs), $sformatf("unknown output %b (%s)", outputs, when));
+        check(run === running, $sformatf("run %b, expected %b (%s)", run, running, when));
+        check(dac2_p === chain[0] && dout === chain[0],
+               $sformatf("dac2_p %b dout %b, expected %b (%s)", dac2_p, dout, chain[0], when));
+        check(tap_p === taps, $sformatf("tap_p %b, expected %b (%s)", tap_p, taps, when));
+        check(dac2_n === ~dac2_p, $sformatf("dac2_n %b with dac2_p %b (%s)", dac2_n, dac2_p, when));
+        check(tap_n === ~tap_p, $sformatf("tap_n %b with tap_p %b (%s)", tap_n, tap_p, when));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Clocking
+    // ------------------------------------------------------------------------
+
+    // One period from a falling edge to the next. cmp is set half a period
+    // before the rising edge and flipped while the clock is high, so a flop
+    // that samples on the wrong edge or passes data through is caught.
+    task automatic tick(input logic next_cmp, input bit shifting, input bit running);
+        cmp = next_cmp;
+        #(PERIOD / 2) clk = 1'b1;
+        chain = shifting ? {chain[3:0], next_cmp} : PRESET;
+        #(PERIOD / 4);
+        check_outputs(running, "after the rising edge");
+        cmp = ~next_cmp;
+        #(PERIOD / 4 - 1) clk = 1'b0;
+        #1;
+        check_outputs(running, "after the falling edge");
+    endtask
+
+    function automatic logic random_bit();
+        return 1'($urandom(seed) >> 11);
+    endfunction
+
+    // Pattern of the idle cycle, four ones then four zeros.
+    function automatic logic idle_bit(input int n);
+        return 1'((n / 4) % 2 == 0);
+    endfunction
+
+    // Release from a held state with the request already up: run rises on
+    // the second rising edge and the chain first moves on the third.
+    task automatic start_loop(input int cycles);
+        tick(random_bit(), 1'b0, 1'b0);
+        tick(random_bit(), 1'b0, 1'b1);
+        for (int n = 0; n < cycles; n++)
+            tick(n < 16 ? idle_bit(n) : random_bit(), 1'b1, 1'b1);
+    endtask
+
+    task automatic hold(input int cycles);
+        for (int n = 0; n < cycles; n++) tick(random_bit(), 1'b0, 1'b0);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
+    initial begin
+        chain = PRESET;
+
+        // power-up in PD
+        #(PERIOD / 8);
+        pd      = 1'b1;
+        bias_ok = 1'b0;
+        cmp     = 1'b0;
+        #(PERIOD / 8);
+        check_outputs(1'b0, "PD at power-up");
+        #(PERIOD / 4);
+        hold(4);
+
+        // PD released, bias not ready
+        pd = 1'b0;
+        hold(6);
+
+        // first release
+        bias_ok = 1'b1;
+        start_loop(40);
+
+        // PD asserted while the clock is low
+        #(PERIOD / 5) pd = 1'b1;
+        chain = PRESET;
+        #1 check_outputs(1'b0, "PD asserted, clock low");
+        hold(3);
+        pd = 1'b0;
+        start_loop(24);
+
+        // PD asserted while the clock is high
+        cmp = random_bit();
+        #(PERIOD / 2) clk = 1'b1;
+        chain = {chain[3:0], cmp};
+        #(PERIOD / 4) pd = 1'b1;
+        chain = PRESET;
+        #1 check_outputs(1'b0, "PD asserted, clock high");
+        #(PERIOD / 4 - 1) clk = 1'b0;
+        hold(2);
+        pd = 1'b0;
+        start_loop(24);
+
+        // bias-ready glitch
+        #(PERIOD / 5) bias_ok = 1'b0;
+        chain = PRESET;
+        #1 check_outputs(1'b0, "bias-ready dropped mid-run");
+        #(PERIOD / 5 - 1) bias_ok = 1'b1;
+        start_loop(24);
+
+        // a request over one edge only never starts the loop
+        pd = 1'b1;
+        chain = PRESET;
+        hold(2);
+        pd = 1'b0;
+        tick(random_bit(), 1'b0, 1'b0);
+        pd = 1'b1;
+        hold(1);
+        pd = 1'b0;
+        start_loop(64);
+
+        $display("unknown_outputs = %0d", unknown);
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1, "loop_logic testbench failed");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,208 @@
+# ----------------------------------------------------------------------------
+# benches.py : figures of the whole-modulator benches
+# ----------------------------------------------------------------------------
+"""Post scripts and the dc command bench.
+
+    python3 -m tools.benches idle     post script of benches/idle.sp
+    python3 -m tools.benches wake     post script of benches/wake.sp
+    python3 -m tools.benches dc       command bench: three DC points in parallel
+"""
+
+import concurrent.futures
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from tools import measure
+
+PERIOD = 3.125e-9
+SETTLE_CLOCKS = 100
+WINDOW = 512
+FULL_SCALE = 0.6
+DC_POINTS = (-0.45, 0.0, 0.45)
+DC_MINUTES = 40
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- helpers
+
+def _run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)
+
+
+def _release_time(time_axis, run, vdd):
+    high = np.flatnonzero(run > vdd / 2)
+    if len(high) == 0:
+        raise BenchError("the loop was never released (RUN stayed low)")
+    return time_axis[high[0]]
+
+
+def _window(bits, edges, start_time, settle=SETTLE_CLOCKS, count=WINDOW):
+    """Bits of `count` clocks, `settle` clocks after start_time."""
+    first = int(np.searchsorted(edges, start_time)) + settle
+    if first + count > len(bits):
+        raise BenchError(
+            f"only {len(bits) - first} clocks after settling, {count} needed")
+    return bits[first:first + count], edges[first], edges[first + count - 1]
+
+
+def _read(path, names):
+    time_axis, columns = measure.read_wrdata(path, names)
+    columns["time"] = time_axis
+    return columns
+
+
+def _bits_and_edges(path, vdd):
+    columns = _read(path, ["clk", "dout", "run"])
+    instants, bits = measure.sample_instants(
+        columns["time"], columns["clk"], columns["dout"], vdd, PERIOD)
+    return columns, bits, instants - PERIOD / 2
+
+
+def _vdd():
+    return float(os.environ.get("SIGNOFF_VDD", "1.2"))
+
+
+# ---------------------------------------------------------------- idle
+
+def idle():
+    folder = _run_dir()
+    vdd = _vdd()
+    columns, bits, edges = _bits_and_edges(folder / "idle.txt", vdd)
+    release = _release_time(columns["time"], columns["run"], vdd)
+    window, start, stop = _window(bits, edges, release)
+    print(f"bad_runs = {measure.bad_runs(window)}")
+    print(f"code = {measure.sinc2_code(window):.6f}")
+
+    supply = _read(folder / "supply.txt", ["vdd", "vrefp", "vrefn"])
+    volts = [vdd, float(os.environ.get("SIGNOFF_VREFP", "0.9")),
+             float(os.environ.get("SIGNOFF_VREFN", "0.3"))]
+    currents = [supply["vdd"], supply["vrefp"], supply["vrefn"]]
+    print(f"power_mw = {measure.power_mw(supply['time'], currents, volts, start, stop):.4f}")
+
+    swing = _read(folder / "swing.txt", ["x1p", "x1n", "x2p", "x2n"])
+    for name in ("1", "2"):
+        differential = (swing[f"x{name}p"] - swing[f"x{name}n"]) / 2
+        print(f"int{name}_peak_v = {measure.peak(swing['time'], differential, start):.4f}")
+
+
+# ---------------------------------------------------------------- wake
+
+def wake():
+    """PD release to biases within 2% and runs of exactly 4 again."""
+    folder = _run_dir()
+    vdd = _vdd()
+    columns, bits, edges = _bits_and_edges(folder / "wake.txt", vdd)
+    release_pd = float(os.environ.get("WAKE_RELEASE", "10e-9"))
+    runs = measure.run_lengths(bits)
+    if len(runs) < 20:
+        raise BenchError("fewer than 20 runs after PD release")
+    # last run of the record is cut by its end, so it is left out
+    bad = np.flatnonzero(runs[:-1] != 4)
+    boundaries = np.concatenate([[0], np.cumsum(runs)])
+    settled_clock = boundaries[bad[-1] + 1] if len(bad) else 0
+    if len(runs) - (bad[-1] + 1 if len(bad) else 0) < 16:
+        raise BenchError("the fs/8 cycle held for fewer than 16 runs at the end")
+    cycle_time = edges[min(settled_clock, len(edges) - 1)]
+
+    bias = _read(folder / "bias.txt", ["ibop1", "ibop2", "vcmref"])
+    settle_times = []
+    for name, tolerance in (("ibop1", 1e-3), ("ibop2", 1e-3), ("vcmref", None)):
+        trace = bias[name]
+        final = trace[-1]
+        band = tolerance if tolerance else 0.02 * abs(final)
+        outside = np.flatnonzero(np.abs(trace - final) > band)
+        settle_times.append(bias["time"][outside[-1] + 1] if len(outside) else bias["time"][0])
+    done = max([cycle_time] + settle_times)
+    print(f"cycle_us = {(cycle_time - release_pd) * 1e6:.4f}")
+    print(f"bias_us = {(max(settle_times) - release_pd) * 1e6:.4f}")
+    print(f"time_us = {(done - release_pd) * 1e6:.4f}")
+
+
+# ---------------------------------------------------------------- dc
+
+DC_DECK = """dc point {vin} V
+.include {header}
+.include {netlist}
+.include {root}/circuits/integrator1.sp
+.include {root}/circuits/integrator2.sp
+.include {root}/circuits/modulator.sp
+.param vin={vin}
+.include {root}/benches/pins.inc
+.option method=gear reltol=1e-3
+.control
+set num_threads=1
+save v(clk) v(dout) v(xdut.run)
+tran 50p {stop}
+wrdata {out} v(clk) v(dout) v(xdut.run)
+.endc
+.end
+"""
+
+
+def _dc_point(vin, folder, root, stop):
+    name = f"vin_{vin:+.2f}".replace("+", "p").replace("-", "m").replace(".", "p")
+    deck = folder / f"{name}.sp"
+    out = folder / f"{name}.txt"
+    deck.write_text(DC_DECK.format(
+        vin=vin, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        root=root, stop=stop, out=out))
+    log = folder / f"{name}.log"
+    started = time.process_time()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=DC_MINUTES * 60)
+    if result.returncode != 0 or not out.exists():
+        raise BenchError(f"ngspice failed at {vin} V, see {log}")
+    text = log.read_text(errors="replace")
+    if "error" in text.lower() and "no error" not in text.lower():
+        raise BenchError(f"ngspice reported an error at {vin} V, see {log}")
+    vdd = _vdd()
+    columns, bits, edges = _bits_and_edges(out, vdd)
+    release = _release_time(columns["time"], columns["run"], vdd)
+    window, _, _ = _window(bits, edges, release)
+    return vin, measure.sinc2_code(window), time.process_time() - started
+
+
+def dc():
+    folder = _run_dir()
+    root = pathlib.Path.cwd()
+    stop = os.environ.get("DC_STOP", "2.8u")
+    started = time.time()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(DC_POINTS)) as pool:
+        results = list(pool.map(lambda v: _dc_point(v, folder, root, stop), DC_POINTS))
+    codes = {vin: code for vin, code, _ in results}
+    for vin, code, _ in results:
+        label = f"{vin:+.2f}".replace("+", "p").replace("-", "m").replace(".", "p")
+        print(f"code_{label} = {code:.6f}")
+    print(f"error_pct_fs = {measure.error_pct_fs(list(codes.values()), list(codes.keys())):.4f}")
+    print(f"gain_error_pct = "
+          f"{measure.gain_error_pct(codes[-0.45], codes[0.45], -0.45, 0.45):.4f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("idle", "wake", "dc"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        {"idle": idle, "wake": wake, "dc": dc}[argv[1]]()
+    except (BenchError, measure.MeasureError, OSError, ValueError,
+            subprocess.TimeoutExpired) as error:
+        print(f"{argv[1]} bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

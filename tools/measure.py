@@ -1,0 +1,342 @@
+# ----------------------------------------------------------------------------
+# measure.py : bitstream, code and power figures from ngspice records
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+FULL_SCALE_V = 0.6
+SINC2_LENGTH = 512
+IDLE_RUN = 4
+
+
+class MeasureError(ValueError):
+    """A record or argument that no figure can be taken from."""
+
+
+# ---------------------------------------------------------------- records ---
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file.
+
+    wrdata writes a time column before every vector, so a file of the
+    vectors named in `columns`, in that order, has 2 * len(columns) columns.
+    Returns the time and a dict of the vectors by name.
+    """
+    columns = list(columns)
+    if not columns or len(set(columns)) != len(columns):
+        raise MeasureError(f"column names must be distinct and not empty: {columns}")
+
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            try:
+                rows.append([float(word) for word in line.split()])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+            if len(rows[-1]) != 2 * len(columns):
+                raise MeasureError(f"{path}:{number}: {len(rows[-1])} columns, "
+                                   f"expected {2 * len(columns)} for {', '.join(columns)}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: NaN or infinite values")
+    time = table[:, 0]
+    for k in range(1, len(columns)):
+        if not np.array_equal(table[:, 2 * k], time):
+            raise MeasureError(f"{path}: time column of {columns[k]} differs from the first")
+    check_time(time)
+    return time, {name: table[:, 2 * k + 1] for k, name in enumerate(columns)}
+
+
+def check_time(time):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time must be a vector of two or more points")
+    if not np.all(np.isfinite(time)):
+        raise MeasureError("time holds NaN or infinite values")
+    if not np.all(np.diff(time) > 0):
+        raise MeasureError("time is not strictly increasing")
+    return time
+
+
+def check_signal(time, values, name):
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise MeasureError(f"{name} has {values.size} points, time has {time.size}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+    return values
+
+
+def check_bits(bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise MeasureError("bits must be a non-empty vector")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("bits must be 0 or 1")
+    return bits.astype(int)
+
+
+# -------------------------------------------------------------- bitstream ---
+
+def rising_edges(time, clk, threshold):
+    """Interpolated times at which clk rises through threshold."""
+    below = clk < threshold
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (threshold - clk[index]) / (clk[index + 1] - clk[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample_instants(time, clk, dout, vdd, period=None):
+    """Sampling instants and bits of sample_bits."""
+    time = check_time(time)
+    clk = check_signal(time, clk, "clk")
+    dout = check_signal(time, dout, "dout")
+    if not vdd > 0:
+        raise MeasureError(f"vdd must be positive, got {vdd}")
+
+    edges = rising_edges(time, clk, vdd / 2)
+    if period is None:
+        if len(edges) < 2:
+            raise MeasureError("fewer than two rising clock edges, period unknown")
+        period = float(np.median(np.diff(edges)))
+    if not period > 0:
+        raise MeasureError(f"period must be positive, got {period}")
+    if len(edges) == 0:
+        raise MeasureError("no rising clock edge")
+
+    instants = edges + period / 2
+    instants = instants[instants <= time[-1]]
+    if len(instants) == 0:
+        raise MeasureError("no sampling instant inside the record")
+    return instants, (np.interp(instants, time, dout) > vdd / 2).astype(int)
+
+
+def sample_bits(time, clk, dout, vdd, period=None):
+    """dout half a period after each rising clk edge, as 0 or 1.
+
+    Both thresholds are vdd / 2. The period is the median edge spacing
+    unless given.
+    """
+    return sample_instants(time, clk, dout, vdd, period)[1]
+
+
+def sinc2_code(bits, n=SINC2_LENGTH):
+    """Triangular-weighted average of the last n bits, scaled to -1 .. +1."""
+    bits = check_bits(bits)
+    if n < 2:
+        raise MeasureError(f"window must be two bits or more, got {n}")
+    if len(bits) < n:
+        raise MeasureError(f"{len(bits)} bits, the window needs {n}")
+    k = np.arange(n)
+    weights = np.minimum(k + 1, n - k).astype(float)
+    weights /= weights.sum()
+    return float(np.dot(weights, 2 * bits[-n:] - 1))
+
+
+def run_lengths(bits):
+    bits = check_bits(bits)
+    starts = np.concatenate(([0], np.nonzero(np.diff(bits))[0] + 1, [len(bits)]))
+    return np.diff(starts)
+
+
+def bad_runs(bits, expected=IDLE_RUN):
+    """Runs not exactly `expected` long, the first and last (cut) left out."""
+    runs = run_lengths(bits)
+    if len(runs) < 3:
+        raise MeasureError(f"{len(runs)} runs: the window holds no complete run")
+    return int(np.count_nonzero(runs[1:-1] != expected))
+
+
+# ---------------------------------------------------------- power, swings ---
+
+def window_mean(time, values, t_start, t_stop):
+    """Time average of values over [t_start, t_stop], trapezoidal."""
+    if not t_stop > t_start:
+        raise MeasureError(f"window {t_start} .. {t_stop} is empty")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise MeasureError(f"window {t_start} .. {t_stop} leaves the record {time[0]} .. {time[-1]}")
+    inside = (time > t_start) & (time < t_stop)
+    t = np.concatenate(([t_start], time[inside], [t_stop]))
+    v = np.concatenate(([np.interp(t_start, time, values)], values[inside],
+                        [np.interp(t_stop, time, values)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t_stop - t_start))
+
+
+def power_mw(time, currents, volts, t_start, t_stop):
+    """Average power delivered by supplies, in mW.
+
+    currents are ngspice branch currents of the supply sources, which flow
+    into the + terminal, so a source that delivers power reads negative.
+    volts holds each source's voltage. Power is -sum(V * mean(I)).
+    """
+    time = check_time(time)
+    currents = list(currents)
+    volts = list(volts)
+    if not currents or len(currents) != len(volts):
+        raise MeasureError(f"{len(currents)} currents against {len(volts)} voltages")
+    total = 0.0
+    for k, (current, volt) in enumerate(zip(currents, volts)):
+        current = check_signal(time, current, f"current {k}")
+        if not np.isfinite(volt):
+            raise MeasureError(f"voltage {k} is not finite")
+        total -= volt * window_mean(time, current, t_start, t_stop)
+    return total * 1e3
+
+
+def peak(time, v, t_start):
+    """Largest |v| at or after t_start."""
+    time = check_time(time)
+    v = check_signal(time, v, "v")
+    after = time >= t_start
+    if not np.any(after):
+        raise MeasureError(f"no point at or after {t_start}")
+    return float(np.max(np.abs(v[after])))
+
+
+# ------------------------------------------------------------------ codes ---
+
+def error_pct_fs(codes, inputs):
+    """Worst |code - input / 0.6 V| over the points, in % of full scale."""
+    codes = np.asarray(codes, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    if codes.ndim != 1 or codes.size == 0 or codes.shape != inputs.shape:
+        raise MeasureError(f"{codes.size} codes against {inputs.size} inputs")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(inputs))):
+        raise MeasureError("codes or inputs hold NaN or infinite values")
+    return float(np.max(np.abs(codes - inputs / FULL_SCALE_V)) * 100)
+
+
+def gain_error_pct(code_neg, code_pos, v_neg, v_pos):
+    """Slope between two points against the ideal 1 / 0.6 V, in %."""
+    values = np.array([code_neg, code_pos, v_neg, v_pos], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("codes or inputs hold NaN or infinite values")
+    if not v_pos > v_neg:
+        raise MeasureError(f"v_pos {v_pos} must lie above v_neg {v_neg}")
+    slope = (code_pos - code_neg) / (v_pos - v_neg)
+    return float((slope * FULL_SCALE_V - 1) * 100)
+
+
+# -------------------------------------------------------------------- CLI ---
+
+def bits_from_file(path, args):
+    columns = args.columns.split(",")
+    for needed in ("clk", "dout"):
+        if needed not in columns:
+            raise MeasureError(f"--columns must name {needed}")
+    time, vectors = read_wrdata(path, columns)
+    instants, bits = sample_instants(time, vectors["clk"], vectors["dout"], args.vdd, args.period)
+    if len(bits) < args.window:
+        raise MeasureError(f"{path}: {len(bits)} bits, the window needs {args.window}")
+    return time, vectors, instants, bits
+
+
+def command_runs(args, out):
+    for path in args.files:
+        _, _, _, bits = bits_from_file(path, args)
+        window = bits[-args.window:]
+        interior = run_lengths(window)[1:-1]
+        print(f"bad_runs = {bad_runs(window, args.expected)}", file=out)
+        print(f"run_min = {interior.min()}", file=out)
+        print(f"run_max = {interior.max()}", file=out)
+
+
+def command_idle(args, out):
+    if len(args.files) != 1:
+        raise MeasureError("idle takes one record")
+    time, vectors, instants, bits = bits_from_file(args.files[0], args)
+    t_start = instants[-args.window] - args.period / 2
+    t_stop = min(time[-1], instants[-1] + args.period / 2)
+    print(f"bad_runs = {bad_runs(bits[-args.window:], args.expected)}", file=out)
+    print(f"code = {sinc2_code(bits, args.window):.6f}", file=out)
+
+    if args.supply:
+        names, volts = zip(*(parse_supply(item) for item in args.supply))
+        for name in names:
+            if name not in vectors:
+                raise MeasureError(f"supply current {name} is not a column")
+        power = power_mw(time, [vectors[n] for n in names], volts, t_start, t_stop)
+        print(f"power_mw = {power:.6f}", file=out)
+    for name in args.peak:
+        if name not in vectors:
+            raise MeasureError(f"peak vector {name} is not a column")
+        print(f"{name}_peak_v = {peak(time, vectors[name], t_start):.6f}", file=out)
+
+
+def command_dc(args, out):
+    try:
+        inputs = [float(v) for v in args.inputs.split(",")]
+    except ValueError:
+        raise MeasureError(f"--inputs wants volts separated by commas, got {args.inputs}") from None
+    if len(inputs) != len(args.files):
+        raise MeasureError(f"{len(args.files)} records against {len(inputs)} inputs")
+    codes = []
+    for k, path in enumerate(args.files):
+        bits = bits_from_file(path, args)[3]
+        codes.append(sinc2_code(bits, args.window))
+        print(f"code_{k} = {codes[-1]:.6f}", file=out)
+    print(f"error_pct_fs = {error_pct_fs(codes, inputs):.6f}", file=out)
+    low, high = int(np.argmin(inputs)), int(np.argmax(inputs))
+    gain = gain_error_pct(codes[low], codes[high], inputs[low], inputs[high])
+    print(f"gain_error_pct = {gain:.6f}", file=out)
+
+
+def parse_supply(item):
+    name, _, volts = item.partition("=")
+    try:
+        return name, float(volts)
+    except ValueError:
+        raise MeasureError(f"--supply wants NAME=VOLTS, got {item}") from None
+
+
+def parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("files", nargs="+", metavar="FILE")
+    common.add_argument("--columns", default="clk,dout",
+                        help="vector names in wrdata order (default clk,dout)")
+    common.add_argument("--period", type=float, required=True, help="clock period in s")
+    common.add_argument("--vdd", type=float, default=None,
+                        help="logic supply in V (default: $SIGNOFF_VDD)")
+    common.add_argument("--window", type=int, default=SINC2_LENGTH, help="clocks judged (default 512)")
+    common.add_argument("--expected", type=int, default=IDLE_RUN, help="run length of the idle cycle")
+
+    top = argparse.ArgumentParser(prog="python3 -m tools.measure",
+                                  description="Figures from ngspice wrdata records.")
+    modes = top.add_subparsers(dest="mode", required=True)
+    modes.add_parser("runs", parents=[common], help="run lengths of DOUT")
+    idle = modes.add_parser("idle", parents=[common], help="idle runs, code, power and swings")
+    idle.add_argument("--supply", action="append", default=[], metavar="NAME=VOLTS",
+                      help="a supply current column and its source voltage")
+    idle.add_argument("--peak", action="append", default=[], metavar="NAME",
+                      help="a column whose largest |v| is printed")
+    dc = modes.add_parser("dc", parents=[common], help="codes, error and gain over DC points")
+    dc.add_argument("--inputs", required=True, help="differential input of each record in V, as --inputs=-0.45,0,0.45")
+    return top
+
+
+def main(argv=None, out=sys.stdout):
+    args = parser().parse_args(argv)
+    if args.vdd is None:
+        if "SIGNOFF_VDD" not in os.environ:
+            print("error: --vdd not given and SIGNOFF_VDD not set", file=sys.stderr)
+            return 2
+        args.vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        {"runs": command_runs, "idle": command_idle, "dc": command_dc}[args.mode](args, out)
+    except (MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
