@@ -6,9 +6,6 @@ PYTHON  ?= python3
 TABLES   = build/tables
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# preset q0..q4 = 0 0 1 1 0 and taps q0 to q3, from the loop model
-LOGIC_PARAMS ?= TAP_FIRST=0 PRESET=12
-
 .PHONY: all tables test model-gates signoff clean
 
 all: tables logic

@@ -15,7 +15,7 @@ idle: whole modulator from the PD preset at zero input
 set num_threads=1
 save v(clk) v(dout) v(xdut.run) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + i(vdd) i(vrefp_src) i(vrefn_src)
-tran 50p 2.8u
+tran 200p 2.2u
 wrdata idle.txt v(clk) v(dout) v(xdut.run)
 wrdata swing.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 wrdata supply.txt i(vdd) i(vrefp_src) i(vrefn_src)

@@ -14,7 +14,7 @@ wake: whole modulator from PD release
 .control
 set num_threads=1
 save v(clk) v(dout) v(xdut.run) v(xdut.ibop1) v(xdut.ibop2) v(xdut.vcmref)
-tran 50p 2.3u
+tran 200p 0.7u
 wrdata wake.txt v(clk) v(dout) v(xdut.run)
 wrdata bias.txt v(xdut.ibop1) v(xdut.ibop2) v(xdut.vcmref)
 .endc

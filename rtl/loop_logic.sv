@@ -4,7 +4,7 @@
 
 module loop_logic #(
     parameter int         TAP_FIRST = 0,
-    parameter logic [4:0] PRESET    = 5'b00011
+    parameter logic [4:0] PRESET    = 5'b01100
 ) (
     input  logic       clk,
     input  logic       pd,
@@ -28,14 +28,14 @@ module loop_logic #(
     // Release synchroniser
     // ------------------------------------------------------------------------
 
-    logic       release_n;
+    logic       allow;
     logic [1:0] sync;
 
-    assign release_n = pd | ~bias_ok;
+    assign allow = bias_ok & ~pd;
 
-    always_ff @(posedge clk or posedge release_n)
-        if (release_n) sync <= 2'b00;
-        else           sync <= {sync[0], ~release_n};
+    always_ff @(posedge clk or negedge allow)
+        if (!allow) sync <= 2'b00;
+        else        sync <= {sync[0], 1'b1};
 
     assign run = sync[1];
 
@@ -46,13 +46,16 @@ module loop_logic #(
     // Every DAC output has a flop of its own, so that no two output ports
     // share a net and the P and N flops of a pair see equal loads. The
     // synthesis script maps flops before any merging, which keeps the copies.
+    // The preset is loaded on every edge while run is low. The chain needs
+    // the clock running during wake-up, which the release needs anyway, and
+    // in exchange every flop is the same plain cell driving from Q.
     logic [LAST:0] chain_p;
     logic [LAST:0] chain_n;
     logic          dac2_p_q;
     logic          dac2_n_q;
     logic          dout_q;
 
-    always_ff @(posedge clk or negedge run)
+    always_ff @(posedge clk)
         if (!run) begin
             chain_p <= PRESET[LAST:0];
             chain_n <= ~PRESET[LAST:0];
@@ -65,7 +68,7 @@ module loop_logic #(
     // Inner DAC and output copies of q0
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge run)
+    always_ff @(posedge clk)
         if (!run) begin
             dac2_p_q <= PRESET[0];
             dac2_n_q <= ~PRESET[0];

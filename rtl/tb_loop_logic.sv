@@ -7,7 +7,7 @@
 module tb_loop_logic;
 
     parameter int         TAP_FIRST = 0;
-    parameter logic [4:0] PRESET    = 5'b00011;
+    parameter logic [4:0] PRESET    = 5'b01100;
     parameter int         SEED      = 7;
 
     localparam int PERIOD = 3125;
@@ -59,6 +59,12 @@ module tb_loop_logic;
         check(tap_p === taps, $sformatf("tap_p %b, expected %b (%s)", tap_p, taps, when));
         check(dac2_n === ~dac2_p, $sformatf("dac2_n %b with dac2_p %b (%s)", dac2_n, dac2_p, when));
         check(tap_n === ~tap_p, $sformatf("tap_n %b with tap_p %b (%s)", tap_n, tap_p, when));
+    endtask
+
+    // The release drops at once, while the chain takes its preset on the
+    // next rising edge.
+    task automatic check_stopped(input string when);
+        check(run === 1'b0, $sformatf("run %b, expected 0 (%s)", run, when));
     endtask
 
     // ------------------------------------------------------------------------
@@ -115,7 +121,7 @@ module tb_loop_logic;
         bias_ok = 1'b0;
         cmp     = 1'b0;
         #(PERIOD / 8);
-        check_outputs(1'b0, "PD at power-up");
+        check_stopped("PD at power-up");
         #(PERIOD / 4);
         hold(4);
 
@@ -130,7 +136,7 @@ module tb_loop_logic;
         // PD asserted while the clock is low
         #(PERIOD / 5) pd = 1'b1;
         chain = PRESET;
-        #1 check_outputs(1'b0, "PD asserted, clock low");
+        #1 check_stopped("PD asserted, clock low");
         hold(3);
         pd = 1'b0;
         start_loop(24);
@@ -141,7 +147,7 @@ module tb_loop_logic;
         chain = {chain[3:0], cmp};
         #(PERIOD / 4) pd = 1'b1;
         chain = PRESET;
-        #1 check_outputs(1'b0, "PD asserted, clock high");
+        #1 check_stopped("PD asserted, clock high");
         #(PERIOD / 4 - 1) clk = 1'b0;
         hold(2);
         pd = 1'b0;
@@ -150,7 +156,7 @@ module tb_loop_logic;
         // bias-ready glitch
         #(PERIOD / 5) bias_ok = 1'b0;
         chain = PRESET;
-        #1 check_outputs(1'b0, "bias-ready dropped mid-run");
+        #1 check_stopped("bias-ready dropped mid-run");
         #(PERIOD / 5 - 1) bias_ok = 1'b1;
         start_loop(24);
 

@@ -10,7 +10,7 @@ LOGIC_OUT      ?= build/logic
 LOGIC_PARAMS   ?=
 LOGIC_STDCELL   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC_NETLISTS  = $(LOGIC_OUT)/loop_logic.v $(LOGIC_OUT)/loop_logic.sp
-LOGIC_SOURCES   = rtl/loop_logic.sv synth/loop_logic.tcl synth/sdfbbp_map.v synth/check_netlist.py \
+LOGIC_SOURCES   = rtl/loop_logic.sv synth/loop_logic.tcl synth/dfrbpq_map.v synth/check_netlist.py \
                   $(LOGIC_OUT)/params
 LOGIC_TB_PARAMS = $(foreach p,$(LOGIC_PARAMS),-Ptb_loop_logic.$(p))
 

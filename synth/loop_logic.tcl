@@ -34,7 +34,7 @@ yosys opt_dff -nodffe -nosdff
 yosys techmap
 yosys opt_expr
 yosys opt_clean
-yosys techmap -map $here/sdfbbp_map.v
+yosys techmap -map $here/dfrbpq_map.v
 yosys techmap
 
 # ---------------------------------------------------------------- gates ---

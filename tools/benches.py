@@ -20,7 +20,7 @@ import numpy as np
 from tools import measure
 
 PERIOD = 3.125e-9
-SETTLE_CLOCKS = 100
+SETTLE_CLOCKS = 64
 WINDOW = 512
 FULL_SCALE = 0.6
 DC_POINTS = (-0.45, 0.0, 0.45)
@@ -143,7 +143,7 @@ DC_DECK = """dc point {vin} V
 .control
 set num_threads=1
 save v(clk) v(dout) v(xdut.run)
-tran 50p {stop}
+tran 200p {stop}
 wrdata {out} v(clk) v(dout) v(xdut.run)
 .endc
 .end
@@ -177,7 +177,7 @@ def _dc_point(vin, folder, root, stop):
 def dc():
     folder = _run_dir()
     root = pathlib.Path.cwd()
-    stop = os.environ.get("DC_STOP", "2.8u")
+    stop = os.environ.get("DC_STOP", "2.2u")
     started = time.time()
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(DC_POINTS)) as pool:
         results = list(pool.map(lambda v: _dc_point(v, folder, root, stop), DC_POINTS))

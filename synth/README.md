@@ -4,7 +4,7 @@
 
 `loop_logic` holds the modulator's register chain. The comparator's latch output `cmp` is taken on every rising CLK edge into q0, one full clock after the decision, and shifts on through q1 to q4. DOUT and the inner DAC are driven from q0, and four consecutive stages (q0 to q3, or q1 to q4) drive the FIR DAC taps. A second chain shifts the complement of every bit, so each DAC half has a flop of its own and every differential DAC edge averages one rising and one falling flop edge. Each DAC output, DOUT included, comes from its own flop, so no two output ports share a net and the two flops of a pair carry equal loads.
 
-While `run` is low every chain flop is held at its preset value through its asynchronous set or reset pin. A preset-to-1 flop and its preset-to-0 complement must be the same cell using the same output, so every flop is the kit's set/reset flop `sg13g2_sdfbbp_1` with its scan input tied off, and a pair differs only in which of SET_B and RESET_B is wired to `run`. `run` comes from a two-flop synchroniser whose input is `bias_ok & ~pd` and whose flops are reset asynchronously by `pd | ~bias_ok`. It rises on the second rising CLK edge after the release request, and the chain first moves on the edge after that. `run` also opens the integrator reset switches, so the preset and the switches are released on the same edge.
+While `run` is low every chain flop loads its preset value on each rising CLK edge, and the complement flop loads its inverse. The preset is synchronous so that every flop, preset to 1 or to 0, is the same plain cell `sg13g2_dfrbpq_1` driving from Q with RESET_B tied high, and a pair differs only in the gate in front of its D input. The clock must run during wake-up for the preset to load, which the release needs anyway. `run` comes from a two-flop synchroniser whose input is tied high and whose flops are reset asynchronously while `bias_ok & ~pd` is low. It rises on the second rising CLK edge after the release request, and the chain first moves on the edge after that. `run` also opens the integrator reset switches, so the preset and the switches are released on the same edge.
 
 The logic runs on VDDL, a rail switched by `logic_rail`. One PMOS header gated by PD connects VDDL to VDD, and a cap_cmim of about 1 pF decouples it. Always-on AND2 gates on VDD pass DOUT and RUN while PD is low and hold them low while PD is high. The PD input of each AND2 drives the NMOS next to VSS, so an input that floats with the dead rail draws no crowbar current. The DAC drivers are supplied from VDDL too, so their inputs come straight from `loop_logic` with no clamp.
 
@@ -15,7 +15,7 @@ The system model sets the following parameters of `loop_logic`. `make logic` tak
 | parameter | default | meaning |
 |---|---|---|
 | TAP_FIRST | 0 | first chain stage on the FIR taps: 0 for q0 to q3, 1 for q1 to q4 |
-| PRESET | 5'b00011 (the top Makefile passes 12, that is q2 = q3 = 1) | value of q0 to q4 (bit 0 is q0) while `run` is low; the complement chain holds its inverse |
+| PRESET | 5'b01100 (q2 = q3 = 1, the middle of a 4/4 cycle with DAC1 at zero) | value of q0 to q4 (bit 0 is q0) while `run` is low; the complement chain holds its inverse |
 
 ## 3 Pins
 
@@ -45,7 +45,7 @@ The hand-written subcircuit `logic_rail` in `circuits/logic_rail.sp` has the fol
 
 ## 4 Measured figures
 
-The figures below come from ngspice runs of the synthesised netlist with the first `logic_rail`, which still clamped every DAC driver input with an AND2, made with `signoff sim` on a scratch configuration that is not committed and not run in CI. The clock came through 50 ohm with 50 ps edges, each DAC output was loaded by 30 fF in place of the DAC driver, DOUT by 20 fF and one inverter. Delays are from the CLK pin at VDD/2 to the output at VDD/2.
+The figures below come from ngspice runs of the first synthesised netlist, on the set/reset scan flop sg13g2_sdfbbp_1 with an asynchronous preset, and the first `logic_rail`, which still clamped every DAC driver input with an AND2, made with `signoff sim` on a scratch configuration that is not committed and not run in CI. The clock came through 50 ohm with 50 ps edges, each DAC output was loaded by 30 fF in place of the DAC driver, DOUT by 20 fF and one inverter. Delays are from the CLK pin at VDD/2 to the output at VDD/2.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -60,9 +60,9 @@ The figures below come from ngspice runs of the synthesised netlist with the fir
 | PD current of loop_logic, header and clamps, 1.32 V, 105 C | 0.048 uA | not run | 0.271 uA |
 | clamp current in PD with every input at VDD/2 | 0.001 uA | not run | 0.136 uA |
 
-In the same runs the chain held its preset from PD release until `run` rose on the second edge after `bias_ok`, shifted the comparator pattern with no mismatch over 51 edges at tt and ss_cold, and every output went low when PD was asserted again. The netlist has 13 sg13g2_sdfbbp_1 and 855 um2 of cells.
+In the same runs the chain held its preset from PD release until `run` rose on the second edge after `bias_ok`, shifted the comparator pattern with no mismatch over 51 edges at tt and ss_cold, and every output went low when PD was asserted again. That netlist had 13 sg13g2_sdfbbp_1 and 855 um2 of cells. It was replaced by the synchronous preset on sg13g2_dfrbpq_1 to cut the transistor count of the whole-circuit runs by about a fifth and to gain about 100 ps of clock-to-Q, and the figures above were not run again on it.
 
-The DAC predrivers were later moved onto VDDL as well, which adds their switching current to the header and was not simulated here. The header cannot hold the drop under 20 mV at 0.25 mA within its 20 um limit (see the failure notes). The logic itself draws about 0.1 mA, so the drop in operation stays near 13 to 15 mV. Note that sg13g2_sdfbbp_1 is about 100 ps slower from clock to Q than sg13g2_dfrbp_1 at tt (Liberty), which is the price of an asynchronous preset to 1 with matched pairs. `loop_logic` has no clock buffer, so its CLK port loads 13 flop clock inputs.
+The DAC predrivers were later moved onto VDDL as well, which adds their switching current to the header and was not simulated here. The header cannot hold the drop under 20 mV at 0.25 mA within its 20 um limit (see the failure notes). The logic itself draws about 0.1 mA, so the drop in operation stays near 13 to 15 mV. `loop_logic` has no clock buffer, so its CLK port loads 13 flop clock inputs.
 
 ## 5 Build and test
 

@@ -6,4 +6,4 @@ The first synthesis ran the stock `synth` pass. Because DAC2, DOUT and the first
 
 ## 2 Fix
 
-The script now maps every flop onto sg13g2_sdfbbp_1 right after `proc`, `opt_dff` and `techmap`, before any opt_merge runs. opt_merge leaves library cells alone, so the copies survive. `synth/check_netlist.py` fails if any DAC output port is driven by other than one flop of its own, or if the two halves of a pair differ in cell or pin.
+The script now maps every flop onto a library flop right after `proc`, `opt_dff` and `techmap`, before any opt_merge runs. opt_merge leaves library cells alone, so the copies survive. `synth/check_netlist.py` fails if any DAC output port is driven by other than one flop of its own, or if the two halves of a pair differ in cell or pin.
