@@ -8,7 +8,7 @@ idle: whole modulator from the PD preset at zero input
 .include $ROOT/circuits/modulator.sp
 .include $ROOT/benches/pins.inc
 
-.option method=gear reltol=1e-3
+.option reltol=1e-3
 .param vin=0
 
 .control

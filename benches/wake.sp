@@ -8,7 +8,7 @@ wake: whole modulator from PD release
 .include $ROOT/circuits/modulator.sp
 .include $ROOT/benches/pins.inc
 
-.option method=gear reltol=1e-3
+.option reltol=1e-3
 .param vin=0
 
 .control

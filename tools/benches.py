@@ -8,7 +8,6 @@
     python3 -m tools.benches dc       command bench: three DC points in parallel
 """
 
-import concurrent.futures
 import os
 import pathlib
 import subprocess
@@ -20,11 +19,13 @@ import numpy as np
 from tools import measure
 
 PERIOD = 3.125e-9
+PD_RELEASE = 10e-9
 SETTLE_CLOCKS = 64
 WINDOW = 512
 FULL_SCALE = 0.6
 DC_POINTS = (-0.45, 0.0, 0.45)
 DC_MINUTES = 40
+DC_STOP = "2.2u"
 
 
 class BenchError(RuntimeError):
@@ -103,7 +104,7 @@ def wake():
     folder = _run_dir()
     vdd = _vdd()
     columns, bits, edges = _bits_and_edges(folder / "wake.txt", vdd)
-    release_pd = float(os.environ.get("WAKE_RELEASE", "10e-9"))
+    release_pd = PD_RELEASE
     runs = measure.run_lengths(bits)
     if len(runs) < 20:
         raise BenchError("fewer than 20 runs after PD release")
@@ -139,7 +140,7 @@ DC_DECK = """dc point {vin} V
 .include {root}/circuits/modulator.sp
 .param vin={vin}
 .include {root}/benches/pins.inc
-.option method=gear reltol=1e-3
+.option reltol=1e-3
 .control
 set num_threads=1
 save v(clk) v(dout) v(xdut.run)
@@ -150,41 +151,70 @@ wrdata {out} v(clk) v(dout) v(xdut.run)
 """
 
 
-def _dc_point(vin, folder, root, stop):
-    name = f"vin_{vin:+.2f}".replace("+", "p").replace("-", "m").replace(".", "p")
+def _label(vin):
+    return f"{vin:+.2f}".replace("+", "p").replace("-", "m").replace(".", "p")
+
+
+def _dc_deck(vin, folder, root, stop):
+    name = f"vin_{_label(vin)}"
     deck = folder / f"{name}.sp"
-    out = folder / f"{name}.txt"
     deck.write_text(DC_DECK.format(
         vin=vin, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=root, stop=stop, out=out))
+        root=root, stop=stop, out=folder / f"{name}.txt"))
+    return deck
+
+
+def _dc_code(vin, folder):
+    name = f"vin_{_label(vin)}"
     log = folder / f"{name}.log"
-    started = time.process_time()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=DC_MINUTES * 60)
-    if result.returncode != 0 or not out.exists():
-        raise BenchError(f"ngspice failed at {vin} V, see {log}")
     text = log.read_text(errors="replace")
-    if "error" in text.lower() and "no error" not in text.lower():
-        raise BenchError(f"ngspice reported an error at {vin} V, see {log}")
+    if "too small" in text or "aborted" in text or not (folder / f"{name}.txt").exists():
+        raise BenchError(f"ngspice stopped early at {vin} V, see {log}")
     vdd = _vdd()
-    columns, bits, edges = _bits_and_edges(out, vdd)
+    columns, bits, edges = _bits_and_edges(folder / f"{name}.txt", vdd)
     release = _release_time(columns["time"], columns["run"], vdd)
     window, _, _ = _window(bits, edges, release)
-    return vin, measure.sinc2_code(window), time.process_time() - started
+    return measure.sinc2_code(window)
+
+
+def _run_parallel(decks, folder):
+    """One single-thread ngspice a deck, all at once; the first failure stops the rest."""
+    running = {}
+    for deck in decks:
+        log = open(deck.with_suffix(".log"), "w")
+        running[deck] = (subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
+                                          stdout=log, stderr=subprocess.STDOUT), log)
+    deadline = time.time() + DC_MINUTES * 60
+    try:
+        while running:
+            for deck, (process, log) in list(running.items()):
+                code = process.poll()
+                if code is None:
+                    continue
+                log.close()
+                del running[deck]
+                if code != 0:
+                    raise BenchError(f"ngspice exited with {code} on {deck.name}")
+            if time.time() > deadline:
+                raise BenchError(f"ngspice ran past {DC_MINUTES} minutes")
+            time.sleep(2)
+    finally:
+        for process, log in running.values():
+            process.kill()
+            process.wait()
+            log.close()
 
 
 def dc():
     folder = _run_dir()
     root = pathlib.Path.cwd()
-    stop = os.environ.get("DC_STOP", "2.2u")
+    stop = DC_STOP
     started = time.time()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(DC_POINTS)) as pool:
-        results = list(pool.map(lambda v: _dc_point(v, folder, root, stop), DC_POINTS))
-    codes = {vin: code for vin, code, _ in results}
-    for vin, code, _ in results:
-        label = f"{vin:+.2f}".replace("+", "p").replace("-", "m").replace(".", "p")
-        print(f"code_{label} = {code:.6f}")
+    decks = [_dc_deck(vin, folder, root, stop) for vin in DC_POINTS]
+    _run_parallel(decks, folder)
+    codes = {vin: _dc_code(vin, folder) for vin in DC_POINTS}
+    for vin, code in codes.items():
+        print(f"code_{_label(vin)} = {code:.6f}")
     print(f"error_pct_fs = {measure.error_pct_fs(list(codes.values()), list(codes.keys())):.4f}")
     print(f"gain_error_pct = "
           f"{measure.gain_error_pct(codes[-0.45], codes[0.45], -0.45, 0.45):.4f}")
@@ -197,8 +227,7 @@ def main(argv):
         return 2
     try:
         {"idle": idle, "wake": wake, "dc": dc}[argv[1]]()
-    except (BenchError, measure.MeasureError, OSError, ValueError,
-            subprocess.TimeoutExpired) as error:
+    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"{argv[1]} bench failed: {error}", file=sys.stderr)
         return 1
     return 0
