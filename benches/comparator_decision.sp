@@ -28,8 +28,8 @@ R2P   src2p in2p 200
 R2N   src2n in2n 200
 
 * --------------------------------------------------- comparators, loads ---
-XC1   in1p in1n clk outp1 outn1 vdd 0 comparator
-XC2   in2p in2n clk outp2 outn2 vdd 0 comparator
+XC1   in1p in1n clk 0 outp1 outn1 vdd 0 comparator
+XC2   in2p in2n clk 0 outp2 outn2 vdd 0 comparator
 XF1P  q1p  q1pn  clk outp1 vlog vlog 0 sg13g2_dfrbp_1
 XF1N  q1n  q1nn  clk outn1 vlog vlog 0 sg13g2_dfrbp_1
 XF2P  q2p  q2pn  clk outp2 vlog vlog 0 sg13g2_dfrbp_1

@@ -9,13 +9,16 @@ idle: whole modulator from the PD preset at zero input
 .include $ROOT/benches/pins.inc
 
 .option reltol=1e-3
+* The 50 ps step cap (the clock's edge time) keeps the trapezoidal steps
+* from straddling a clock edge; 200 ps gave "timestep too small" at the
+* edges (see the failure note on whole-circuit time steps).
 .param vin=0
 
 .control
 set num_threads=1
 save v(clk) v(dout) v(xdut.run) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + i(vdd) i(vrefp_src) i(vrefn_src)
-tran 200p 2.2u
+tran 50p 2.2u
 wrdata idle.txt v(clk) v(dout) v(xdut.run)
 wrdata swing.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 wrdata supply.txt i(vdd) i(vrefp_src) i(vrefn_src)

@@ -56,7 +56,7 @@ CX1N    x1n     0       10f
 * -------------------------------------------------------------- comparator ---
 VCLK    clk_s   0       pulse(0 {vdd} 1n 50p 50p 1.5125n 3.125n)
 RCLK    clk_s   clk     50
-XCMP    x1p x1n clk cmpp cmpn vdd 0 comparator
+XCMP    x1p x1n clk 0 cmpp cmpn vdd 0 comparator
 CCMPP   cmpp    0       10f
 CCMPN   cmpn    0       10f
 

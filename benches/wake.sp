@@ -9,12 +9,15 @@ wake: whole modulator from PD release
 .include $ROOT/benches/pins.inc
 
 .option reltol=1e-3
+* The 50 ps step cap (the clock's edge time) keeps the trapezoidal steps
+* from straddling a clock edge; 200 ps gave "timestep too small" at the
+* edges (see the failure note on whole-circuit time steps).
 .param vin=0
 
 .control
 set num_threads=1
 save v(clk) v(dout) v(xdut.run) v(xdut.ibop1) v(xdut.ibop2) v(xdut.vcmref)
-tran 200p 0.7u
+tran 50p 0.7u
 wrdata wake.txt v(clk) v(dout) v(xdut.run)
 wrdata bias.txt v(xdut.ibop1) v(xdut.ibop2) v(xdut.vcmref)
 .endc

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * comparator.sp : StrongARM comparator with set-reset latch
 * ----------------------------------------------------------------------------
-.subckt comparator INP INN CLK OUTP OUTN VDD VSS
+.subckt comparator INP INN CLK PD OUTP OUTN VDD VSS
 
 * ---------------------------------------------------------- input pair ---
 XTAIL  TAIL  CLK   VSS   VSS   sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  $ on only while CLK is high
@@ -42,6 +42,13 @@ XSN_PA SN    SETP  VDD   VDD   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p 
 XSN_PB OUTN  OUTP  SN    VDD   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSN_NA OUTN  SETP  VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSN_NB OUTN  OUTP  VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------- power-down ---
+* The symmetric latch has a metastable DC solution near 0.7 V, where the
+* output inverters would draw about 0.15 mA in PD. PD pulls OUTP low, so the
+* pair rests in one state. The dummy keeps the drain loads equal.
+XPD_P   OUTP  PD    VSS   VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ beats the 4u PMOS pair in series
+XPD_N   OUTN  VSS   VSS   VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------- wire load estimates ---
 CW_LN   LN   VSS   3f

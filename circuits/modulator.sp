@@ -16,7 +16,7 @@ Xint2 X1P X1N D2P D2N INP INN X2P X2N VCMREF IBOP2 RST PD VDD VSS integrator2
 
 * -------------------------------------------------------------- quantiser ---
 
-Xcmp X2P X2N CLKB CMPP CMPN VDD VSS comparator
+Xcmp X2P X2N CLKB PD CMPP CMPN VDD VSS comparator
 
 * the unused SR output gets the same load as CMPP, to keep the latch balanced
 Xcmpload CMPN_LOAD CMPN VDD VSS sg13g2_inv_1

@@ -61,8 +61,8 @@ test in the project yet, and its row stays in ``signoff/pending``.
    * - R5
      - About fourteen flops leak 1.4 to 2.3 uA at 1.32 V and 105 C.
      - high
-     - The logic sits on a PD-switched rail (one 20 um PMOS header) with
-       always-on clamps on DOUT, RUN and every DAC driver input.
+     - The logic and the DAC drivers sit on a PD-switched rail (one 20 um
+       PMOS header); always-on AND2 clamps hold DOUT and RUN low in PD.
      - ``pd`` bench at 1.32 V and 105 C at every process corner.
    * - R6
      - An opamp1 offset sigma of 1 mV fills the 6 mV offset budget.

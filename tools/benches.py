@@ -132,6 +132,7 @@ def wake():
 
 # ---------------------------------------------------------------- dc
 
+# 50 ps step cap: the clock edge time, as in benches/idle.sp
 DC_DECK = """dc point {vin} V
 .include {header}
 .include {netlist}
@@ -144,7 +145,7 @@ DC_DECK = """dc point {vin} V
 .control
 set num_threads=1
 save v(clk) v(dout) v(xdut.run)
-tran 200p {stop}
+tran 50p {stop}
 wrdata {out} v(clk) v(dout) v(xdut.run)
 .endc
 .end
