@@ -1,14 +1,21 @@
 # ----------------------------------------------------------------------------
 # bench_times.py : run time of every bench of a sign-off run
 # ----------------------------------------------------------------------------
-"""Prints the time of each bench run under a sign-off output folder.
+"""Prints the wall time of each bench run under a sign-off output folder,
+and the CPU time where the run reports it.
 
-Each run is one single-thread ngspice process (the dc command runs three at
-once), so its wall time from deck to last log line is close to its CPU time.
+A deck run is one single-thread ngspice process, so its wall time is its CPU
+time only while no more runs than cores share the machine. The dc command
+prints the CPU time of its three ngspice runs (cpu_s), which is read from
+its log. A command that stopped early prints none, and its CPU time is shown
+as a dash.
 """
 
 import pathlib
+import re
 import sys
+
+CPU_LINE = re.compile(r"^cpu_s = ([0-9.]+)\s*$", re.MULTILINE)
 
 
 def bench_times(report):
@@ -21,7 +28,14 @@ def bench_times(report):
             continue
         first = min(p.stat().st_mtime for p in log.parent.iterdir()
                     if p.name.endswith((".sp", ".spice", ".cmd")))
-        rows.append((log.parent.parent.name, log.parent.name, log.stat().st_mtime - first))
+        cpu = None
+        if log.name == "command.log":
+            found = CPU_LINE.findall(log.read_text(errors="replace"))
+            if len(found) > 1:
+                raise ValueError(f"{log} holds {len(found)} cpu_s lines, one expected")
+            cpu = float(found[0]) if found else None
+        rows.append((log.parent.parent.name, log.parent.name,
+                     log.stat().st_mtime - first, cpu))
     if not rows:
         raise FileNotFoundError(f"no bench runs under {spec}")
     return rows
@@ -33,12 +47,14 @@ def main(argv):
         return 2
     try:
         rows = bench_times(argv[1])
-    except OSError as error:
+    except (OSError, ValueError) as error:
         print(f"bench times: {error}", file=sys.stderr)
         return 1
     print("bench run times (s):")
-    for bench, run, seconds in rows:
-        print(f"  {bench:<12} {run:<24} {seconds:8.1f}")
+    print(f"  {'bench':<12} {'run':<24} {'wall':>8} {'cpu':>8}")
+    for bench, run, wall, cpu in rows:
+        cpu_text = f"{cpu:8.1f}" if cpu is not None else "       -"
+        print(f"  {bench:<12} {run:<24} {wall:8.1f} {cpu_text}")
     return 0
 
 

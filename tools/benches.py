@@ -10,6 +10,7 @@
 
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 import time
@@ -219,6 +220,8 @@ def dc():
     print(f"error_pct_fs = {measure.error_pct_fs(list(codes.values()), list(codes.keys())):.4f}")
     print(f"gain_error_pct = "
           f"{measure.gain_error_pct(codes[-0.45], codes[0.45], -0.45, 0.45):.4f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 
 

@@ -1,0 +1,89 @@
+# Rail monitor modulator
+
+## 1 Design
+
+`modulator` is a hard macro on IHP SG13G2 (sg13_lv devices, sg13g2_stdcell logic) that digitises a processor's divided core-rail sense node over a 2 MHz band. It is a second-order continuous-time sigma-delta modulator clocked at 320 MHz and held in a limit cycle at fs/8 (40 MHz). One clock of register delay in the loop makes it oscillate, so at zero input DOUT is four ones and four zeros, and the only idle tone lies twenty times above the band. The input pulse-width modulates that cycle, and a 4-tap FIR feedback DAC returns the delayed bits to the first integrator.
+
+The loop is built as shown below. Integrator 1 is active-RC with rsil input and DAC resistors and cap_cmim capacitors, and integrator 2 is active-RC with rppd resistors. A resonator resistor Rg feeds integrator 2 back into integrator 1, and a feed-in Rff takes the input straight to integrator 2, so integrator 1 carries no DC. A clocked StrongARM comparator drives one rising-edge register chain. q0 drives DAC2 and DOUT, and q0 to q3 drive the four DAC1 taps.
+
+```
+ INP,INN --Rin------+--[OPAMP1, C1]--R2--+--[OPAMP2, C2]--> COMPARATOR --> SR --> q0 --> q1 --> q2 --> q3
+ DAC1, 4 taps x 4R -+                    +-- DAC2 <-- q0                (CLK rise)      (every register on CLK rise)
+ Rg from int2 ------+ (resonator)        +-- Rff <-- INP,INN (feed-in)                  DOUT = q0
+```
+
+PD turns off the bias, the CM reference divider, the DAC drivers and the switched logic rail, shorts both integrators and presets the register chain to the middle of a 4/4 cycle. On PD release the bias-ready flag and a two-flop synchroniser release the preset and the integrator switches on one rising CLK edge.
+
+## 2 Pins
+
+The macro has the following pins. The bench supplies CLK, VREFP, VREFN and the input common mode.
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, 0 to 105 C |
+| INP, INN | analog in | common mode 0.6 V, full scale 1.2 V peak-to-peak differential, 25 ohm source a side |
+| VREFP, VREFN | analog in | DAC reference 0.9 and 0.3 V, 10 ohm source a pin, decoupled inside the macro |
+| CLK | digital in | 320 MHz, 50 ohm source, 50 ps edges |
+| PD | digital in | high: bias, reference path, DAC drivers and logic rail off, integrators shorted, registers preset |
+| DOUT | digital out | modulator bit (q0), changes after the rising CLK edge, held low in PD |
+| READY | digital out | tied low; the lock detector that drives it is not built yet |
+
+## 3 Results
+
+The table below gives every row of the specification with the figure of the last run that produced it. Transistor figures come from ngspice on the schematic (no layout is drawn yet), through `signoff sim` at the corner named. A code is the sinc2-weighted average of 512 clocks after 64 clocks of settling.
+
+| row | limit | tt | ss_cold | ff_hot | bench, source | status |
+|---|---|---|---|---|---|---|
+| idle_typical, idle: runs not 4 clocks long | 0 | 0 | 0 | 0 | `idle`, schematic | met |
+| convert_typical, convert: worst code error at -0.45, 0, +0.45 V | <= 1 % FS | 0.286 | 0.125 | 0.328 | `dc`, schematic | met |
+| gain_error | -1 to 1 % | 0.377 | 0.152 | 0.424 | `dc`, schematic | met |
+| offset: &#124;mean&#124; + 3 sigma, 30 samples | <= 6 mV | 3.47 | | | `offset`, schematic | met |
+| power, zero input | <= 6 mW | 4.13 | (3.33) | (5.71) | `idle`, schematic | met |
+| wake_up | <= 2 us | 0.300 | 0.338 | 0.266 | `wake`, schematic | met |
+| pd_current at 1.32 V, 105 C | <= 2 uA | 0.258 | 0.110 | 0.852 | `pd`, schematic | met |
+| stability_int1: phase margin | >= 45 deg | 71.7 | 73.0 | 72.0 | `stab1`, schematic | met |
+| stability_int1_cm | >= 45 deg | 74.6 | 70.2 | 77.8 | `stab1`, schematic | met |
+| stability_int2 | >= 45 deg | 81.4 | 84.2 | 81.5 | `stab2`, schematic | met |
+| stability_int2_cm | >= 45 deg | 74.6 | 70.3 | 77.4 | `stab2`, schematic | met |
+| startup | <= 2 us | 0.22 | 0.26 | 0.20 | `startup`, schematic | met |
+| sndr at -6 dBFS | >= 58 dB | | | | `model`, not built | pending |
+| sndr_stretch | >= 64 dB | | | | `model`, not built | stretch, not measured |
+| agreement | <= 0.5 % FS | | | | `dc` with the model, not built | pending |
+| logic_bench, logic_reset | 0 | | | | `logic`, not built | pending |
+| flow_route, flow setup and hold slack | 0 violations, >= 0 ns | | | | `flow`, not built | pending |
+
+The power row is held at tt alone, and the figures in parentheses are printed by the same bench at the other corners. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, wcs passives). Every process corner of `pd` runs at 1.32 V and 105 C. At zero input the code is exactly 0 at every corner, and the integrator peaks are 0.044 V (int1) and 0.051 V (int2) a side at tt.
+
+The rows that are not met, and the parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
+
+The ideal loop model in `sizing/` chose the loop coefficients (k1 = 0.14, k2 = 0.0616, a = f = 1.5, g = 0.0182, taps q0 to q3, preset q0 to q4 = 0 0 1 1 0). It holds runs of 4 from the preset for every extra loop delay from 0.1 to 0.6 T and R C from 0.71 to 1.56 times nominal, but its ideal SNDR at -6 dBFS is 55.8 dB at nominal R C, below the 58 dB of the specification (table Loop model gates).
+
+## 4 Setup and run
+
+The EDA tools (ngspice 45, Yosys, Icarus Verilog, OpenROAD, Magic, Netgen, KLayout) and the IHP SG13G2 PDK under `$PDK_ROOT` must be installed, together with `signoff`, the sign-off command of the project. Python needs the packages of `requirements.txt`.
+
+```
+bash .ci/run
+make all test && signoff run signoff/modulator.toml
+```
+
+The first command is the whole CI run: packages, build, tests, the pending list and `signoff run` on every configuration, with the run time of each bench. The second builds the gm/ID and delay tables and the synthesised loop logic, runs the tests (`make test`: pytest on the measurement code and the RTL testbench of the loop logic in Icarus) and signs off. `signoff` is required. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## 5 Run time
+
+A whole-circuit transient holds about 1000 devices, the standard cells included, and needs about 0.5 s of CPU a nanosecond (1.6 s a clock), twice the estimate of the plan. With the twelve `idle` and `dc` runs sharing eight cores, a 2.2 us run took 22 to 24 minutes of wall time. The dc bench runs its three points as three single-thread ngspice runs side by side with its own time limit, and CI prints the wall and CPU time of every run.
+
+## 6 Files
+
+The project is organised as follows.
+
+| folder | contents |
+|---|---|
+| `sizing/` | loop model, gm/ID and delay table generators, opamp sizing |
+| `circuits/` | one SPICE subcircuit a block: bias, opamp, integrator1, integrator2, comparator, dac_driver, logic_rail, modulator |
+| `rtl/`, `synth/` | loop logic in SystemVerilog, its testbench, Yosys synthesis to sg13g2_stdcell and the SPICE netlist |
+| `benches/` | ngspice decks of the specification's rows and the block benches |
+| `tools/` | measurement code of the whole-circuit benches (sinc2 code, run lengths, power) |
+| `tests/` | pytest tests of the measurement code, with their cases |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | design review, loop model gates and the design failure notes |
