@@ -25,7 +25,8 @@ SETTLE_CLOCKS = 64
 WINDOW = 512
 FULL_SCALE = 0.6
 DC_POINTS = (-0.45, 0.0, 0.45)
-DC_MINUTES = 40
+# below the bench's 60 minutes, so a stuck point stops here with its name
+DC_MINUTES = 55
 DC_STOP = "2.2u"
 
 
