@@ -89,3 +89,47 @@ test in the project yet, and its row stays in ``signoff/pending``.
      - ss_cold takes bcs passives and ff_hot wcs passives.
      - Every row at ss_cold and ff_hot; loop model at 0.71 and 1.56 times
        nominal R C.
+
+2 Second review
+===============
+
+A second reading of the plan and the specification, with nothing simulated,
+gave two more cases. Each was then run in the shortest simulation that shows
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R10
+     - PD is released with a steady +0.3 V input. The output is high for six
+       clocks in eight, so runs of 4 never persist, and a lock detector that
+       waits for them times out, re-arms the preset and repeats while the
+       input stays. READY never rises, and a detector that stays armed after
+       lock would reset the loop on a later droop.
+     - high
+     - The lock detector re-arms the preset only on a sustained equal
+       pattern of the wrong length (3/3 or 5/5) and otherwise raises READY a
+       fixed number of clocks after the release. Wake-up is run at -0.45, 0
+       and +0.45 V.
+     - Not built yet: the control logic and READY do not exist (READY is
+       tied low).
+   * - R11
+     - After a large input the loop returns to zero input in the fs/6 or
+       fs/10 cycle and stays there until the next PD, because only the PD
+       preset sets the start state.
+     - high
+     - The control logic presets the loop when a sustained 3/3 or 5/5
+       pattern is seen. Idle runs return to zero from +/-0.45 V and from
+       overload at several clock phases.
+     - Shown by the ideal loop model (``sizing/loop_model.py --recovery``):
+       after 203 clocks at +/-0.45 or +/-0.72 V, 52 of 132 cases (lag 0.1
+       to 0.6 T, R C 0.71 to 1.56 times nominal) still hold runs of 3 (lag
+       0.3 T or less) or of 5 (lag 0.5 T or more) 3000 clocks later. The
+       model does not clip its integrators, so the overload case is only
+       approximated. The fix and the transistor runs are not built yet.

@@ -205,6 +205,34 @@ def gate_dc(loop):
     return codes, max(errors), side1, side2
 
 
+# ------------------------------------------------------------ recovery study
+
+RECOVERY_LEVELS = (-1.2, -0.75, 0.75, 1.2)
+RECOVERY_HOLD = 203
+RECOVERY_CLOCKS = 3000
+
+
+def _recovery_case(args):
+    """Zero input, a held level from clock 150, then zero again."""
+    loop, rc, lag, level = args
+    trial = replace(loop, rc=rc, lag=float(lag))
+    start = 150
+    clocks = start + RECOVERY_HOLD + RECOVERY_CLOCKS
+    u = np.zeros(clocks * STEPS)
+    u[start * STEPS:(start + RECOVERY_HOLD) * STEPS] = level
+    bits, _, _ = simulate(trial, u, clocks)
+    runs = run_lengths(bits[-300:])[1:-1]
+    return (rc, round(float(lag), 2), level), sorted(set(runs.tolist()))
+
+
+def recovery(loop, pool=map):
+    """Cases whose last 300 clocks hold runs other than 4."""
+    cases = [(loop, rc, lag, level) for rc in RC_SPREAD for lag in LAGS
+             for level in RECOVERY_LEVELS]
+    results = list(pool(_recovery_case, cases))
+    return [(case, runs) for case, runs in results if runs != [4]], len(cases)
+
+
 # ------------------------------------------------------------ components
 
 def components(loop, rin=3000.0, r2=50e3, source=25.0):
@@ -295,8 +323,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="limit-cycle loop model")
     parser.add_argument("--table", help="write the gate table here")
     parser.add_argument("--processes", type=int, default=4)
+    parser.add_argument("--recovery", action="store_true",
+                        help="print the cases that stay out of fs/8 after a held input")
     args = parser.parse_args(argv)
     loop = Loop()
+    if args.recovery:
+        fails, count = recovery(loop)
+        print(f"recovery_failures = {len(fails)} of {count}")
+        for (rc, lag, level), runs in fails:
+            print(f"  rc {rc:4.2f}  lag {lag:4.2f}  level {level * 0.6:+.2f} V  runs {runs}")
+        return 0
     if args.table:
         for row in write_table(loop, args.table, args.processes):
             print(" | ".join(row))

@@ -56,7 +56,7 @@ The power row is held at tt alone, and the figures in parentheses are printed by
 
 The rows that are not met, and the parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
 
-The ideal loop model in `sizing/` chose the loop coefficients (k1 = 0.14, k2 = 0.0616, a = f = 1.5, g = 0.0182, taps q0 to q3, preset q0 to q4 = 0 0 1 1 0). It holds runs of 4 from the preset for every extra loop delay from 0.1 to 0.6 T and R C from 0.71 to 1.56 times nominal, but its ideal SNDR at -6 dBFS is 55.8 dB at nominal R C, below the 58 dB of the specification (table Loop model gates).
+The ideal loop model in `sizing/` chose the loop coefficients (k1 = 0.14, k2 = 0.0616, a = f = 1.5, g = 0.0182, taps q0 to q3, preset q0 to q4 = 0 0 1 1 0). It holds runs of 4 from the preset for every extra loop delay from 0.1 to 0.6 T and R C from 0.71 to 1.56 times nominal, but its ideal SNDR at -6 dBFS is 55.8 dB at nominal R C, below the 58 dB of the specification (table Loop model gates). The same model shows that after a large input (+/-0.45 V for 203 clocks) the loop can return to zero input in runs of 3 or of 5 and stay there (52 of 132 lag and R C cases). The control logic that would preset the loop again is not built yet, so the idle rows hold only from the PD preset.
 
 ## 4 Setup and run
 
