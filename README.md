@@ -71,7 +71,7 @@ The first command is the whole CI run: packages, build, tests, the pending list 
 
 ## 5 Run time
 
-A whole-circuit transient holds about 1000 devices, the standard cells included, and needs about 0.5 s of CPU a nanosecond (1.6 s a clock), twice the estimate of the plan. With the twelve `idle` and `dc` runs sharing eight cores, a 2.2 us run took 22 to 24 minutes of wall time. The dc bench runs its three points as three single-thread ngspice runs side by side with its own time limit, and CI prints the wall and CPU time of every run.
+A whole-circuit transient holds about 1000 devices, the standard cells included, and needs about 0.5 s of CPU a nanosecond (1.6 s a clock), twice the estimate of the plan. In the CI run of this version every bench ran at once on eight cores, and `signoff run` took 28 minutes. Each 2.2 us `idle` and `dc` run took 27 to 28 minutes of wall time, and the three `dc` points used 2820 to 2964 s of CPU together at each corner. The dc bench runs its three points as three single-thread ngspice runs side by side with its own time limit, and CI prints the wall and CPU time of every run.
 
 ## 6 Files
 
