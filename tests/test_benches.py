@@ -154,7 +154,7 @@ def test_usage_is_refused():
 # --------------------------------------------------------------------- dc ---
 
 def dc_records(folder, vin, bits, log_text="No. of Data Rows : 1\n"):
-    name = f"vin_{benches._label(vin)}"
+    name = benches._dc_name(vin)
     time = grid(len(bits))
     run = np.where(time > 20.3 * T, VDD, 0.0)
     write(folder / f"{name}.txt", time, clock(time), bit_wave(time, bits), run)
@@ -175,4 +175,11 @@ def test_dc_stopped_run_fails(folder):
     bits = [0] * 20 + ([1] * 7 + [0]) * 80
     dc_records(folder, 0.45, bits, "Timestep too small; time = 1e-7\n")
     with pytest.raises(benches.BenchError, match="stopped early"):
+        benches._dc_code(0.45, folder)
+
+
+def test_dc_error_in_log_fails(folder):
+    bits = [0] * 20 + ([1] * 7 + [0]) * 80
+    dc_records(folder, 0.45, bits, "Error: unknown subckt: xdut\n")
+    with pytest.raises(benches.BenchError, match="reported an error"):
         benches._dc_code(0.45, folder)

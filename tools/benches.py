@@ -158,8 +158,12 @@ def _label(vin):
     return f"{vin:+.2f}".replace("+", "p").replace("-", "m").replace(".", "p")
 
 
+def _dc_name(vin):
+    return f"vin_{_label(vin)}"
+
+
 def _dc_deck(vin, folder, root, stop):
-    name = f"vin_{_label(vin)}"
+    name = _dc_name(vin)
     deck = folder / f"{name}.sp"
     deck.write_text(DC_DECK.format(
         vin=vin, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
@@ -168,11 +172,13 @@ def _dc_deck(vin, folder, root, stop):
 
 
 def _dc_code(vin, folder):
-    name = f"vin_{_label(vin)}"
+    name = _dc_name(vin)
     log = folder / f"{name}.log"
     text = log.read_text(errors="replace")
     if "too small" in text or "aborted" in text or not (folder / f"{name}.txt").exists():
         raise BenchError(f"ngspice stopped early at {vin} V, see {log}")
+    if "error" in text.lower() and "no error" not in text.lower():
+        raise BenchError(f"ngspice reported an error at {vin} V, see {log}")
     vdd = _vdd()
     columns, bits, edges = _bits_and_edges(folder / f"{name}.txt", vdd)
     release = _release_time(columns["time"], columns["run"], vdd)
