@@ -3,14 +3,16 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+comma   := ,
 TABLES   = build/tables
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables test model-gates signoff clean
+.PHONY: all tables test model-gates crossings signoff clean
 
-all: tables logic
+all: tables logic layout
 
 include synth/logic.mk
+include layout/layout.mk
 
 # ---------------------------------------------------------------- tables ---
 
@@ -26,7 +28,21 @@ $(TABLES)/delay.csv: sizing/delay.py circuits/dac_driver.sp circuits/comparator.
 
 # about a minute on four cores; the table is committed
 model-gates:
-	$(PYTHON) sizing/loop_model.py --table doc/loop_gates.md
+	$(PYTHON) sizing/loop_model.py --table doc/loop_gates.md --processes 4
+
+# ------------------------------------------------------------- crossings ---
+
+CROSSING_BENCHES = startup,stab1,stab2,comparator_decision,dac_driver_ron,idle
+CROSSING_CORNERS = ss_cold_wcs,ff_hot_low,ff_cold_bcs,ss_hot_wcs
+
+# about an hour on six cores, outside CI; the table is committed
+crossings: all
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) \
+	    --corner $(CROSSING_CORNERS) -j 6 --out build/crossings/signoff \
+	    > build/crossings/sim.log 2>&1 || { tail -20 build/crossings/sim.log; exit 1; }
+	$(PYTHON) crossings/report.py build/crossings/sim.log --benches $(CROSSING_BENCHES) \
+	    --corners $(CROSSING_CORNERS) --out doc/crossings.md
 
 # ----------------------------------------------------------------- tests ---
 

@@ -30,31 +30,44 @@ XRCM2   vcmref  vrefn   0 rppd w=1u l=77.6u
 * 40 ohm, about a driver's on-resistance
 RINP    vcm     inp     25
 RINN    vcm     inn     25
-RD1P0   vcm     d1p0    40
 RD1P1   vcm     d1p1    40
 RD1P2   vcm     d1p2    40
 RD1P3   vcm     d1p3    40
-RD1N0   vcm     d1n0    40
+RD1P4   vcm     d1p4    40
 RD1N1   vcm     d1n1    40
 RD1N2   vcm     d1n2    40
 RD1N3   vcm     d1n3    40
-RD2P    vcm     d2p     40
-RD2N    vcm     d2n     40
+RD1N4   vcm     d1n4    40
+RD2P0   vcm     d2p0    40
+RD2P1   vcm     d2p1    40
+RD2N0   vcm     d2n0    40
+RD2N1   vcm     d2n1    40
 
 * ------------------------------------------------------- integrator 1, opened ---
 * The loop opens between the core's outputs (xop, xon) and the network and
 * CMFB sense (x1p, x1n). VZ* inject a voltage, IZ* a current.
-XNET1   inp inn d1p0 d1p1 d1p2 d1p3 d1n0 d1n1 d1n2 d1n3 x2p x2n suma sumb x1p x1n
+XNET1   inp inn d1p1 d1p2 d1p3 d1p4 d1n1 d1n2 d1n3 d1n4 x2p x2n suma sumb x1p x1n
 +       rst vdd 0 integrator1_network
-XCORE1  suma sumb xop xon cmc1 ibias1 pdb1 pd vdd 0 opamp_core
+XCORE1  suma sumb xop xon cmc1 g2p g2n ibias1 pdb1 pd vdd 0 opamp_core
 XCMFB1  x1p x1n vcmref cmc1 ibias1 pdb1 vdd 0 opamp_cmfb
 VZP     x1p     xop     dc 0 ac 0
 VZN     x1n     xon     dc 0 ac 0
 IZP     0       x1p     dc 0 ac 0
 IZN     0       x1n     dc 0 ac 0
 
+* The loop cannot be opened in the extracted integrator, so its pieces run
+* here with the wiring that extraction of the drawn integrator gives (about
+* 0.33 pF on each summing node and output), all taken to ground.
+CWSUMA  suma    0       330f
+CWSUMB  sumb    0       330f
+CWXOP   xop     0       320f
+CWXON   xon     0       320f
+CWG2P   g2p     0       20f
+CWG2N   g2n     0       20f
+CWCMC   cmc1    0       10f
+
 * ------------------------------------------------------------- next stage ---
-XINT2   x1p x1n d2p d2n inp inn x2p x2n vcmref ibias2 rst pd vdd 0 integrator2
+XINT2   x1p x1n d2p0 d2p1 d2n0 d2n1 inp inn x2p x2n vcmref ibias2 rst pd vdd 0 integrator2
 CX1P    x1p     0       10f
 CX1N    x1n     0       10f
 CCMPP   x2p     0       20f

@@ -30,19 +30,21 @@ XRCM2   vcmref  vrefn   0 rppd w=1u l=77.6u
 * 40 ohm, about a driver's on-resistance
 RINP    vcm     inp     25
 RINN    vcm     inn     25
-RD1P0   vcm     d1p0    40
 RD1P1   vcm     d1p1    40
 RD1P2   vcm     d1p2    40
 RD1P3   vcm     d1p3    40
-RD1N0   vcm     d1n0    40
+RD1P4   vcm     d1p4    40
 RD1N1   vcm     d1n1    40
 RD1N2   vcm     d1n2    40
 RD1N3   vcm     d1n3    40
-RD2P    vcm     d2p     40
-RD2N    vcm     d2n     40
+RD1N4   vcm     d1n4    40
+RD2P0   vcm     d2p0    40
+RD2P1   vcm     d2p1    40
+RD2N0   vcm     d2n0    40
+RD2N1   vcm     d2n1    40
 
 * ------------------------------------------------------------------ stage 1 ---
-XINT1   inp inn d1p0 d1p1 d1p2 d1p3 d1n0 d1n1 d1n2 d1n3 x2p x2n x1p x1n
+XINT1   inp inn d1p1 d1p2 d1p3 d1p4 d1n1 d1n2 d1n3 d1n4 x2p x2n x1p x1n
 +       vcmref ibias1 rst pd vdd 0 integrator1
 CX1P    x1p     0       10f
 CX1N    x1n     0       10f
@@ -50,13 +52,21 @@ CX1N    x1n     0       10f
 * ------------------------------------------------------- integrator 2, opened ---
 * The loop opens between the core's outputs (xop, xon) and the network, the
 * CMFB sense, Rg and the comparator (x2p, x2n).
-XNET2   x1p x1n d2p d2n inp inn sumc sumd x2p x2n rst vdd 0 integrator2_network
-XCORE2  sumc sumd xop xon cmc2 ibias2 pdb2 pd vdd 0 opamp_core
+XNET2   x1p x1n d2p0 d2p1 d2n0 d2n1 inp inn sumc sumd x2p x2n rst vdd 0 integrator2_network
+XCORE2  sumc sumd xop xon cmc2 g2p g2n ibias2 pdb2 pd vdd 0 opamp_core
 XCMFB2  x2p x2n vcmref cmc2 ibias2 pdb2 vdd 0 opamp_cmfb
 VZP     x2p     xop     dc 0 ac 0
 VZN     x2n     xon     dc 0 ac 0
 IZP     0       x2p     dc 0 ac 0
 IZN     0       x2n     dc 0 ac 0
+
+* estimated wire loads of the undrawn opamp, as in its cell
+CWG2P   g2p     0       5f
+CWG2N   g2n     0       5f
+CWXOP   xop     0       10f
+CWXON   xon     0       10f
+CWBIAS  ibias2  0       20f
+CWCMC   cmc2    0       5f
 
 * comparator input pair and its wiring
 CCMPP   x2p     0       20f

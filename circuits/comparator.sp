@@ -4,14 +4,14 @@
 .subckt comparator INP INN CLK PD OUTP OUTN VDD VSS
 
 * ---------------------------------------------------------- input pair ---
-XTAIL  TAIL  CLK   VSS   VSS   sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  $ on only while CLK is high
-XIN_P  DP    INP   TAIL  VSS   sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  $ 2 um2 a side
-XIN_N  DN    INN   TAIL  VSS   sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XTAIL  TAIL  CLK   VSS   VSS   sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.76u $ on only while CLK is high
+XIN_P  DP    INP   TAIL  VSS   sg13_lv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=18.9u pd=2.28u  $ 12 um2 a side, 1.6 mV sigma
+XIN_N  DN    INN   TAIL  VSS   sg13_lv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=18.9u pd=2.28u
 
 * ---------------------------------------------------------------- latch ---
 * LN sits on the INP side and falls when INP is above INN.
-XLAT_NP LN   LP    DP    VSS   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLAT_NN LP   LN    DN    VSS   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLAT_NP LN   LP    DP    VSS   sg13_lv_nmos w=6u l=0.25u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u  $ 1.5 um2, behind the pair's gain
+XLAT_NN LP   LN    DN    VSS   sg13_lv_nmos w=6u l=0.25u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 XLAT_PP LN   LP    VDD   VDD   sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XLAT_PN LP   LN    VDD   VDD   sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 

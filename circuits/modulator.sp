@@ -10,9 +10,10 @@ Xbias VDD VSS PD VREFP VREFN IBOP1 IBOP2 VCMREF BIAS_OK bias
 
 * ------------------------------------------------------------ loop filter ---
 
-Xint1 INP INN D1P0 D1P1 D1P2 D1P3 D1N0 D1N1 D1N2 D1N3 X2P X2N X1P X1N
+Xint1 INP INN D1P1 D1P2 D1P3 D1P4 D1N1 D1N2 D1N3 D1N4 X2P X2N X1P X1N
 + VCMREF IBOP1 RST PD VDD VSS integrator1
-Xint2 X1P X1N D2P D2N INP INN X2P X2N VCMREF IBOP2 RST PD VDD VSS integrator2
+Xint2 X1P X1N D2P0 D2P1 D2N0 D2N1 INP INN X2P X2N VCMREF IBOP2 RST PD VDD VSS
++ integrator2
 
 * -------------------------------------------------------------- quantiser ---
 
@@ -30,8 +31,8 @@ Xclkbuf CLKB CLK VDD VSS sg13g2_buf_4
 
 Xrail VDD VSS PD VDDL DOUT_L DOUT RUN_L RUN logic_rail
 
-Xlogic CLKB PD BIAS_OK CMPP DAC2P DAC2N
-+ TAPP0 TAPP1 TAPP2 TAPP3 TAPN0 TAPN1 TAPN2 TAPN3
+Xlogic CLKB PD BIAS_OK CMPP DAC2P0 DAC2P1 DAC2N0 DAC2N1
++ TAPP1 TAPP2 TAPP3 TAPP4 TAPN1 TAPN2 TAPN3 TAPN4
 + DOUT_L RUN_L VDDL VSS loop_logic
 
 * integrators stay shorted until the loop is released
@@ -45,17 +46,19 @@ Xready READY VDD VSS sg13g2_tielo
 * predrivers on the switched rail: on VDD they would leak about 0.2 uA each
 * in PD at ff, 1.32 V, 105 C
 
-Xd1p0 TAPP0 D1P0 VREFP VREFN PD VDDL VSS dac_driver
 Xd1p1 TAPP1 D1P1 VREFP VREFN PD VDDL VSS dac_driver
 Xd1p2 TAPP2 D1P2 VREFP VREFN PD VDDL VSS dac_driver
 Xd1p3 TAPP3 D1P3 VREFP VREFN PD VDDL VSS dac_driver
-Xd1n0 TAPN0 D1N0 VREFP VREFN PD VDDL VSS dac_driver
+Xd1p4 TAPP4 D1P4 VREFP VREFN PD VDDL VSS dac_driver
 Xd1n1 TAPN1 D1N1 VREFP VREFN PD VDDL VSS dac_driver
 Xd1n2 TAPN2 D1N2 VREFP VREFN PD VDDL VSS dac_driver
 Xd1n3 TAPN3 D1N3 VREFP VREFN PD VDDL VSS dac_driver
+Xd1n4 TAPN4 D1N4 VREFP VREFN PD VDDL VSS dac_driver
 
-Xd2p DAC2P D2P VREFP VREFN PD VDDL VSS dac_driver
-Xd2n DAC2N D2N VREFP VREFN PD VDDL VSS dac_driver
+Xd2p0 DAC2P0 D2P0 VREFP VREFN PD VDDL VSS dac_driver
+Xd2p1 DAC2P1 D2P1 VREFP VREFN PD VDDL VSS dac_driver
+Xd2n0 DAC2N0 D2N0 VREFP VREFN PD VDDL VSS dac_driver
+Xd2n1 DAC2N1 D2N1 VREFP VREFN PD VDDL VSS dac_driver
 
 * ------------------------------------------------------ reference decoupling ---
 
@@ -79,16 +82,18 @@ Cw_x2n  X2N   VSS 10f
 Cw_clk  CLKB  VSS 20f
 Cw_cmp  CMPP  VSS 5f
 Cw_cmpn CMPN  VSS 5f
-Cw_d2p  D2P   VSS 10f
-Cw_d2n  D2N   VSS 10f
-Cw_d1p0 D1P0  VSS 10f
+Cw_d2p0 D2P0  VSS 10f
+Cw_d2p1 D2P1  VSS 10f
+Cw_d2n0 D2N0  VSS 10f
+Cw_d2n1 D2N1  VSS 10f
 Cw_d1p1 D1P1  VSS 10f
 Cw_d1p2 D1P2  VSS 10f
 Cw_d1p3 D1P3  VSS 10f
-Cw_d1n0 D1N0  VSS 10f
+Cw_d1p4 D1P4  VSS 10f
 Cw_d1n1 D1N1  VSS 10f
 Cw_d1n2 D1N2  VSS 10f
 Cw_d1n3 D1N3  VSS 10f
+Cw_d1n4 D1N4  VSS 10f
 Cw_rst  RST   VSS 10f
 Cw_vcm  VCMREF VSS 10f
 

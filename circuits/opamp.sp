@@ -3,15 +3,31 @@
 * ----------------------------------------------------------------------------
 
 .subckt opamp INP INN OUTP OUTN VCMREF IBIAS PD VDD VSS
-Xcore INP INN OUTP OUTN CMC IBIAS PDB PD VDD VSS opamp_core
+Xcore INP INN OUTP OUTN CMC G2P G2N IBIAS PDB PD VDD VSS opamp_core
 Xcmfb OUTP OUTN VCMREF CMC IBIAS PDB VDD VSS opamp_cmfb
+
+* ------------------------------------------------- wire load estimates ---
+CW_G2P  G2P   VSS   5f
+CW_G2N  G2N   VSS   5f
+CW_OUTP OUTP  VSS   10f
+CW_OUTN OUTN  VSS   10f
+CW_BIAS IBIAS VSS   20f
+CW_CMC  CMC   VSS   5f
 .ends opamp
+
+* The drawn integrator brings its own extracted wiring, so it takes the
+* opamp without the estimates above.
+
+.subckt opamp_bare INP INN OUTP OUTN VCMREF IBIAS PD VDD VSS
+Xcore INP INN OUTP OUTN CMC G2P G2N IBIAS PDB PD VDD VSS opamp_core
+Xcmfb OUTP OUTN VCMREF CMC IBIAS PDB VDD VSS opamp_cmfb
+.ends opamp_bare
 
 * The core and the CMFB are separate cells so that the stability benches can
 * break both loops at the output pins while the sense network stays on the
-* load side. The opamp cell above is the only way the macro uses them.
+* load side.
 
-.subckt opamp_core INP INN OUTP OUTN CMC IBIAS PDB PD VDD VSS
+.subckt opamp_core INP INN OUTP OUTN CMC G2P G2N IBIAS PDB PD VDD VSS
 
 * ------------------------------------------------------------------- bias ---
 * Every NMOS current source is a 25 uA unit (9u/2u) over a 2u/0.13u footer
@@ -86,15 +102,6 @@ XOFF_GP G2P   PDB   VDD   VDD sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34
 XOFF_GN G2N   PDB   VDD   VDD sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XOFF_V  VBP   PDB   VDD   VDD sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
-* ---------------------------------------------------- wire load estimates ---
-CW_G2P  G2P   VSS   5f
-CW_G2N  G2N   VSS   5f
-CW_OUTP OUTP  VSS   10f
-CW_OUTN OUTN  VSS   10f
-CW_TAIL TAIL  VSS   5f
-CW_BIAS IBIAS VSS   20f
-CW_VBP  VBP   VSS   5f
-CW_NK   NK    VSS   10f
 .ends opamp_core
 
 .subckt opamp_cmfb OUTP OUTN VCMREF CMC IBIAS PDB VDD VSS
@@ -116,7 +123,4 @@ XDR     DR    DR    VDD   VDD sg13_lv_pmos w=10u  l=0.5u  ng=4  as=2.65p ad=1.9p
 * ------------------------------------------------------------- power-down ---
 XOFF_C  CMC   PDB   VDD   VDD sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
-* ---------------------------------------------------- wire load estimates ---
-CW_CMS  CMS   VSS   5f
-CW_CMC  CMC   VSS   5f
 .ends opamp_cmfb

@@ -3,15 +3,15 @@
 // ----------------------------------------------------------------------------
 
 module loop_logic #(
-    parameter int         TAP_FIRST = 0,
+    parameter int         TAP_FIRST = 1,
     parameter logic [4:0] PRESET    = 5'b01100
 ) (
     input  logic       clk,
     input  logic       pd,
     input  logic       bias_ok,
     input  logic       cmp,
-    output logic       dac2_p,
-    output logic       dac2_n,
+    output logic [1:0] dac2_p,
+    output logic [1:0] dac2_n,
     output logic [3:0] tap_p,
     output logic [3:0] tap_n,
     output logic       dout,
@@ -51,8 +51,8 @@ module loop_logic #(
     // in exchange every flop is the same plain cell driving from Q.
     logic [LAST:0] chain_p;
     logic [LAST:0] chain_n;
-    logic          dac2_p_q;
-    logic          dac2_n_q;
+    logic [1:0]    dac2_p_q;
+    logic [1:0]    dac2_n_q;
     logic          dout_q;
 
     always_ff @(posedge clk)
@@ -65,17 +65,17 @@ module loop_logic #(
         end
 
     // ------------------------------------------------------------------------
-    // Inner DAC and output copies of q0
+    // Inner DAC taps (q0, q1) and output copy of q0
     // ------------------------------------------------------------------------
 
     always_ff @(posedge clk)
         if (!run) begin
-            dac2_p_q <= PRESET[0];
-            dac2_n_q <= ~PRESET[0];
+            dac2_p_q <= PRESET[1:0];
+            dac2_n_q <= ~PRESET[1:0];
             dout_q   <= PRESET[0];
         end else begin
-            dac2_p_q <= cmp;
-            dac2_n_q <= ~cmp;
+            dac2_p_q <= {chain_p[0], cmp};
+            dac2_n_q <= {chain_n[0], ~cmp};
             dout_q   <= cmp;
         end
 

@@ -6,7 +6,7 @@
 
 module tb_loop_logic;
 
-    parameter int         TAP_FIRST = 0;
+    parameter int         TAP_FIRST = 1;
     parameter logic [4:0] PRESET    = 5'b01100;
     parameter int         SEED      = 7;
 
@@ -17,7 +17,8 @@ module tb_loop_logic;
     logic       pd      = 1'bx;
     logic       bias_ok = 1'bx;
     logic       cmp     = 1'bx;
-    logic       dac2_p, dac2_n, dout, run;
+    logic       dout, run;
+    logic [1:0] dac2_p, dac2_n;
     logic [3:0] tap_p, tap_n;
 
 `ifdef GATE
@@ -45,7 +46,7 @@ module tb_loop_logic;
     endtask
 
     task automatic check_outputs(input bit running, input string when);
-        logic [11:0] outputs;
+        logic [13:0] outputs;
         logic [3:0]  taps;
 
         outputs = {dac2_p, dac2_n, tap_p, tap_n, dout, run};
@@ -54,8 +55,8 @@ module tb_loop_logic;
 
         check(!$isunknown(outputs), $sformatf("unknown output %b (%s)", outputs, when));
         check(run === running, $sformatf("run %b, expected %b (%s)", run, running, when));
-        check(dac2_p === chain[0] && dout === chain[0],
-               $sformatf("dac2_p %b dout %b, expected %b (%s)", dac2_p, dout, chain[0], when));
+        check(dac2_p === chain[1:0] && dout === chain[0],
+               $sformatf("dac2_p %b dout %b, expected %b (%s)", dac2_p, dout, chain[1:0], when));
         check(tap_p === taps, $sformatf("tap_p %b, expected %b (%s)", tap_p, taps, when));
         check(dac2_n === ~dac2_p, $sformatf("dac2_n %b with dac2_p %b (%s)", dac2_n, dac2_p, when));
         check(tap_n === ~tap_p, $sformatf("tap_n %b with tap_p %b (%s)", tap_n, tap_p, when));

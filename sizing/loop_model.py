@@ -4,14 +4,19 @@
 # ----------------------------------------------------------------------------
 """Normalised loop, integrators written k/(s T):
 
-    dx1/dt = k1/T * (u - d1 - g * x2)
-    dx2/dt = k2/T * (x1 - a * d0 + f * u)
+    dx1/dt = k1/T * ((u - G d1) / (r c) - g x2 / (p c))
+    dx2/dt = k2/T * (x1 / (p c) - (a0 q0 + a1 q1) / (r c) + f u / (r c))
+    d1     = (q1 + q2 + q3 + q4) / 4
 
-u is the input over 0.6 V differential, d0 the DAC2 level (q0) and d1 the FIR
-DAC mean of four chain taps, both +/-1. The comparator samples sign(x2) on
-each rising edge, q0 takes that decision on the next edge, and each DAC level
-moves `lag` clocks after its edge (circuit delay). x1 and x2 are in units of
-0.6 V differential. Rin C1 and R2 C2 scale together by `rc`.
+u is the input over 0.6 V differential and every DAC level is +/-1. r, p
+and c are the rsil, rppd and cap_cmim factors against nominal: Rin, the DAC1
+taps, Rdac2 and Rff are rsil, Rg and R2 rppd. G is the designed DAC1 gain
+(the Rin/Rdac1 ratio). The comparator samples sign(x2) on each rising edge
+and q0 takes that decision on the next edge. DAC2 moves `lag` clocks after
+its edge and DAC1 `lag + lag1` (the rsil unit chain). x1 and x2 are the
+integrator outputs over s1 and s2 times 0.6 V differential.
+
+Every run is a batch of cases simulated side by side.
 """
 
 import argparse
@@ -24,86 +29,133 @@ import numpy as np
 STEPS = 32
 FS = 320e6
 T = 1 / FS
-CHAIN = 5
 
 
 @dataclass(frozen=True)
 class Loop:
-    k1: float = 0.14
-    k2: float = 0.0616
-    a: float = 1.5
-    g: float = 0.0182
-    f: float = 1.5
-    tap_first: int = 0
+    k1: float = 0.2865
+    k2: float = 0.2977
+    g: float = 0.0084
+    f: float = 2.708
+    a0: float = 2.047
+    a1: float = 0.382
+    dac1_gain: float = 1.0
+    lag1: float = 0.15
     preset: tuple = (0, 0, 1, 1, 0)
+    s1: float = 0.24
+    s2: float = 0.060
+
+
+@dataclass(frozen=True)
+class Case:
+    r: float = 1.0
+    p: float = 1.0
+    c: float = 1.0
+    lag: float = 0.25
     latch: int = 0
-    lag: float = 0.35
-    rc: float = 1.0
+    u: float = 0.0
+    amplitude: float = 0.0
+
+
+# ------------------------------------------------------------ passive spread
+
+RSIL = {"bcs": 0.86, "typ": 1.0, "wcs": 1.14}
+RPPD = {"bcs": 0.90, "typ": 1.0, "wcs": 1.10}
+CMIM = {"bcs": 0.9, "typ": 1.0, "wcs": 1.1}
+TEMPERATURE = {0: (0.916, 0.995), 27: (1.0, 1.0), 105: (1.242, 1.013)}
+
+
+def spread():
+    """The 81 passive cases: (label, r, p, c)."""
+    cases = []
+    for rs, r in RSIL.items():
+        for rp, p in RPPD.items():
+            for cc, c in CMIM.items():
+                for temp, (tr, tp) in TEMPERATURE.items():
+                    cases.append((f"rsil {rs} rppd {rp} cap {cc} {temp} C",
+                                  r * tr, p * tp, c))
+    return cases
 
 
 # ------------------------------------------------------------ discretisation
 
-def _propagator(loop, h):
-    """Exact ZOH step of length h (in clocks) for state [x1, x2]."""
-    k1 = loop.k1 / loop.rc
-    k2 = loop.k2 / loop.rc
-    a_matrix = np.array([[0.0, -k1 * loop.g], [k2, 0.0]])
-    b_matrix = np.array([[k1, -k1, 0.0], [k2 * loop.f, 0.0, -k2 * loop.a]])
-    phi = np.eye(2)
-    gamma = np.eye(2) * h
-    term = np.eye(2)
-    for n in range(1, 20):
-        term = term @ a_matrix * h / n
-        phi = phi + term
-        gamma = gamma + term * h / (n + 1)
-    return phi, gamma @ b_matrix
+def _propagators(loop, cases, h):
+    """Exact zero-order-hold step of h clocks for every case.
 
-
-def simulate(loop, u, clocks):
-    """Run the loop for `clocks` clocks from the PD preset.
-
-    u is a scalar or an array of clocks * STEPS input samples. Returns the q0
-    bit of every clock and the peaks of |x1| and |x2|.
+    Inputs are u, the DAC1 level d1 and the inner DAC level a0 q0 + a1 q1.
     """
-    if np.isscalar(u):
-        u = np.full(clocks * STEPS, float(u))
-    u = np.asarray(u, dtype=float).tolist()
-    (p11, p12), (p21, p22) = _propagator(loop, 1.0 / STEPS)[0].tolist()
-    gamma = _propagator(loop, 1.0 / STEPS)[1].tolist()
-    (gu1, gd11, gd01), (gu2, gd12, gd02) = gamma
-    delay_steps = int(round(loop.lag * STEPS))
-    if not 0 <= delay_steps < STEPS:
-        raise ValueError("lag must lie in [0, 1) clock")
+    n = len(cases)
+    r = np.array([case.r for case in cases])
+    p = np.array([case.p for case in cases])
+    c = np.array([case.c for case in cases])
+    a = np.zeros((n, 2, 2))
+    a[:, 0, 1] = -loop.k1 * loop.g / (p * c)
+    a[:, 1, 0] = loop.k2 / (p * c)
+    b = np.zeros((n, 2, 3))
+    b[:, 0, 0] = loop.k1 / (r * c)
+    b[:, 1, 0] = loop.k2 * loop.f / (r * c)
+    b[:, 0, 1] = -loop.k1 * loop.dac1_gain / (r * c)
+    b[:, 1, 2] = -loop.k2 / (r * c)
+    phi = np.broadcast_to(np.eye(2), (n, 2, 2)).copy()
+    gamma = phi * h
+    term = phi.copy()
+    for k in range(1, 20):
+        term = term @ a * (h / k)
+        phi = phi + term
+        gamma = gamma + term * (h / (k + 1))
+    return phi, gamma @ b
 
-    chain = [2.0 * bit - 1.0 for bit in loop.preset]
-    first = loop.tap_first
-    latch = decision = 2.0 * loop.latch - 1.0
-    old0, old1 = chain[0], sum(chain[first:first + 4]) / 4
-    x1 = x2 = 0.0
-    peak1 = peak2 = 0.0
-    bits = np.zeros(clocks, dtype=np.int8)
+
+def simulate(loop, cases, clocks, shape=None):
+    """Run every case for `clocks` clocks from the PD preset.
+
+    The input of a case is u + amplitude * shape, where shape holds
+    clocks * STEPS samples. Returns the q0 bits (cases by clocks) and the
+    peaks of |x1| and |x2| of each case.
+    """
+    n = len(cases)
+    phi, gamma = _propagators(loop, cases, 1.0 / STEPS)
+    delay2 = np.array([int(round(case.lag * STEPS)) for case in cases])
+    delay1 = np.array([int(round((case.lag + loop.lag1) * STEPS)) for case in cases])
+    if delay2.min() < 0 or delay1.max() >= STEPS:
+        raise ValueError("lag and lag + lag1 must lie in [0, 1) clock")
+    level = np.array([case.u for case in cases])
+    amplitude = np.array([case.amplitude for case in cases])
+    if shape is None:
+        shape = np.zeros(clocks * STEPS)
+    if len(shape) < clocks * STEPS:
+        raise ValueError("input shape shorter than the run")
+
+    chain = np.tile(2.0 * np.array(loop.preset, dtype=float) - 1.0, (n, 1))
+    latch = 2.0 * np.array([case.latch for case in cases], dtype=float) - 1.0
+    decision = latch.copy()
+    old_inner = loop.a0 * chain[:, 0] + loop.a1 * chain[:, 1]
+    old_fir = chain[:, 1:5].mean(axis=1)
+    x1 = np.zeros(n)
+    x2 = np.zeros(n)
+    peak1 = np.zeros(n)
+    peak2 = np.zeros(n)
+    bits = np.zeros((n, clocks), dtype=np.int8)
+    p11, p12, p21, p22 = phi[:, 0, 0], phi[:, 0, 1], phi[:, 1, 0], phi[:, 1, 1]
+    g1, g2 = gamma[:, 0, :], gamma[:, 1, :]
     for clock in range(clocks):
         if clock > 0:
-            chain = [latch] + chain[:-1]
+            chain = np.column_stack([latch, chain[:, :-1]])
             latch = decision
-        new0, new1 = chain[0], sum(chain[first:first + 4]) / 4
-        bits[clock] = chain[0] > 0
+        new_inner = loop.a0 * chain[:, 0] + loop.a1 * chain[:, 1]
+        new_fir = chain[:, 1:5].mean(axis=1)
+        bits[:, clock] = chain[:, 0] > 0
         base = clock * STEPS
         for step in range(STEPS):
-            if step < delay_steps:
-                d0, d1 = old0, old1
-            else:
-                d0, d1 = new0, new1
-            drive = u[base + step]
-            x1, x2 = (p11 * x1 + p12 * x2 + gu1 * drive + gd11 * d1 + gd01 * d0,
-                      p21 * x1 + p22 * x2 + gu2 * drive + gd12 * d1 + gd02 * d0)
-            if abs(x1) > peak1:
-                peak1 = abs(x1)
-            if abs(x2) > peak2:
-                peak2 = abs(x2)
-        # comparator samples at the next rising edge
-        decision = 1.0 if x2 >= 0 else -1.0
-        old0, old1 = new0, new1
+            inner = np.where(step < delay2, old_inner, new_inner)
+            fir = np.where(step < delay1, old_fir, new_fir)
+            drive = level + amplitude * shape[base + step]
+            x1, x2 = (p11 * x1 + p12 * x2 + g1[:, 0] * drive + g1[:, 1] * fir + g1[:, 2] * inner,
+                      p21 * x1 + p22 * x2 + g2[:, 0] * drive + g2[:, 1] * fir + g2[:, 2] * inner)
+            np.maximum(peak1, np.abs(x1), out=peak1)
+            np.maximum(peak2, np.abs(x2), out=peak2)
+        decision = np.where(x2 >= 0, 1.0, -1.0)
+        old_inner, old_fir = new_inner, new_fir
     return bits, peak1, peak2
 
 
@@ -142,115 +194,197 @@ def sndr_db(bits, bin_in, band_hz=2e6):
     return 10 * math.log10(signal / noise)
 
 
-def sine_input(amplitude, bin_in, clocks):
+def sine_shape(bin_in, clocks):
     t = np.arange(clocks * STEPS) / STEPS
-    return amplitude * np.sin(2 * np.pi * bin_in * t / clocks)
+    return np.sin(2 * np.pi * bin_in * t / clocks)
 
 
 # ------------------------------------------------------------ gates
 
-LAGS = np.round(np.arange(0.1, 0.601, 0.05), 3)
-RC_SPREAD = (0.71, 1.0, 1.56)
+IDLE_LAGS = np.round(np.arange(0.05, 0.401, 0.05), 3)
 IDLE_INPUTS = (0.0, 10e-6 / 0.6, -10e-6 / 0.6)
+IDLE_CLOCKS = 700
+IDLE_START = 100
+SNDR_LAGS = (0.15, 0.35)
 SNDR_CLOCKS = 16384
 SNDR_BIN = 29
+SNDR_AMPLITUDE = 0.5
 DC_POINTS = (-0.45 / 0.6, 0.45 / 0.6)
 DC_CLOCKS = 3000
+NOMINAL_LAG = 0.25
 
-IDLE_CLOCKS_MIN = 100
-SNDR_NOMINAL_MIN = 64.0
-SNDR_EXTREME_MIN = 60.0
-DC_ERROR_MAX_PCT = 0.1
+SNDR_MIN = 60.0
+DC_ERROR_MAX_PCT = 0.25
 SWING_MAX_V = 0.2
 
 
-def _idle_case(args):
-    loop, rc, lag, u, latch = args
-    trial = replace(loop, rc=rc, lag=float(lag), latch=latch)
-    bits, _, _ = simulate(trial, u, 700)
-    return (rc, float(lag), u * 0.6, latch), idle_ok(bits, IDLE_CLOCKS_MIN)
+def _chunks(cases, size):
+    for start in range(0, len(cases), size):
+        yield cases[start:start + size]
 
 
-def _sndr_case(args):
-    loop, rc = args
-    u = sine_input(0.5, SNDR_BIN, SNDR_CLOCKS)
-    bits, _, _ = simulate(replace(loop, rc=rc), u, SNDR_CLOCKS)
-    return rc, sndr_db(bits, SNDR_BIN)
+def _map(function, batches, pool):
+    if pool is None:
+        return [function(batch) for batch in batches]
+    return pool.map(function, batches)
 
 
-def gate_idle(loop, pool=map):
-    """Cases from the PD preset, both first comparator decisions."""
-    cases = [(loop, rc, lag, u, latch) for rc in RC_SPREAD for lag in LAGS
+class _IdleBatch:
+    def __init__(self, loop):
+        self.loop = loop
+
+    def __call__(self, cases):
+        bits, _, _ = simulate(self.loop, cases, IDLE_CLOCKS)
+        return [idle_ok(row, IDLE_START) for row in bits]
+
+
+def gate_idle(loop, pool=None):
+    """Every passive case and lag from the PD preset, both first decisions."""
+    cases = [(label, Case(r=r, p=p, c=c, lag=float(lag), latch=latch, u=u))
+             for label, r, p, c in spread() for lag in IDLE_LAGS
              for u in IDLE_INPUTS for latch in (0, 1)]
-    return [case for case, ok in pool(_idle_case, cases) if not ok], len(cases)
+    results = _map(_IdleBatch(loop), list(_chunks([case for _, case in cases], 500)), pool)
+    flags = [flag for batch in results for flag in batch]
+    fails = [(label, case) for (label, case), ok in zip(cases, flags) if not ok]
+    return fails, len(cases)
 
 
-def gate_sndr(loop, pool=map):
-    return dict(pool(_sndr_case, [(loop, rc) for rc in RC_SPREAD]))
+class _SndrBatch:
+    def __init__(self, loop):
+        self.loop = loop
+
+    def __call__(self, cases):
+        shape = sine_shape(SNDR_BIN, SNDR_CLOCKS)
+        bits, peak1, peak2 = simulate(self.loop, cases, SNDR_CLOCKS, shape)
+        return [(sndr_db(row, SNDR_BIN), p1, p2) for row, p1, p2 in zip(bits, peak1, peak2)]
 
 
-def gate_dc(loop):
-    codes, peaks1, peaks2 = [], [], []
-    for u in DC_POINTS:
-        bits, p1, p2 = simulate(loop, u, DC_CLOCKS)
-        codes.append(sinc2_code(bits))
-        peaks1.append(p1)
-        peaks2.append(p2)
-    errors = [abs(c - v) * 100 for c, v in zip(codes, DC_POINTS)]
-    swing = sine_input(10 ** (-1 / 20), SNDR_BIN, 4096)
-    _, q1, q2 = simulate(loop, swing, 4096)
-    # one unit is 0.6 V differential, so 0.3 V a side
-    side1 = max(peaks1 + [q1]) * 0.3
-    side2 = max(peaks2 + [q2]) * 0.3
-    return codes, max(errors), side1, side2
+def gate_sndr(loop, pool=None, lags=SNDR_LAGS):
+    """SNDR at -6 dBFS for every passive case at each lag; also the nominal."""
+    labels, cases = [], []
+    for label, r, p, c in [("nominal", 1.0, 1.0, 1.0)] + spread():
+        for lag in lags:
+            labels.append((label, lag))
+            cases.append(Case(r=r, p=p, c=c, lag=lag, amplitude=SNDR_AMPLITUDE))
+    results = _map(_SndrBatch(loop), list(_chunks(cases, 28)), pool)
+    flat = [item for batch in results for item in batch]
+    return dict(zip(labels, flat))
+
+
+class _DcBatch:
+    def __init__(self, loop):
+        self.loop = loop
+
+    def __call__(self, cases):
+        bits, peak1, peak2 = simulate(self.loop, cases, DC_CLOCKS)
+        return [(sinc2_code(row), p1, p2) for row, p1, p2 in zip(bits, peak1, peak2)]
+
+
+def gate_dc(loop, pool=None, lags=SNDR_LAGS):
+    """Codes at +/-0.45 V for every passive case at each lag."""
+    labels, cases = [], []
+    for label, r, p, c in [("nominal", 1.0, 1.0, 1.0)] + spread():
+        for lag in lags:
+            for u in DC_POINTS:
+                labels.append((label, lag, u))
+                cases.append(Case(r=r, p=p, c=c, lag=lag, u=u))
+    results = _map(_DcBatch(loop), list(_chunks(cases, 60)), pool)
+    flat = [item for batch in results for item in batch]
+    return dict(zip(labels, flat))
+
+
+def gain_correction(loop):
+    """DAC1 gain that zeroes the nominal code error at +/-0.45 V."""
+    cases = [Case(lag=NOMINAL_LAG, u=u) for u in DC_POINTS]
+    trial = replace(loop, dac1_gain=1.0)
+    for _ in range(3):
+        bits, _, _ = simulate(trial, cases, DC_CLOCKS)
+        codes = [sinc2_code(row) for row in bits]
+        slope = (codes[1] - codes[0]) / (DC_POINTS[1] - DC_POINTS[0])
+        trial = replace(trial, dac1_gain=trial.dac1_gain * slope)
+    return trial.dac1_gain
+
+
+# ------------------------------------------------------------ idle window
+
+WINDOW_INPUTS_UV = (2, 5, 10, 20, 40, 70, 100, 150, 200, 300, 400, 600, 800, 1000)
+
+
+def idle_window(loop, pool=None):
+    """Largest input (uV) below which every grid point keeps runs of 4, per lag."""
+    cases = [Case(lag=float(lag), u=sign * uv * 1e-6 / 0.6, latch=latch)
+             for lag in IDLE_LAGS for uv in WINDOW_INPUTS_UV for sign in (1, -1)
+             for latch in (0, 1)]
+    results = _map(_IdleBatch(loop), list(_chunks(cases, 500)), pool)
+    flags = [flag for batch in results for flag in batch]
+    window = {}
+    per_lag = len(WINDOW_INPUTS_UV) * 4
+    for index, lag in enumerate(IDLE_LAGS):
+        block = flags[index * per_lag:(index + 1) * per_lag]
+        largest = 0
+        for point, uv in enumerate(WINDOW_INPUTS_UV):
+            if all(block[point * 4:(point + 1) * 4]):
+                largest = uv
+            else:
+                break
+        window[float(lag)] = largest
+    return window
 
 
 # ------------------------------------------------------------ recovery study
 
 RECOVERY_LEVELS = (-1.2, -0.75, 0.75, 1.2)
+RECOVERY_START = 150
 RECOVERY_HOLD = 203
 RECOVERY_CLOCKS = 3000
 
 
-def _recovery_case(args):
-    """Zero input, a held level from clock 150, then zero again."""
-    loop, rc, lag, level = args
-    trial = replace(loop, rc=rc, lag=float(lag))
-    start = 150
-    clocks = start + RECOVERY_HOLD + RECOVERY_CLOCKS
-    u = np.zeros(clocks * STEPS)
-    u[start * STEPS:(start + RECOVERY_HOLD) * STEPS] = level
-    bits, _, _ = simulate(trial, u, clocks)
-    runs = run_lengths(bits[-300:])[1:-1]
-    return (rc, round(float(lag), 2), level), sorted(set(runs.tolist()))
+class _RecoveryBatch:
+    def __init__(self, loop):
+        self.loop = loop
+
+    def __call__(self, cases):
+        clocks = RECOVERY_START + RECOVERY_HOLD + RECOVERY_CLOCKS
+        shape = np.zeros(clocks * STEPS)
+        shape[RECOVERY_START * STEPS:(RECOVERY_START + RECOVERY_HOLD) * STEPS] = 1.0
+        bits, _, _ = simulate(self.loop, cases, clocks, shape)
+        return [sorted(set(run_lengths(row[-300:])[1:-1].tolist())) for row in bits]
 
 
-def recovery(loop, pool=map):
-    """Cases whose last 300 clocks hold runs other than 4."""
-    cases = [(loop, rc, lag, level) for rc in RC_SPREAD for lag in LAGS
-             for level in RECOVERY_LEVELS]
-    results = list(pool(_recovery_case, cases))
-    return [(case, runs) for case, runs in results if runs != [4]], len(cases)
+def recovery(loop, pool=None):
+    """Runs in the last 300 clocks after a held level, for every case."""
+    labels, cases = [], []
+    for label, r, p, c in spread():
+        for lag in IDLE_LAGS:
+            for level in RECOVERY_LEVELS:
+                labels.append((label, float(lag), level))
+                cases.append(Case(r=r, p=p, c=c, lag=float(lag), amplitude=level))
+    results = _map(_RecoveryBatch(loop), list(_chunks(cases, 300)), pool)
+    flat = [item for batch in results for item in batch]
+    return list(zip(labels, flat))
 
 
 # ------------------------------------------------------------ components
 
-def components(loop, rin=3000.0, r2=50e3, source=25.0):
-    """Per-side resistor and capacitor values of the chosen loop."""
-    c1 = T / loop.k1 / rin
-    c2 = T / loop.k2 / r2
-    rff = r2 / loop.f
+# four rsil units, and the 25 ohm source, which also carries the Rff current
+RIN = 5946.0 + 25.0 * (1 + 5946.0 / 16058.0)
+C2 = 4e-12
+
+
+def components(loop, rin=RIN, c2=C2):
+    """Per-side resistor and capacitor values of the scaled loop."""
+    c1 = T / (loop.s1 * loop.k1) / rin
+    r2 = T * loop.s1 / (loop.s2 * loop.k2) / c2
     return {
-        "Rin (effective)": rin,
-        "Rin (drawn)": rin - source * (1 + rin / rff),
-        "4 Rdac1 (unit)": 4 * rin,
+        "Rin": rin,
+        "DAC1 tap (4 Rin / G)": 4 * rin / loop.dac1_gain,
         "C1": c1,
-        "Rg": rin / loop.g,
+        "Rg": rin * loop.s2 / loop.g,
         "R2": r2,
         "C2": c2,
-        "Rdac2": r2 / loop.a,
-        "Rff (effective)": rff,
-        "Rff (drawn)": rff - source * (1 + rff / rin),
+        "Rdac2 q0": T / (loop.s2 * loop.k2 * loop.a0) / c2,
+        "Rdac2 q1": T / (loop.s2 * loop.k2 * loop.a1) / c2,
+        "Rff": T / (loop.s2 * loop.k2 * loop.f) / c2,
         "resonator zero": math.sqrt(loop.g * loop.k1 * loop.k2) / (2 * math.pi * T),
     }
 
@@ -263,57 +397,112 @@ def _unit(name, value):
     return f"{value / 1e3:.3f} kohm"
 
 
+# ------------------------------------------------------------ table
+
+def _worst(items, key):
+    return min(items, key=key) if items else None
+
+
 def write_table(loop, path, processes):
     from multiprocessing import Pool
 
+    gain = gain_correction(loop)
+    loop = replace(loop, dac1_gain=gain)
     with Pool(processes) as pool:
-        idle_fails, idle_count = gate_idle(loop, pool.imap)
-        sndr = gate_sndr(loop, pool.imap)
-    codes, dc_error, side1, side2 = gate_dc(loop)
+        idle_fails, idle_count = gate_idle(loop, pool)
+        sndr = gate_sndr(loop, pool)
+        dc = gate_dc(loop, pool)
+        window = idle_window(loop, pool)
+        stuck = recovery(loop, pool)
+
     verdict = {True: "met", False: "not met"}
+    spread_sndr = {key: value for key, value in sndr.items() if key[0] != "nominal"}
+    worst_sndr = {lag: min((value[0], key[0]) for key, value in spread_sndr.items()
+                           if key[1] == lag) for lag in SNDR_LAGS}
+    errors = {}
+    for (label, lag, u), (code, _, _) in dc.items():
+        errors[(label, lag, u)] = abs(code - u) * 100
+    spread_errors = {key: value for key, value in errors.items() if key[0] != "nominal"}
+    worst_dc = max((value, key) for key, value in spread_errors.items())
+    peak1 = max(value[1] for value in list(dc.values()) + list(sndr.values()))
+    peak2 = max(value[2] for value in list(dc.values()) + list(sndr.values()))
+    side1 = peak1 * loop.s1 * 0.3
+    side2 = peak2 * loop.s2 * 0.3
+
     rows = [
-        ("runs of 4 within 100 clocks of the preset",
-         f"0 of {idle_count} cases fail", f"{len(idle_fails)} of {idle_count} fail",
-         verdict[not idle_fails]),
-        ("SNDR at -6 dBFS, nominal R C", f">= {SNDR_NOMINAL_MIN:.0f} dB",
-         f"{sndr[1.0]:.1f} dB", verdict[sndr[1.0] >= SNDR_NOMINAL_MIN]),
-        ("SNDR at -6 dBFS, R C 0.71", f">= {SNDR_EXTREME_MIN:.0f} dB",
-         f"{sndr[0.71]:.1f} dB", verdict[sndr[0.71] >= SNDR_EXTREME_MIN]),
-        ("SNDR at -6 dBFS, R C 1.56", f">= {SNDR_EXTREME_MIN:.0f} dB",
-         f"{sndr[1.56]:.1f} dB", verdict[sndr[1.56] >= SNDR_EXTREME_MIN]),
-        ("DC code error at +/-0.45 V", f"<= {DC_ERROR_MAX_PCT} % FS",
-         f"{dc_error:.3f} % FS", verdict[dc_error <= DC_ERROR_MAX_PCT]),
-        ("integrator 1 peak, a side", f"<= {SWING_MAX_V} V", f"{side1:.3f} V",
+        ("runs of exactly 4 from the PD preset", f"0 of {idle_count} cases fail",
+         f"{len(idle_fails)} of {idle_count} fail", verdict[not idle_fails]),
+    ]
+    for lag in SNDR_LAGS:
+        value, label = worst_sndr[lag]
+        rows.append((f"SNDR at -6 dBFS, lag {lag} T, worst of 81 cases",
+                     f">= {SNDR_MIN:.0f} dB", f"{value:.1f} dB ({label})",
+                     verdict[value >= SNDR_MIN]))
+        rows.append((f"SNDR at -6 dBFS, lag {lag} T, nominal passives", "recorded",
+                     f"{sndr[('nominal', lag)][0]:.1f} dB", "recorded"))
+    rows += [
+        ("DC code error at +/-0.45 V after the gain correction, worst case",
+         f"<= {DC_ERROR_MAX_PCT} % FS",
+         f"{worst_dc[0]:.3f} % FS ({worst_dc[1][0]}, lag {worst_dc[1][1]} T)",
+         verdict[worst_dc[0] <= DC_ERROR_MAX_PCT]),
+        ("integrator 1 peak, a side, worst case", f"<= {SWING_MAX_V} V", f"{side1:.3f} V",
          verdict[side1 <= SWING_MAX_V]),
-        ("integrator 2 peak, a side", f"<= {SWING_MAX_V} V", f"{side2:.3f} V",
+        ("integrator 2 peak, a side, worst case", f"<= {SWING_MAX_V} V", f"{side2:.3f} V",
          verdict[side2 <= SWING_MAX_V]),
     ]
+
+    stuck_counts = {}
+    for (label, lag, level), runs in stuck:
+        key = abs(level) * 0.6
+        stuck_counts.setdefault(key, [0, 0])
+        stuck_counts[key][1] += 1
+        if runs != [4]:
+            stuck_counts[key][0] += 1
+
     lines = [
         "<!-- generated by sizing/loop_model.py --table; do not edit -->",
         "",
         "# Loop model gates",
         "",
-        "The ideal time-step loop model (32 steps a clock) gives the following "
-        "figures for the chosen coefficients. Idle cases sweep the extra lag from "
-        "0.1 to 0.6 T in steps of 0.05 T, R C at 0.71, 1.0 and 1.56 times nominal, "
-        "inputs of 0 and +/-10 uV, and both first comparator decisions.",
+        "The ideal time-step loop model (32 steps a clock, ideal integrators, comparator "
+        "and DAC levels) gives the following figures for the chosen coefficients. "
+        "The passive spread is 81 cases: rsil, rppd and cap_cmim each at bcs, typ and "
+        "wcs, crossed, at 0, 27 and 105 C. Idle cases sweep the extra lag from 0.05 to "
+        "0.40 T, inputs of 0 and +/-10 uV, and both first comparator decisions. SNDR "
+        f"uses a {SNDR_CLOCKS}-clock coherent record, and DC codes are sinc2 averages "
+        f"of the last 512 of {DC_CLOCKS} clocks.",
+        "",
+        "The coefficients are listed below. G is the designed DAC1 gain, the Rin/Rdac1 "
+        f"ratio that zeroes the nominal code error at lag {NOMINAL_LAG} T.",
         "",
         "| coefficient | value |",
         "|---|---|",
     ]
-    for name in ("k1", "k2", "a", "g", "f", "tap_first", "preset", "lag"):
+    for name in ("k1", "k2", "g", "f", "a0", "a1", "lag1", "preset", "s1", "s2"):
         lines.append(f"| {name} | {getattr(loop, name)} |")
+    lines.append(f"| G | {loop.dac1_gain:.5f} |")
     lines += ["", "The gates are met or not as follows.", "",
               "| gate | limit | model | verdict |", "|---|---|---|---|"]
     lines += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in rows]
-    lines += ["", "The DC codes at -0.45 and +0.45 V are "
-              f"{codes[0]:.5f} and {codes[1]:.5f} (ideal -0.75 and +0.75).",
-              "", "The coefficients give these component values per side.", "",
+    lines += ["", "The idle window is the largest DC input, on the grid "
+              f"{', '.join(str(v) for v in WINDOW_INPUTS_UV)} uV, at which every smaller "
+              "grid point keeps runs of exactly 4 from the preset at nominal passives.",
+              "", "| lag (T) | idle window (uV) |", "|---|---|"]
+    lines += [f"| {lag:.2f} | {uv} |" for lag, uv in window.items()]
+    lines += ["", f"After a held input ({RECOVERY_HOLD} clocks) and {RECOVERY_CLOCKS} clocks "
+              "at zero input, these cases still hold runs other than 4 in their last "
+              "300 clocks (every passive case and idle lag, both signs).", "",
+              "| held input | cases out of fs/8 |", "|---|---|"]
+    for level in sorted(stuck_counts):
+        count, total = stuck_counts[level]
+        lines.append(f"| +/-{level:.2f} V | {count} of {total} |")
+    lines += ["", "The scaled coefficients give these component values per side.", "",
               "| component | value |", "|---|---|"]
     lines += [f"| {k} | {_unit(k, v)} |" for k, v in components(loop).items()]
     if idle_fails:
-        lines += ["", "Failing idle cases (R C, lag, input V, first decision):", ""]
-        lines += [f"- {case}" for case in idle_fails]
+        lines += ["", "Failing idle cases (passives, lag, input, first decision):", ""]
+        lines += [f"- {label}, lag {case.lag} T, {case.u * 0.6 * 1e6:+.0f} uV, "
+                  f"latch {case.latch}" for label, case in idle_fails[:40]]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return rows
@@ -327,20 +516,22 @@ def main(argv=None):
                         help="print the cases that stay out of fs/8 after a held input")
     args = parser.parse_args(argv)
     loop = Loop()
-    if args.recovery:
-        fails, count = recovery(loop)
-        print(f"recovery_failures = {len(fails)} of {count}")
-        for (rc, lag, level), runs in fails:
-            print(f"  rc {rc:4.2f}  lag {lag:4.2f}  level {level * 0.6:+.2f} V  runs {runs}")
-        return 0
     if args.table:
         for row in write_table(loop, args.table, args.processes):
             print(" | ".join(row))
         return 0
+    loop = replace(loop, dac1_gain=gain_correction(loop))
+    print(f"dac1_gain = {loop.dac1_gain:.5f}")
+    if args.recovery:
+        for (label, lag, level), runs in recovery(loop):
+            if runs != [4]:
+                print(f"  {label}  lag {lag:4.2f}  level {level * 0.6:+.2f} V  runs {runs}")
+        return 0
     fails, count = gate_idle(loop)
-    print(f"idle_failures = {len(fails)}")
-    for rc, value in gate_sndr(loop).items():
-        print(f"sndr_db_rc{rc} = {value:.2f}")
+    print(f"idle_failures = {len(fails)} of {count}")
+    for key, value in gate_sndr(loop, lags=(NOMINAL_LAG,)).items():
+        if key[0] == "nominal":
+            print(f"sndr_db_nominal = {value[0]:.2f}")
     return 0
 
 

@@ -9,13 +9,16 @@ import re
 import sys
 
 SUBCKT_PORTS = (
-    ["clk", "pd", "bias_ok", "cmp", "dac2_p", "dac2_n"]
+    ["clk", "pd", "bias_ok", "cmp"]
+    + [f"dac2_p.{i}" for i in range(2)]
+    + [f"dac2_n.{i}" for i in range(2)]
     + [f"tap_p.{i}" for i in range(4)]
     + [f"tap_n.{i}" for i in range(4)]
     + ["dout", "run", "VDD", "VSS"]
 )
 
-DAC_PAIRS = [("dac2_p", "dac2_n")] + [(f"tap_p[{i}]", f"tap_n[{i}]") for i in range(4)]
+DAC_PAIRS = ([(f"dac2_p[{i}]", f"dac2_n[{i}]") for i in range(2)]
+             + [(f"tap_p[{i}]", f"tap_n[{i}]") for i in range(4)])
 
 SUPPLY = {"VDD": "VDD", "VSS": "VSS"}
 

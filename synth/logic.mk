@@ -4,7 +4,7 @@
 #
 # Included by the top Makefile and run from the project root. Parameter
 # overrides go in LOGIC_PARAMS as plain integers, e.g.
-#   make logic LOGIC_PARAMS="TAP_FIRST=1 PRESET=6"
+#   make logic LOGIC_PARAMS="TAP_FIRST=0 PRESET=6"
 
 LOGIC_OUT      ?= build/logic
 LOGIC_PARAMS   ?=
@@ -45,9 +45,9 @@ $(LOGIC_NETLISTS) &: $(LOGIC_SOURCES)
 logic-test: $(LOGIC_OUT)/loop_logic.v
 	iverilog -g2012 -o $(LOGIC_OUT)/tb_rtl.vvp rtl/tb_loop_logic.sv rtl/loop_logic.sv
 	vvp -n $(LOGIC_OUT)/tb_rtl.vvp
-	iverilog -g2012 -Ptb_loop_logic.TAP_FIRST=1 -Ptb_loop_logic.PRESET=6 \
-	    -o $(LOGIC_OUT)/tb_rtl_tap1.vvp rtl/tb_loop_logic.sv rtl/loop_logic.sv
-	vvp -n $(LOGIC_OUT)/tb_rtl_tap1.vvp
+	iverilog -g2012 -Ptb_loop_logic.TAP_FIRST=0 -Ptb_loop_logic.PRESET=6 \
+	    -o $(LOGIC_OUT)/tb_rtl_tap0.vvp rtl/tb_loop_logic.sv rtl/loop_logic.sv
+	vvp -n $(LOGIC_OUT)/tb_rtl_tap0.vvp
 	iverilog -g2012 -DGATE $(LOGIC_TB_PARAMS) -o $(LOGIC_OUT)/tb_gate.vvp \
 	    rtl/tb_loop_logic.sv $(LOGIC_OUT)/loop_logic.v \
 	    $(LOGIC_STDCELL)/verilog/sg13g2_stdcell.v $(LOGIC_STDCELL)/verilog/sg13g2_udp.v \

@@ -2,45 +2,68 @@
 
 # Loop model gates
 
-The ideal time-step loop model (32 steps a clock) gives the following figures for the chosen coefficients. Idle cases sweep the extra lag from 0.1 to 0.6 T in steps of 0.05 T, R C at 0.71, 1.0 and 1.56 times nominal, inputs of 0 and +/-10 uV, and both first comparator decisions.
+The ideal time-step loop model (32 steps a clock, ideal integrators, comparator and DAC levels) gives the following figures for the chosen coefficients. The passive spread is 81 cases: rsil, rppd and cap_cmim each at bcs, typ and wcs, crossed, at 0, 27 and 105 C. Idle cases sweep the extra lag from 0.05 to 0.40 T, inputs of 0 and +/-10 uV, and both first comparator decisions. SNDR uses a 16384-clock coherent record, and DC codes are sinc2 averages of the last 512 of 3000 clocks.
+
+The coefficients are listed below. G is the designed DAC1 gain, the Rin/Rdac1 ratio that zeroes the nominal code error at lag 0.25 T.
 
 | coefficient | value |
 |---|---|
-| k1 | 0.14 |
-| k2 | 0.0616 |
-| a | 1.5 |
-| g | 0.0182 |
-| f | 1.5 |
-| tap_first | 0 |
+| k1 | 0.2865 |
+| k2 | 0.2977 |
+| g | 0.0084 |
+| f | 2.708 |
+| a0 | 2.047 |
+| a1 | 0.382 |
+| lag1 | 0.15 |
 | preset | (0, 0, 1, 1, 0) |
-| lag | 0.35 |
+| s1 | 0.24 |
+| s2 | 0.06 |
+| G | 0.99155 |
 
 The gates are met or not as follows.
 
 | gate | limit | model | verdict |
 |---|---|---|---|
-| runs of 4 within 100 clocks of the preset | 0 of 198 cases fail | 0 of 198 fail | met |
-| SNDR at -6 dBFS, nominal R C | >= 64 dB | 55.8 dB | not met |
-| SNDR at -6 dBFS, R C 0.71 | >= 60 dB | 58.2 dB | not met |
-| SNDR at -6 dBFS, R C 1.56 | >= 60 dB | 50.3 dB | not met |
-| DC code error at +/-0.45 V | <= 0.1 % FS | 0.210 % FS | not met |
-| integrator 1 peak, a side | <= 0.2 V | 0.188 V | met |
-| integrator 2 peak, a side | <= 0.2 V | 0.144 V | met |
+| runs of exactly 4 from the PD preset | 0 of 3888 cases fail | 0 of 3888 fail | met |
+| SNDR at -6 dBFS, lag 0.15 T, worst of 81 cases | >= 60 dB | 58.4 dB (rsil bcs rppd wcs cap wcs 0 C) | not met |
+| SNDR at -6 dBFS, lag 0.15 T, nominal passives | recorded | 64.3 dB | recorded |
+| SNDR at -6 dBFS, lag 0.35 T, worst of 81 cases | >= 60 dB | 60.0 dB (rsil bcs rppd wcs cap wcs 105 C) | not met |
+| SNDR at -6 dBFS, lag 0.35 T, nominal passives | recorded | 64.3 dB | recorded |
+| DC code error at +/-0.45 V after the gain correction, worst case | <= 0.25 % FS | 0.711 % FS (rsil wcs rppd bcs cap bcs 27 C, lag 0.35 T) | not met |
+| integrator 1 peak, a side, worst case | <= 0.2 V | 0.175 V | met |
+| integrator 2 peak, a side, worst case | <= 0.2 V | 0.192 V | met |
 
-The DC codes at -0.45 and +0.45 V are -0.74790 and 0.74799 (ideal -0.75 and +0.75).
+The idle window is the largest DC input, on the grid 2, 5, 10, 20, 40, 70, 100, 150, 200, 300, 400, 600, 800, 1000 uV, at which every smaller grid point keeps runs of exactly 4 from the preset at nominal passives.
 
-The coefficients give these component values per side.
+| lag (T) | idle window (uV) |
+|---|---|
+| 0.05 | 100 |
+| 0.10 | 100 |
+| 0.15 | 100 |
+| 0.20 | 100 |
+| 0.25 | 100 |
+| 0.30 | 100 |
+| 0.35 | 100 |
+| 0.40 | 400 |
+
+After a held input (203 clocks) and 3000 clocks at zero input, these cases still hold runs other than 4 in their last 300 clocks (every passive case and idle lag, both signs).
+
+| held input | cases out of fs/8 |
+|---|---|
+| +/-0.45 V | 432 of 1296 |
+| +/-0.72 V | 438 of 1296 |
+
+The scaled coefficients give these component values per side.
 
 | component | value |
 |---|---|
-| Rin (effective) | 3.000 kohm |
-| Rin (drawn) | 2.973 kohm |
-| 4 Rdac1 (unit) | 12.000 kohm |
-| C1 | 7.440 pF |
-| Rg | 164.835 kohm |
-| R2 | 50.000 kohm |
-| C2 | 1.015 pF |
-| Rdac2 | 33.333 kohm |
-| Rff (effective) | 33.333 kohm |
-| Rff (drawn) | 33.031 kohm |
-| resonator zero | 0.638 MHz |
+| Rin | 5.980 kohm |
+| DAC1 tap (4 Rin / G) | 24.125 kohm |
+| C1 | 7.600 pF |
+| Rg | 42.716 kohm |
+| R2 | 10.497 kohm |
+| C2 | 4.000 pF |
+| Rdac2 q0 | 21.367 kohm |
+| Rdac2 q1 | 114.498 kohm |
+| Rff | 16.151 kohm |
+| resonator zero | 1.363 MHz |

@@ -10,7 +10,7 @@ The logic runs on VDDL, a rail switched by `logic_rail`. One PMOS header gated b
 
 ## 2 Parameters
 
-The system model sets the following parameters of `loop_logic`. `make logic` takes them as plain integers in LOGIC_PARAMS (for example `LOGIC_PARAMS="TAP_FIRST=1 PRESET=6"`).
+The system model sets the following parameters of `loop_logic`. `make logic` takes them as plain integers in LOGIC_PARAMS (for example `LOGIC_PARAMS="TAP_FIRST=0 PRESET=6"`).
 
 | parameter | default | meaning |
 |---|---|---|
