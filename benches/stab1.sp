@@ -57,13 +57,14 @@ IZN     0       x1n     dc 0 ac 0
 
 * The loop cannot be opened in the extracted integrator, so its pieces run
 * here with the wiring that extraction of the drawn integrator gives (about
-* 0.33 pF on each summing node and output), all taken to ground.
-CWSUMA  suma    0       330f
-CWSUMB  sumb    0       330f
-CWXOP   xop     0       320f
-CWXON   xon     0       320f
-CWG2P   g2p     0       20f
-CWG2N   g2n     0       20f
+* 0.42 pF on each summing node, 0.40 pF on each output and 0.16 pF on each
+* compensation node), all taken to ground.
+CWSUMA  suma    0       420f
+CWSUMB  sumb    0       420f
+CWXOP   xop     0       405f
+CWXON   xon     0       405f
+CWG2P   g2p     0       160f
+CWG2N   g2n     0       160f
 CWCMC   cmc1    0       10f
 
 * ------------------------------------------------------------- next stage ---

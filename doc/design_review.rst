@@ -38,23 +38,25 @@ test in the project yet, and its row stays in ``signoff/pending``.
        of lag at ss_cold, so a half-period register lag locks into runs of 6.
      - high
      - One rising-edge chain, q0 one full clock after the decision. The loop
-       model holds runs of 4 for every extra lag from 0.1 to 0.6 T.
+       model holds runs of 4 for every extra lag from 0.05 to 0.40 T over the
+       81 passive cases.
      - Loop model lag sweep; comparator decision-time bench at 1 mV and 15 mV
        (ss_cold); ``idle`` at every corner.
    * - R3
      - Coefficients taken as c = 0.05 fs without the 2 pi give 50 to 55 dB and
        put the resonator zero at 0.17 MHz.
      - high
-     - k1 = 0.14, k2 = 0.0616, a = f = 1.5, g = 0.0182 from the loop model
-       (zero at 0.64 MHz).
-     - Loop model SNDR gates (``make model-gates``). They are not met
-       (55.8 dB nominal), see the failure note on the loop model. The
-       ``model`` bench is not built yet.
+     - k1 = 0.2865, k2 = 0.2977, g = 0.0084, f = 2.708, a0 = 2.047,
+       a1 = 0.382 from the loop model (zero at 1.36 MHz), see R12.
+     - Loop model SNDR gates (``make model-gates``): 64.3 dB at nominal
+       passives, 58.4 dB worst over the spread against the 60 dB gate (failure
+       note on the loop model over the passive spread). The ``model`` bench
+       is not built yet.
    * - R4
      - Without a feed-in, integrator 1 holds the input as DC and clips at
        +/-0.45 V.
      - high
-     - Rff feed-in into integrator 2, ratioed to the DAC2 resistor, with the
+     - Rff feed-in into integrator 2 (rsil, like the DAC2 taps), with the
        25 ohm source folded into the drawn Rin and Rff.
      - Loop model swing gate (0.19 V a side); ``dc`` bench gain error;
        integrator peaks printed by ``idle``.
@@ -87,8 +89,8 @@ test in the project yet, and its row stays in ``signoff/pending``.
      - No corner held the loop at either extreme of the R C product.
      - high
      - ss_cold takes bcs passives and ff_hot wcs passives.
-     - Every row at ss_cold and ff_hot; loop model at 0.71 and 1.56 times
-       nominal R C.
+     - Every row at ss_cold and ff_hot; loop model over the 81 passive
+       cases.
 
 2 Second review
 ===============
@@ -127,9 +129,99 @@ it.
      - The control logic presets the loop when a sustained 3/3 or 5/5
        pattern is seen. Idle runs return to zero from +/-0.45 V and from
        overload at several clock phases.
-     - Shown by the ideal loop model (``sizing/loop_model.py --recovery``):
-       after 203 clocks at +/-0.45 or +/-0.72 V, 52 of 132 cases (lag 0.1
-       to 0.6 T, R C 0.71 to 1.56 times nominal) still hold runs of 3 (lag
-       0.3 T or less) or of 5 (lag 0.5 T or more) 3000 clocks later. The
-       model does not clip its integrators, so the overload case is only
-       approximated. The fix and the transistor runs are not built yet.
+     - Shown by the ideal loop model (Loop model gates, recovery table):
+       after 203 clocks at +/-0.45 V, 432 of 1296 cases (81 passive cases,
+       lag 0.05 to 0.40 T), and after +/-0.72 V 438 of 1296, still hold runs
+       other than 4 3000 clocks later. The model does not clip its
+       integrators, so the overload case is only approximated. The fix and
+       the transistor runs are not built yet.
+
+3 Review of the first cut
+=========================
+
+The first cut was read as netlists and run as CI runs it, and its loop was
+studied with idealised loop models over the passive spread. The fixes below
+are in the loop, the circuits, the benches and the layout of this version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R12
+     - With every integrator 2 resistor in rppd the in-band gain follows
+       Rin C1 (0.71 to 1.56 times nominal), and the ideal loop gives 50.3 dB
+       at 1.56.
+     - high
+     - Rdac2 (two taps, q0 and q1) and Rff in rsil, R2 in rppd, so the
+       in-band gain follows C1 R2. DAC1 on q1 to q4.
+     - Loop model over 81 passive cases (``make model-gates``): every figure
+       is independent of rsil; 64.3 dB nominal, 58.4 dB worst case at lag
+       0.15 T against the 60 dB gate, which stays not met. The ``model``
+       bench is not built yet.
+   * - R13
+     - The resonator's DC error g x2avg spreads with rsil and passes the 1%
+       rows.
+     - high
+     - Rg in rppd, and the gain correction in the Rin/Rdac1 ratio (the DAC1
+       trim piece of each tap).
+     - Loop model DC gate: the error no longer depends on rsil, but it moves
+       with rppd and cap_cmim by 0.5 to 0.9%, so the 0.25% gate is not met
+       (failure note). ``dc`` at every corner.
+   * - R14
+     - Fast transistors with bcs passives at 0 C give under 0.09 T of lag
+       with the shortest time constants.
+     - medium
+     - Loop gates from 0.05 T of lag; crossing runs with fast transistors
+       and bcs passives.
+     - Loop model idle gate (0 of 3888 fail); ``make crossings`` at
+       ff_cold_bcs, recorded in Crossing runs.
+   * - R15
+     - 1.6 s of CPU a clock, twice the plan, fills eight cores for 28 minutes.
+     - medium
+     - See R18.
+     - CI's bench-time report.
+   * - R16
+     - Runs stay exactly 4 only within tens to hundreds of microvolts of
+       input, so a detector that waits for runs of 4 never raises READY.
+     - high
+     - READY a fixed count after release while the output oscillates, re-arm
+       only on a sustained 3/3 or 5/5 or a stuck output. The model reports
+       the idle window at each lag.
+     - Idle window in Loop model gates (100 to 400 uV). The logic bench is
+       not built yet.
+   * - R17
+     - The reference current drops 0.56 to 0.83% over the 10 ohm pin sources.
+     - high
+     - DAC1 taps of 24.1 kohm and DAC2 taps of 21.4 and 114.5 kohm halve the
+       reference current; the nominal drops go into the Rin/Rdac1 ratio.
+     - ``dc`` at every corner on the extracted integrator.
+   * - R18
+     - Fifteen whole-circuit runs need more CPU than eight cores give in
+       30 minutes, and a slower machine passed the time limits.
+     - high
+     - A CPU budget a clock for the whole-circuit netlist, each bench's
+       time limit at least twice its measured time, and stopped runs shown
+       as stopped.
+     - CI's bench-time report.
+   * - R19
+     - The comparator's offset reaches the input through Rg, and an offset
+       bench with the comparator after integrator 1 cannot see it.
+     - high
+     - The offset bench finds the comparator's threshold on X2 and then the
+       input that balances integrator 1 with X2 held there. The comparator
+       input pair is 12 um2 a side (2.9 mV sigma).
+     - ``offset`` bench, 30 samples, on the schematic and on the extracted
+       integrator.
+   * - R20
+     - A schematic with one rsil a tap and a layout of units disagree on the
+       loop's timing.
+     - medium
+     - The schematic holds the drawn unit chain (16 units and a trim a
+       tap), and the loop model carries a DAC1 chain lag (0.15 T).
+     - LVS of the drawn integrator against the schematic; loop model lag
+       sweep.

@@ -47,12 +47,10 @@ CUT_SIZE = {VIA1: 0.19, VIA2: 0.19, VIA3: 0.19, VIA4: 0.19, TOPVIA1: 0.42}
 PAD_SIZE = {METAL1: 0.29, METAL2: 0.40, METAL3: 0.40, METAL4: 0.40, METAL5: 0.62, TOPMETAL1: 1.64}
 BUS_END = {METAL5: 0.25, TOPMETAL1: 0.70}
 
-# Channel order from the devices up. The summing nodes come first, so their
-# stubs are short and equal, with a VSS shield between them. The outputs are
-# kept apart by the other nets, each beside the stage-2 gate that moves with it.
-TRACKS_FIRST = ("SUMA", "VSS", "SUMB")
-TRACKS_MIDDLE = ("G2P", "OUTN")
-TRACKS_LAST = ("OUTP", "G2N")
+# Differential pairs. Both nets of a pair get tracks of the same span between
+# VSS shields, nearest the devices, and neighbouring trunks with a shield
+# between them. The two sides then see the same wiring.
+PAIRS = (("SUMA", "SUMB"), ("OUTN", "OUTP"), ("G2P", "G2N"), ("ZP", "ZN"))
 
 # ---------------------------------------------------------------- spacing ---
 
@@ -204,8 +202,11 @@ class Canvas:
             if level > first:
                 self.square(STACK[level], x, y, PAD_SIZE[STACK[level]])
 
-    def place(self, cell, x, y, rotation=0.0):
-        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation))
+    def place(self, cell, x, y, rotation=0.0, mirror=False):
+        # x_reflection turned by 180 degrees mirrors left to right
+        if mirror:
+            rotation += math.pi
+        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation, x_reflection=mirror))
 
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LABEL_TYPE))
@@ -291,8 +292,8 @@ def resistor_item(kit, device):
     return Item(x1 + 0.4, y0, y1, draw, pins, device.name)
 
 
-def cap_item(kit, device):
-    # top plate out to the right, bottom plate to the left
+def cap_item(kit, device, flip=False):
+    # top plate out to the right, bottom plate to the left, or the other way round when flipped
     side = device.um("w")
     cell = kit.cell("cmim", w=um_text(side), l=um_text(device.um("l")))
     (x0, y0), (x1, y1) = cell.bounding_box()
@@ -300,16 +301,20 @@ def cap_item(kit, device):
     top_x = x1 + 0.21 + PAD_SIZE[METAL5] / 2 + 0.30
     bottom_x = x0 - 0.80
     left = bottom_x - 0.60
-    pins = [Pin(device.nets[0], top_x - left, middle, TOPMETAL1),
-            Pin(device.nets[1], bottom_x - left, middle, METAL5)]
+    width = top_x + 0.82 - left
+
+    def across(u):
+        return width - u if flip else u
+
+    pins = [Pin(device.nets[0], across(top_x - left), middle, TOPMETAL1),
+            Pin(device.nets[1], across(bottom_x - left), middle, METAL5)]
 
     def draw(canvas, x, y):
-        origin = x - left
-        canvas.place(cell, origin, y)
-        canvas.rect(TOPMETAL1, origin + x1 - 2.0, y + middle - 0.82, origin + top_x + 0.82, y + middle + 0.82)
-        canvas.rect(METAL5, origin + left + 0.2, y + middle - 0.5, origin + x0 + 0.1, y + middle + 0.5)
+        canvas.place(cell, x + across(-left), y, mirror=flip)
+        canvas.rect(TOPMETAL1, x + across(x1 - 2.0 - left), y + middle - 0.82, x + across(top_x + 0.82 - left), y + middle + 0.82)
+        canvas.rect(METAL5, x + across(0.2), y + middle - 0.5, x + across(x0 + 0.1 - left), y + middle + 0.5)
 
-    return Item(top_x + 0.82 - left, y0, y1, draw, pins, device.name)
+    return Item(width, y0, y1, draw, pins, device.name)
 
 
 def tap_item(kit, kind, net, length, pin_x=0.4):
@@ -324,14 +329,25 @@ def tap_item(kit, kind, net, length, pin_x=0.4):
 # ------------------------------------------------------------------- rows ---
 
 
-def channel_order(nets):
-    def group(names):
-        return [net for name in names for net in nets if net.rsplit(".", 1)[-1] == name]
+def pairs_among(nets):
+    found = []
+    for first, second in PAIRS:
+        one = [net for net in nets if net.rsplit(".", 1)[-1] == first]
+        two = [net for net in nets if net.rsplit(".", 1)[-1] == second]
+        if len(one) != len(two):
+            raise SystemExit(f"{first} and {second} must be drawn in the same places")
+        found += list(zip(one, two))
+    return found
 
-    first, middle, last = group(TRACKS_FIRST), group(TRACKS_MIDDLE), group(TRACKS_LAST)
-    others = [net for net in nets if net not in first + middle + last]
-    half = len(others) // 2
-    return first + others[:half] + middle + others[half:] + last
+
+def channel_order(nets):
+    """Track levels from the devices up: each pair with a VSS shield on either side, then the rest."""
+    levels = ["VSS"]
+    pairs = pairs_among(nets)
+    for first, second in pairs:
+        levels += [first, "VSS", second, "VSS"]
+    paired = {net for pair in pairs for net in pair}
+    return levels + [net for net in nets if net not in paired and net != "VSS"], pairs
 
 
 class Layout:
@@ -341,11 +357,11 @@ class Layout:
         self.track_layer, self.bus_width = {}, {}
         self.ports, self.drawn = set(), set()
 
-    def stub(self, pin, x, y, track_y):
+    def stub(self, pin, x, y, track_y, top_y=None):
         px, py = x + pin.x, y + pin.y
         if pin.layer != METAL2:
             self.canvas.via(pin.layer, METAL2, px, py)
-        self.canvas.rect(METAL2, px - WIRE / 2, py - 0.145, px + WIRE / 2, track_y + 0.145)
+        self.canvas.rect(METAL2, px - WIRE / 2, py - 0.145, px + WIRE / 2, max(track_y, top_y or track_y) + 0.145)
         self.canvas.via(METAL2, METAL3, px, track_y)
         return px
 
@@ -376,35 +392,63 @@ class Layout:
             for pin in item.pins:
                 if pin.net not in nets:
                     nets.append(pin.net)
-        nets = channel_order(nets)
+        levels, pairs = channel_order(nets)
         channel = top + 0.8
-        track_of = {net: channel + n * TRACK_PITCH for n, net in enumerate(nets)}
+        track_of = {}
+        for n, net in enumerate(levels):
+            track_of.setdefault(net, channel + n * TRACK_PITCH)
+
+        # The lower net of a pair has its stubs run on to the upper track, so
+        # both sides have stubs of the same length beside the devices.
+        top_of = {net: max(track_of[other] for other in pair) for pair in pairs for net in pair}
         spans = defaultdict(list)
         for item, ox, oy in taps + placed:
             self.drawn.add(item.name)
             item.draw(self.canvas, ox, oy)
             for pin in item.pins:
-                spans[pin.net].append(self.stub(pin, ox, oy, track_of[pin.net]))
-        for net, xs in spans.items():
-            self.tracks[net].append((track_of[net], min(xs), max(xs)))
-        return channel + len(nets) * TRACK_PITCH + ROW_GAP
+                spans[pin.net].append(self.stub(pin, ox, oy, track_of[pin.net], top_of.get(pin.net)))
+
+        # equal pair spans
+        for pair in pairs:
+            hull = [x for net in pair for x in spans[net]]
+            for net in pair:
+                spans[net] = [min(hull), max(hull)]
+        for n, net in enumerate(levels):
+            self.tracks[net].append((channel + n * TRACK_PITCH, min(spans[net]), max(spans[net])))
+        return channel + len(levels) * TRACK_PITCH + ROW_GAP
 
     def trunks(self, x_start, order):
-        """Metal4 verticals right of every row, for ports and for nets with tracks in several places."""
+        """Metal4 verticals right of every row, for ports and for nets with tracks in several places.
+        VSS may be named more than once in order, each time for a shield trunk."""
         order = [net for net in order if net in self.tracks]
         order += sorted(net for net in self.tracks if net not in order)
         trunked = [net for net in order if len(self.tracks[net]) > 1 or net in self.ports_wanted]
-        places = {net: x_start + n * TRUNK_PITCH for n, net in enumerate(trunked)}
+        places = defaultdict(list)
+        for n, net in enumerate(trunked):
+            places[net].append(x_start + n * TRUNK_PITCH)
+
+        # pair wires matched in length
+        partner = {}
+        for first, second in pairs_among(list(self.tracks)):
+            partner[first], partner[second] = second, first
+
+        def reach(net):
+            return max(places[net] + places.get(partner.get(net), []))
+
+        def levels_of(net):
+            return [y for y, _, _ in self.tracks[net] + self.tracks.get(partner.get(net), [])]
+
+        shielded = [y for net in partner for y in levels_of(net)] + levels_of("VSS")
 
         # A Metal5 bus runs under the TopMetal1 bus stacked on it, so it must
-        # end at its trunk before the TopMetal1 trunk's Metal5 pad.
+        # end before the TopMetal1 trunk's Metal5 pad.
         for (net, level), layer in self.track_layer.items():
             if layer == METAL5:
                 for (other, other_level), other_layer in self.track_layer.items():
-                    if other_layer == TOPMETAL1 and other_level == level and places[other] < places[net]:
-                        raise SystemExit(f"the {net} trunk must lie left of the {other} trunk")
+                    if other_layer == TOPMETAL1 and other_level == level and min(places[other]) < reach(net) + 1.0:
+                        raise SystemExit(f"the {net} bus must end left of the {other} trunk")
 
-        for net in order:
+        for net in dict.fromkeys(order):
             levels = self.tracks[net]
             if net not in places:
                 y, a, b = levels[0]
@@ -412,19 +456,21 @@ class Layout:
                 end = PAD_SIZE[layer] / 2 + 0.05
                 self.canvas.rect(layer, a - end, y - WIRE / 2, max(b + end, a + 1.0), y + WIRE / 2)
                 continue
-            x = places[net]
+            right = reach(net)
             for y, a, b in levels:
                 layer = self.track_layer.get((net, y), METAL3)
                 if layer in (METAL2, METAL3):
-                    self.canvas.rect(layer, a - 0.145, y - WIRE / 2, x + 0.25, y + WIRE / 2)
+                    self.canvas.rect(layer, a - 0.145, y - WIRE / 2, right + 0.25, y + WIRE / 2)
                 else:
-                    self.canvas.rect(layer, a, y - self.bus_width[(net, y)] / 2, x + BUS_END[layer],
+                    self.canvas.rect(layer, a, y - self.bus_width[(net, y)] / 2, right + BUS_END[layer],
                                      y + self.bus_width[(net, y)] / 2)
-                self.canvas.via(layer, METAL4, x, y)
-            ys = [y for y, _, _ in levels]
-            self.canvas.rect(METAL4, x - TRUNK_WIDTH / 2, min(ys) - 0.3, x + TRUNK_WIDTH / 2, max(ys) + 0.3)
+                for x in places[net]:
+                    self.canvas.via(layer, METAL4, x, y)
+            ys = shielded if net == "VSS" else levels_of(net)
+            for x in places[net]:
+                self.canvas.rect(METAL4, x - TRUNK_WIDTH / 2, min(ys) - 0.3, x + TRUNK_WIDTH / 2, max(ys) + 0.3)
             if net in self.ports_wanted:
-                self.canvas.label(METAL4, net, x, max(ys))
+                self.canvas.label(METAL4, net, places[net][0], max(self.tracks[net])[0])
         return places
 
 
@@ -460,6 +506,8 @@ def draw_c1(layout, kit, rows, a_nets, y, right):
     # Metal5, and kept 3 um from the row so that a Metal5 bus couples little
     # into the other side's plates.
     groups = []
+    shields = [y + 1.0]
+    y += 2 * tab
     for row in rows:
         below = {"nets": b_nets, TOPMETAL1: y + 1.0, METAL5: y + 1.0}
         mim_y = y + 5.0 - cy0
@@ -487,7 +535,15 @@ def draw_c1(layout, kit, rows, a_nets, y, right):
             layout.tracks[net].append((level, left, left))
             layout.track_layer[(net, level)] = layer
             layout.bus_width[(net, level)] = tab
-    return groups[-1][TOPMETAL1] + tab / 2 + ROW_GAP
+
+    # TopMetal1 VSS shields outside the first and the last bus pair, so that
+    # the outer output buses see the same ground and not the opamp's MIM plates.
+    shields.append(groups[-1][TOPMETAL1] + 2 * tab)
+    for level in shields:
+        layout.tracks["VSS"].append((level, left, left))
+        layout.track_layer[("VSS", level)] = TOPMETAL1
+        layout.bus_width[("VSS", level)] = tab
+    return shields[-1] + tab / 2 + ROW_GAP
 
 
 # ---------------------------------------------------------- resistor bank ---
@@ -533,7 +589,13 @@ def draw_bank(layout, kit, rsil_strings, stacked_strings, right, y):
 
     full = kit.cell("rsil", w=um_text(1.0), l=um_text(unit))
     low, high = heads(full)
-    base = y + 1.5 + (len(rsil_strings) + 3) * TRACK_PITCH - low[1]
+    # summing tracks, each between VSS shields
+    sums = sorted({end for _, end, _ in rsil_strings + stacked_strings})
+    sum_order = ["VSS"] + [net for end in sums for net in (end, "VSS")]
+    sum_level = {net: len(rsil_strings) + sum_order.index(net) for net in sums}
+    deepest = max(sum_level.values())
+
+    base = y + 1.5 + (len(rsil_strings) + len(sum_order)) * TRACK_PITCH - low[1]
     levels = {"bottom": base + low[1] - 0.8, "top": base + high[3] + 0.8}
 
     def level(side, index):
@@ -543,17 +605,19 @@ def draw_bank(layout, kit, rsil_strings, stacked_strings, right, y):
     def column_x(column):
         return x0 + column * COLUMN_PITCH + 0.5
 
-    # The two summing tracks run with a VSS shield between them.
-    sums = sorted({end for _, end, _ in rsil_strings + stacked_strings})
-    sums = [sums[0], "VSS", *sums[1:]]
-    sum_level = {net: len(rsil_strings) + n for n, net in enumerate(sums)}
-
     def m1_down(x, y_from, y_to):
         canvas.rect(METAL1, x - 0.15, min(y_from, y_to) - 0.145, x + 0.15, max(y_from, y_to) + 0.145)
 
-    def to_track(x, y_head, y_track):
-        m1_down(x, y_head, y_track)
+    def to_track(x, y_head, y_track, y_end=None):
+        m1_down(x, y_head, y_end or y_track)
         canvas.via(METAL1, METAL2, x, y_track)
+
+    # Every drop to a summing track runs on to the deepest one, which evens
+    # out the Metal1 of the two sides.
+    def to_sum(x, y_head, side, net):
+        track = level(side, sum_level[net])
+        to_track(x, y_head, track, level(side, deepest))
+        sum_points[(net, side)].append(x)
 
     sum_points = defaultdict(list)
     for order, (start, end, chain) in enumerate(rsil_strings):
@@ -580,9 +644,7 @@ def draw_bank(layout, kit, rsil_strings, stacked_strings, right, y):
                 to_track(x, y_entry, track)
                 canvas.rect(METAL2, last - 0.145, track - WIRE / 2, x + 0.145, track + WIRE / 2)
             if n == len(chain) - 1:
-                track = level(exit_side, sum_level[end])
-                to_track(x, y_exit, track)
-                sum_points[(end, track)].append(x)
+                to_sum(x, y_exit, exit_side, end)
             else:
                 to_track(x, y_exit, level(exit_side, order))
             last = x
@@ -610,19 +672,18 @@ def draw_bank(layout, kit, rsil_strings, stacked_strings, right, y):
             y_piece = origin + cell_top + 0.6
         if y_piece > top_edge + 0.5:
             raise SystemExit(f"the {start} string is longer than a bank column")
-        track = level("top", sum_level[end])
-        to_track(x, previous, track)
-        sum_points[(end, track)].append(x)
+        to_sum(x, previous, "top", end)
 
-    # VSS shield between the summing tracks
+    # one span for the summing tracks and shields of a side
     for side in ("bottom", "top"):
-        spans = [xs for (net, track), xs in sum_points.items() if track == level(side, sum_level[net])]
-        if len(spans) > 1:
-            sum_points[("VSS", level(side, sum_level["VSS"]))] = [min(min(xs) for xs in spans)]
-    for (net, track), xs in sum_points.items():
-        layout.tracks[net].append((track, min(xs), max(xs)))
-        layout.track_layer[(net, track)] = METAL2
-    return level("top", max(sum_level.values()) + 1) + ROW_GAP
+        hull = [x for net in sums for x in sum_points.get((net, side), [])]
+        if not hull:
+            continue
+        for n, net in enumerate(sum_order):
+            track = level(side, len(rsil_strings) + n)
+            layout.tracks[net].append((track, min(hull), max(hull)))
+            layout.track_layer[(net, track)] = METAL2
+    return level("top", len(rsil_strings) + len(sum_order)) + ROW_GAP
 
 
 # --------------------------------------------------------------- the cell ---
@@ -695,11 +756,18 @@ def build(out):
     pmos = interleave(loads_a, loads_b) + [device for device in pmos if device not in loads_a + loads_b]
     small_resistors = [device for device in devices if device.model == "rppd" and device.name not in placed]
 
+    # The opamp's capacitors are mirrored about the middle of their group, so
+    # each plate faces a plate of its own net or of its partner.
+    cap_sides = [[device for device in caps if device not in c1 and device.name.endswith(end)] for end in ("_P", "_N")]
+    if sum(map(len, cap_sides)) != len(caps) - len(c1):
+        raise SystemExit("every capacitor of the opamp must end in _P or _N")
+
     # The rows fill the width that the passives take. Items nearest the
     # trunks (last in each list) get the shortest tracks.
     rows = [
         ("n", [mos_item(kit, device) for device in nmos if device.um("l") <= 0.13]
-         + [cap_item(kit, device) for device in caps if device not in c1]),
+         + [cap_item(kit, device) for device in cap_sides[0][::-1]]
+         + [cap_item(kit, device, flip=True) for device in cap_sides[1]]),
         ("n", [mos_item(kit, device) for device in nmos if device.um("l") >= 1.0]
          + [resistor_item(kit, device) for device in small_resistors]
          + [mos_item(kit, device) for device in nmos if 0.13 < device.um("l") < 1.0] + pair_items),
@@ -727,8 +795,11 @@ def build(out):
         draw_upright(layout, kit, device, right + 2.0 + k * TALL_PITCH, head - span)
         levels += [head, head - span]
 
-    # Each summing node is placed beside its own output, with the supplies between the two sides.
-    layout.trunks(right + 3.5 + len(tall) * TALL_PITCH, ["SUMA", "OUTN", "VSS", "IBIAS", "VCMREF", "PD", "RST", "VDD", "SUMB", "OUTP"])
+    # pair trunks first, each pair between shields
+    order = ["VSS"]
+    for first, second in pairs_among(list(layout.tracks)):
+        order += [first, "VSS", second, "VSS"]
+    layout.trunks(right + 3.5 + len(tall) * TALL_PITCH, order + ["IBIAS", "VCMREF", "PD", "RST", "VDD"])
     missing = set(ports) - set(layout.tracks) - layout.ports
     if missing:
         raise SystemExit(f"ports without a wire: {' '.join(sorted(missing))}")

@@ -138,7 +138,6 @@ def wake():
 DC_DECK = """dc point {vin} V
 .include {header}
 .include {netlist}
-.include {root}/circuits/integrator1.sp
 .include {root}/circuits/integrator2.sp
 .include {root}/circuits/modulator.sp
 .param vin={vin}

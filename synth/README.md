@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-`loop_logic` holds the modulator's register chain. The comparator's latch output `cmp` is taken on every rising CLK edge into q0, one full clock after the decision, and shifts on through q1 to q4. DOUT and the inner DAC are driven from q0, and four consecutive stages (q0 to q3, or q1 to q4) drive the FIR DAC taps. A second chain shifts the complement of every bit, so each DAC half has a flop of its own and every differential DAC edge averages one rising and one falling flop edge. Each DAC output, DOUT included, comes from its own flop, so no two output ports share a net and the two flops of a pair carry equal loads.
+`loop_logic` holds the modulator's register chain. The comparator's latch output `cmp` is taken on every rising CLK edge into q0, one full clock after the decision, and shifts on through q1 to q4. DOUT is driven from q0, the two inner DAC taps from q0 and q1, and four consecutive stages (q1 to q4, or q0 to q3) drive the FIR DAC taps. A second chain shifts the complement of every bit, so each DAC half has a flop of its own and every differential DAC edge averages one rising and one falling flop edge. Each DAC output, DOUT included, comes from its own flop, so no two output ports share a net and the two flops of a pair carry equal loads.
 
 While `run` is low every chain flop loads its preset value on each rising CLK edge, and the complement flop loads its inverse. The preset is synchronous so that every flop, preset to 1 or to 0, is the same plain cell `sg13g2_dfrbpq_1` driving from Q with RESET_B tied high, and a pair differs only in the gate in front of its D input. The clock must run during wake-up for the preset to load, which the release needs anyway. `run` comes from a two-flop synchroniser whose input is tied high and whose flops are reset asynchronously while `bias_ok & ~pd` is low. It rises on the second rising CLK edge after the release request, and the chain first moves on the edge after that. `run` also opens the integrator reset switches, so the preset and the switches are released on the same edge.
 
@@ -14,7 +14,7 @@ The system model sets the following parameters of `loop_logic`. `make logic` tak
 
 | parameter | default | meaning |
 |---|---|---|
-| TAP_FIRST | 0 | first chain stage on the FIR taps: 0 for q0 to q3, 1 for q1 to q4 |
+| TAP_FIRST | 1 | first chain stage on the FIR taps: 1 for q1 to q4, 0 for q0 to q3 |
 | PRESET | 5'b01100 (q2 = q3 = 1, the middle of a 4/4 cycle with DAC1 at zero) | value of q0 to q4 (bit 0 is q0) while `run` is low; the complement chain holds its inverse |
 
 ## 3 Pins
@@ -27,12 +27,13 @@ The synthesised subcircuit `loop_logic` in `build/logic/loop_logic.sp` has its p
 | 2 | pd | in | PD pin, active high, asynchronous |
 | 3 | bias_ok | in | bias-ready flag |
 | 4 | cmp | in | comparator latch, high when integrator 2 is positive |
-| 5, 6 | dac2_p, dac2_n | out | q0 and its complement for DAC2 |
-| 7 to 10 | tap_p.0 to tap_p.3 | out | FIR taps, stage TAP_FIRST + k on bit k |
-| 11 to 14 | tap_n.0 to tap_n.3 | out | complements of the taps |
-| 15 | dout | out | q0 |
-| 16 | run | out | high once released |
-| 17, 18 | VDD, VSS | supply | switched rail VDDL, ground |
+| 5, 6 | dac2_p.0, dac2_p.1 | out | q0 and q1 for the two DAC2 taps |
+| 7, 8 | dac2_n.0, dac2_n.1 | out | their complements |
+| 9 to 12 | tap_p.0 to tap_p.3 | out | FIR taps, stage TAP_FIRST + k on bit k |
+| 13 to 16 | tap_n.0 to tap_n.3 | out | complements of the taps |
+| 17 | dout | out | q0 |
+| 18 | run | out | high once released |
+| 19, 20 | VDD, VSS | supply | switched rail VDDL, ground |
 
 The hand-written subcircuit `logic_rail` in `circuits/logic_rail.sp` has the following ports, in this order. Every `*_IN` port is wired to the `loop_logic` output of the same name.
 
