@@ -24,7 +24,7 @@ XR2D2     R2D1     SUMD     VSS rppd w=1u l=20.16u
 
 * -------------------------------------------------------------- DAC2 ---
 * rsil like Rin, so the inner loop gain tracks the input path. Tap q0 is
-* 21.37 kohm (a0 = 2.047) and tap q1 114.5 kohm (a1 = 0.382).
+* 21.37 kohm (a0 = 2.047) and tap q1 97.2 kohm (a1 = 0.45).
 XRDC0_1   D2P0     RDC0_1   VSS rsil w=1u l=777.1u
 XRDC0_2   RDC0_1   RDC0_2   VSS rsil w=1u l=777.1u
 XRDC0_3   RDC0_2   RDC0_3   VSS rsil w=1u l=777.1u
@@ -33,22 +33,22 @@ XRDD0_1   D2N0     RDD0_1   VSS rsil w=1u l=777.1u
 XRDD0_2   RDD0_1   RDD0_2   VSS rsil w=1u l=777.1u
 XRDD0_3   RDD0_2   RDD0_3   VSS rsil w=1u l=777.1u
 XRDD0_4   RDD0_3   SUMD     VSS rsil w=1u l=777.1u
-XRDC1_1   D2P1     RDC1_1   VSS rsil w=1u l=2084.4u
-XRDC1_2   RDC1_1   RDC1_2   VSS rsil w=1u l=2084.4u
-XRDC1_3   RDC1_2   RDC1_3   VSS rsil w=1u l=2084.4u
-XRDC1_4   RDC1_3   RDC1_4   VSS rsil w=1u l=2084.4u
-XRDC1_5   RDC1_4   RDC1_5   VSS rsil w=1u l=2084.4u
-XRDC1_6   RDC1_5   RDC1_6   VSS rsil w=1u l=2084.4u
-XRDC1_7   RDC1_6   RDC1_7   VSS rsil w=1u l=2084.4u
-XRDC1_8   RDC1_7   SUMC     VSS rsil w=1u l=2084.4u
-XRDD1_1   D2N1     RDD1_1   VSS rsil w=1u l=2084.4u
-XRDD1_2   RDD1_1   RDD1_2   VSS rsil w=1u l=2084.4u
-XRDD1_3   RDD1_2   RDD1_3   VSS rsil w=1u l=2084.4u
-XRDD1_4   RDD1_3   RDD1_4   VSS rsil w=1u l=2084.4u
-XRDD1_5   RDD1_4   RDD1_5   VSS rsil w=1u l=2084.4u
-XRDD1_6   RDD1_5   RDD1_6   VSS rsil w=1u l=2084.4u
-XRDD1_7   RDD1_6   RDD1_7   VSS rsil w=1u l=2084.4u
-XRDD1_8   RDD1_7   SUMD     VSS rsil w=1u l=2084.4u
+XRDC1_1   D2P1     RDC1_1   VSS rsil w=1u l=1769.2u
+XRDC1_2   RDC1_1   RDC1_2   VSS rsil w=1u l=1769.2u
+XRDC1_3   RDC1_2   RDC1_3   VSS rsil w=1u l=1769.2u
+XRDC1_4   RDC1_3   RDC1_4   VSS rsil w=1u l=1769.2u
+XRDC1_5   RDC1_4   RDC1_5   VSS rsil w=1u l=1769.2u
+XRDC1_6   RDC1_5   RDC1_6   VSS rsil w=1u l=1769.2u
+XRDC1_7   RDC1_6   RDC1_7   VSS rsil w=1u l=1769.2u
+XRDC1_8   RDC1_7   SUMC     VSS rsil w=1u l=1769.2u
+XRDD1_1   D2N1     RDD1_1   VSS rsil w=1u l=1769.2u
+XRDD1_2   RDD1_1   RDD1_2   VSS rsil w=1u l=1769.2u
+XRDD1_3   RDD1_2   RDD1_3   VSS rsil w=1u l=1769.2u
+XRDD1_4   RDD1_3   RDD1_4   VSS rsil w=1u l=1769.2u
+XRDD1_5   RDD1_4   RDD1_5   VSS rsil w=1u l=1769.2u
+XRDD1_6   RDD1_5   RDD1_6   VSS rsil w=1u l=1769.2u
+XRDD1_7   RDD1_6   RDD1_7   VSS rsil w=1u l=1769.2u
+XRDD1_8   RDD1_7   SUMD     VSS rsil w=1u l=1769.2u
 
 * ----------------------------------------------------------- feed-in ---
 * Rff (rsil) 16.06 kohm drawn, 16.15 kohm with the 25 ohm source, which

@@ -13,7 +13,10 @@ and c are the rsil, rppd and cap_cmim factors against nominal: Rin, the DAC1
 taps, Rdac2 and Rff are rsil, Rg and R2 rppd. G is the designed DAC1 gain
 (the Rin/Rdac1 ratio). The comparator samples sign(x2) on each rising edge
 and q0 takes that decision on the next edge. DAC2 moves `lag` clocks after
-its edge and DAC1 `lag + lag1` (the rsil unit chain). x1 and x2 are the
+its edge and DAC1 `lag + r lag1`, where lag1 is the step delay of the rsil
+unit chain of a tap at nominal rsil (benches/dac1_lag.sp: 0.14, 0.18 and
+0.26 T at ss_cold, tt and ff_hot, which is 0.18 T times r) and may pass
+the next edge. x1 and x2 are the
 integrator outputs over s1 and s2 times 0.6 V differential.
 
 Every run is a batch of cases simulated side by side.
@@ -38,9 +41,9 @@ class Loop:
     g: float = 0.0084
     f: float = 2.708
     a0: float = 2.047
-    a1: float = 0.382
+    a1: float = 0.45
     dac1_gain: float = 1.0
-    lag1: float = 0.15
+    lag1: float = 0.18
     preset: tuple = (0, 0, 1, 1, 0)
     s1: float = 0.24
     s2: float = 0.060
@@ -116,9 +119,12 @@ def simulate(loop, cases, clocks, shape=None):
     n = len(cases)
     phi, gamma = _propagators(loop, cases, 1.0 / STEPS)
     delay2 = np.array([int(round(case.lag * STEPS)) for case in cases])
-    delay1 = np.array([int(round((case.lag + loop.lag1) * STEPS)) for case in cases])
-    if delay2.min() < 0 or delay1.max() >= STEPS:
-        raise ValueError("lag and lag + lag1 must lie in [0, 1) clock")
+    delay1 = np.array([int(round((case.lag + loop.lag1 * case.r) * STEPS)) for case in cases])
+    if delay2.min() < 0 or delay2.max() >= STEPS or delay1.max() >= 2 * STEPS:
+        raise ValueError("lag must lie in [0, 1) clock and lag + r lag1 in [0, 2)")
+    # DAC1 may lag past the next edge: whole clocks of delay pick an older level
+    late1 = delay1 >= STEPS
+    delay1 = delay1 - STEPS * late1
     level = np.array([case.u for case in cases])
     amplitude = np.array([case.amplitude for case in cases])
     if shape is None:
@@ -130,7 +136,7 @@ def simulate(loop, cases, clocks, shape=None):
     latch = 2.0 * np.array([case.latch for case in cases], dtype=float) - 1.0
     decision = latch.copy()
     old_inner = loop.a0 * chain[:, 0] + loop.a1 * chain[:, 1]
-    old_fir = chain[:, 1:5].mean(axis=1)
+    old_fir = older_fir = chain[:, 1:5].mean(axis=1)
     x1 = np.zeros(n)
     x2 = np.zeros(n)
     peak1 = np.zeros(n)
@@ -144,18 +150,20 @@ def simulate(loop, cases, clocks, shape=None):
             latch = decision
         new_inner = loop.a0 * chain[:, 0] + loop.a1 * chain[:, 1]
         new_fir = chain[:, 1:5].mean(axis=1)
+        early_fir = np.where(late1, older_fir, old_fir)
+        late_fir = np.where(late1, old_fir, new_fir)
         bits[:, clock] = chain[:, 0] > 0
         base = clock * STEPS
         for step in range(STEPS):
             inner = np.where(step < delay2, old_inner, new_inner)
-            fir = np.where(step < delay1, old_fir, new_fir)
+            fir = np.where(step < delay1, early_fir, late_fir)
             drive = level + amplitude * shape[base + step]
             x1, x2 = (p11 * x1 + p12 * x2 + g1[:, 0] * drive + g1[:, 1] * fir + g1[:, 2] * inner,
                       p21 * x1 + p22 * x2 + g2[:, 0] * drive + g2[:, 1] * fir + g2[:, 2] * inner)
             np.maximum(peak1, np.abs(x1), out=peak1)
             np.maximum(peak2, np.abs(x2), out=peak2)
         decision = np.where(x2 >= 0, 1.0, -1.0)
-        old_inner, old_fir = new_inner, new_fir
+        old_inner, older_fir, old_fir = new_inner, old_fir, new_fir
     return bits, peak1, peak2
 
 
