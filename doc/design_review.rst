@@ -47,9 +47,9 @@ test in the project yet, and its row stays in ``signoff/pending``.
        put the resonator zero at 0.17 MHz.
      - high
      - k1 = 0.2865, k2 = 0.2977, g = 0.0084, f = 2.708, a0 = 2.047,
-       a1 = 0.382 from the loop model (zero at 1.36 MHz), see R12.
-     - Loop model SNDR gates (``make model-gates``): 64.3 dB at nominal
-       passives, 58.4 dB worst over the spread against the 60 dB gate (failure
+       a1 = 0.45 from the loop model (zero at 1.36 MHz), see R12.
+     - Loop model SNDR gates (``make model-gates``): 65.3 dB at nominal
+       passives, 59.4 dB worst over the spread against the 60 dB gate (failure
        note on the loop model over the passive spread). The ``model`` bench
        is not built yet.
    * - R4
@@ -130,8 +130,8 @@ it.
        pattern is seen. Idle runs return to zero from +/-0.45 V and from
        overload at several clock phases.
      - Shown by the ideal loop model (Loop model gates, recovery table):
-       after 203 clocks at +/-0.45 V, 432 of 1296 cases (81 passive cases,
-       lag 0.05 to 0.40 T), and after +/-0.72 V 438 of 1296, still hold runs
+       after 203 clocks at +/-0.45 V, 325 of 1296 cases (81 passive cases,
+       lag 0.05 to 0.40 T), and after +/-0.72 V 389 of 1296, still hold runs
        other than 4 3000 clocks later. The model does not clip its
        integrators, so the overload case is only approximated. The fix and
        the transistor runs are not built yet.
@@ -159,27 +159,27 @@ are in the loop, the circuits, the benches and the layout of this version.
      - high
      - Rdac2 (two taps, q0 and q1) and Rff in rsil, R2 in rppd, so the
        in-band gain follows C1 R2. DAC1 on q1 to q4.
-     - Loop model over 81 passive cases (``make model-gates``): every figure
-       is independent of rsil; 64.3 dB nominal, 58.4 dB worst case at lag
-       0.15 T against the 60 dB gate, which stays not met. The ``model``
-       bench is not built yet.
+     - Loop model over 81 passive cases (``make model-gates``): rsil enters
+       only through the DAC1 chain lag; 65.3 dB nominal, 59.4 dB worst case against
+       the 60 dB gate, which stays not met. The ``model`` bench is not built
+       yet.
    * - R13
      - The resonator's DC error g x2avg spreads with rsil and passes the 1%
        rows.
      - high
      - Rg in rppd, and the gain correction in the Rin/Rdac1 ratio (the DAC1
        trim piece of each tap).
-     - Loop model DC gate: the error no longer depends on rsil, but it moves
-       with rppd and cap_cmim by 0.5 to 0.9%, so the 0.25% gate is not met
-       (failure note). ``dc`` at every corner.
+     - Loop model DC gate: rsil enters only through the DAC1 chain lag, but
+       the error moves with rppd, cap_cmim and the lag, up to 0.81% after the correction, so
+       the 0.25% gate is not met (failure note). ``dc`` at every corner.
    * - R14
      - Fast transistors with bcs passives at 0 C give under 0.09 T of lag
        with the shortest time constants.
      - medium
      - Loop gates from 0.05 T of lag; crossing runs with fast transistors
        and bcs passives.
-     - Loop model idle gate (0 of 3888 fail); ``make crossings`` at
-       ff_cold_bcs, recorded in Crossing runs.
+     - Loop model idle gate (1 of 3888 fails, at lag 0.35 T); ``make
+       crossings`` at ff_cold_bcs, recorded in Crossing runs.
    * - R15
      - 1.6 s of CPU a clock, twice the plan, fills eight cores for 28 minutes.
      - medium
@@ -192,14 +192,15 @@ are in the loop, the circuits, the benches and the layout of this version.
      - READY a fixed count after release while the output oscillates, re-arm
        only on a sustained 3/3 or 5/5 or a stuck output. The model reports
        the idle window at each lag.
-     - Idle window in Loop model gates (100 to 400 uV). The logic bench is
-       not built yet.
+     - Idle window in Loop model gates (100 uV up to lag 0.30 T, 300 and
+       400 uV at 0.35 and 0.40 T). The logic bench is not built yet.
    * - R17
      - The reference current drops 0.56 to 0.83% over the 10 ohm pin sources.
      - high
-     - DAC1 taps of 24.1 kohm and DAC2 taps of 21.4 and 114.5 kohm halve the
+     - DAC1 taps of 24.1 kohm and DAC2 taps of 21.4 and 97.2 kohm halve the
        reference current; the nominal drops go into the Rin/Rdac1 ratio.
-     - ``dc`` at every corner on the extracted integrator.
+     - ``dc`` at every corner, on the schematic integrator (the extracted
+       one is not in the whole-circuit rows yet, see ``signoff/pending``).
    * - R18
      - Fifteen whole-circuit runs need more CPU than eight cores give in
        30 minutes, and a slower machine passed the time limits.
@@ -215,13 +216,15 @@ are in the loop, the circuits, the benches and the layout of this version.
      - The offset bench finds the comparator's threshold on X2 and then the
        input that balances integrator 1 with X2 held there. The comparator
        input pair is 12 um2 a side (2.9 mV sigma).
-     - ``offset`` bench, 30 samples, on the schematic and on the extracted
-       integrator.
+     - ``offset`` bench, 30 samples, on the schematic in the modulator's
+       configuration and on the extracted integrator in its own.
    * - R20
      - A schematic with one rsil a tap and a layout of units disagree on the
        loop's timing.
      - medium
      - The schematic holds the drawn unit chain (16 units and a trim a
-       tap), and the loop model carries a DAC1 chain lag (0.15 T).
-     - LVS of the drawn integrator against the schematic; loop model lag
-       sweep.
+       tap). Units of 0.5 um width cut the tap's step delay from 0.51 to
+       0.18 T at tt, and the loop model carries it, scaled with rsil.
+     - ``benches/dac1_lag.sp`` (0.14, 0.18 and 0.26 T at ss_cold, tt and
+       ff_hot); LVS of the drawn integrator against the schematic; loop
+       model gates.
