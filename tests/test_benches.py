@@ -183,3 +183,66 @@ def test_dc_error_in_log_fails(folder):
     dc_records(folder, 0.45, bits, "Error: unknown subckt: xdut\n")
     with pytest.raises(benches.BenchError, match="reported an error"):
         benches._dc_code(0.45, folder)
+
+
+# ------------------------------------------------------------- dc limit ---
+
+def config(tmp_path, text):
+    path = tmp_path / "modulator.toml"
+    path.write_text(text)
+    return path
+
+
+DC_CONFIG = """
+name = "modulator"
+
+[[bench]]
+name    = "idle"
+deck    = "benches/idle.sp"
+minutes = 50
+
+[[bench]]
+name    = "dc"
+command = "python3 -m tools.benches dc signoff/modulator.toml"
+minutes = 60
+"""
+
+
+def test_dc_limit_follows_its_bench(tmp_path):
+    assert benches.dc_minutes(config(tmp_path, DC_CONFIG)) == 55
+    longer = DC_CONFIG.replace("minutes = 60", "minutes = 90")
+    assert benches.dc_minutes(config(tmp_path, longer)) == 85
+
+
+def test_dc_limit_takes_patience(tmp_path):
+    assert benches.dc_minutes(config(tmp_path, "patience = 3\n" + DC_CONFIG)) == 175
+
+
+def test_project_dc_limit_is_inside_its_bench():
+    limit = benches.dc_minutes("signoff/modulator.toml")
+    assert 0 < limit < benches.bench_minutes("signoff/modulator.toml", "dc")
+
+
+@pytest.mark.parametrize("text", [
+    DC_CONFIG.replace("minutes = 60\n", ""),
+    DC_CONFIG.replace("minutes = 60", "minutes = \"60\""),
+    DC_CONFIG.replace("minutes = 60", "minutes = 0"),
+    DC_CONFIG.replace("minutes = 60", "minutes = 4"),
+    DC_CONFIG.replace("name    = \"dc\"", "name    = \"dc_points\""),
+    DC_CONFIG + "\n[[bench]]" + DC_CONFIG.split("[[bench]]")[2],
+    "patience = 0\n" + DC_CONFIG,
+    DC_CONFIG.replace("[[bench]]", "[[bench]", 1),
+])
+def test_dc_limit_unreadable_fails(tmp_path, text):
+    with pytest.raises(benches.BenchError):
+        benches.dc_minutes(config(tmp_path, text))
+
+
+def test_dc_limit_missing_config_fails(tmp_path):
+    with pytest.raises(benches.BenchError):
+        benches.dc_minutes(tmp_path / "missing.toml")
+
+
+def test_dc_needs_its_configuration(folder):
+    assert benches.main(["benches", "dc"]) == 2
+    assert benches.main(["benches", "dc", str(folder / "missing.toml")]) == 1

@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 """Post scripts and the dc command bench.
 
-    python3 -m tools.benches idle     post script of benches/idle.sp
-    python3 -m tools.benches wake     post script of benches/wake.sp
-    python3 -m tools.benches dc       command bench: three DC points in parallel
+    python3 -m tools.benches idle          post script of benches/idle.sp
+    python3 -m tools.benches wake          post script of benches/wake.sp
+    python3 -m tools.benches dc CONFIG     command bench: three DC points in
+                                           parallel, within the bench's time
+                                           limit in CONFIG
 """
 
 import os
@@ -14,6 +16,7 @@ import resource
 import subprocess
 import sys
 import time
+import tomllib
 
 import numpy as np
 
@@ -25,8 +28,8 @@ SETTLE_CLOCKS = 64
 WINDOW = 512
 FULL_SCALE = 0.6
 DC_POINTS = (-0.45, 0.0, 0.45)
-# below the bench's 60 minutes, so a stuck point stops here with its name
-DC_MINUTES = 55
+DC_BENCH = "dc"
+DC_MARGIN_MINUTES = 5
 DC_STOP = "2.2u"
 
 
@@ -134,7 +137,7 @@ def wake():
 
 # ---------------------------------------------------------------- dc
 
-# 50 ps step cap: the clock edge time, as in benches/idle.sp
+# step cap and options as in benches/idle.sp
 DC_DECK = """dc point {vin} V
 .include {header}
 .include {netlist}
@@ -143,10 +146,11 @@ DC_DECK = """dc point {vin} V
 .param vin={vin}
 .include {root}/benches/pins.inc
 .option reltol=1e-3
+.option klu vntol=1e-4 chgtol=1e-13
 .control
 set num_threads=1
 save v(clk) v(dout) v(xdut.run)
-tran 50p {stop}
+tran 50p {stop} 0 60p
 wrdata {out} v(clk) v(dout) v(xdut.run)
 .endc
 .end
@@ -185,14 +189,44 @@ def _dc_code(vin, folder):
     return measure.sinc2_code(window)
 
 
-def _run_parallel(decks, folder):
+def bench_minutes(config, bench):
+    """Time limit of a bench in a signoff configuration, patience included."""
+    try:
+        with open(config, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the time limit from {config}: {error}") from None
+
+    entries = [entry for entry in data.get("bench", [])
+               if isinstance(entry, dict) and entry.get("name") == bench]
+    if len(entries) != 1:
+        raise BenchError(f"{config} has {len(entries)} benches named {bench}, one expected")
+    minutes = entries[0].get("minutes")
+    patience = data.get("patience", 1)
+    for name, value in (("minutes", minutes), ("patience", patience)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise BenchError(f"{config}: {name} of bench {bench} is {value!r}, "
+                             f"a positive number expected")
+    return minutes * patience
+
+
+def dc_minutes(config):
+    """Limit of the dc points, inside the bench's own so that a stuck point is named."""
+    limit = bench_minutes(config, DC_BENCH) - DC_MARGIN_MINUTES
+    if limit <= 0:
+        raise BenchError(f"the {DC_BENCH} bench of {config} allows no more than "
+                         f"{DC_MARGIN_MINUTES} minutes, too short for its points")
+    return limit
+
+
+def _run_parallel(decks, folder, minutes):
     """One single-thread ngspice a deck, all at once; the first failure stops the rest."""
     running = {}
     for deck in decks:
         log = open(deck.with_suffix(".log"), "w")
         running[deck] = (subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
                                           stdout=log, stderr=subprocess.STDOUT), log)
-    deadline = time.time() + DC_MINUTES * 60
+    deadline = time.time() + minutes * 60
     try:
         while running:
             for deck, (process, log) in list(running.items()):
@@ -204,7 +238,8 @@ def _run_parallel(decks, folder):
                 if code != 0:
                     raise BenchError(f"ngspice exited with {code} on {deck.name}")
             if time.time() > deadline:
-                raise BenchError(f"ngspice ran past {DC_MINUTES} minutes")
+                late = [deck.name for deck in running]
+                raise BenchError(f"ngspice ran past {minutes:g} minutes on {', '.join(late)}")
             time.sleep(2)
     finally:
         for process, log in running.values():
@@ -213,13 +248,14 @@ def _run_parallel(decks, folder):
             log.close()
 
 
-def dc():
+def dc(config):
+    minutes = dc_minutes(config)
     folder = _run_dir()
     root = pathlib.Path.cwd()
     stop = DC_STOP
     started = time.time()
     decks = [_dc_deck(vin, folder, root, stop) for vin in DC_POINTS]
-    _run_parallel(decks, folder)
+    _run_parallel(decks, folder, minutes)
     codes = {vin: _dc_code(vin, folder) for vin in DC_POINTS}
     for vin, code in codes.items():
         print(f"code_{_label(vin)} = {code:.6f}")
@@ -232,11 +268,12 @@ def dc():
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("idle", "wake", "dc"):
+    commands = {"idle": (idle, 0), "wake": (wake, 0), "dc": (dc, 1)}
+    if len(argv) < 2 or argv[1] not in commands or len(argv) != 2 + commands[argv[1]][1]:
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        {"idle": idle, "wake": wake, "dc": dc}[argv[1]]()
+        commands[argv[1]][0](*argv[2:])
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"{argv[1]} bench failed: {error}", file=sys.stderr)
         return 1

@@ -71,7 +71,9 @@ The first command is the whole CI run: packages, build, tests, the pending list 
 
 ## 5 Run time
 
-A whole-circuit transient holds about 1000 devices, the standard cells included, and needs about 0.5 s of CPU a nanosecond (1.6 s a clock), twice the estimate of the plan. In the CI run of this version every bench ran at once on eight cores, and `signoff run` took 28 minutes. Each 2.2 us `idle` and `dc` run took 27 to 28 minutes of wall time, and the three `dc` points used 2820 to 2964 s of CPU together at each corner. The dc bench runs its three points as three single-thread ngspice runs side by side with its own time limit, and CI prints the wall and CPU time of every run.
+A whole-circuit transient holds about 1000 devices, the standard cells included. The decks of `idle`, `wake` and `dc` set KLU, a 0.1 mV node floor, a 0.1 pC charge floor and a 60 ps step cap, which bring a clock from 1.76 s to 1.09 s of CPU in one ngspice thread, measured side by side (see the failure note on whole-circuit CPU time). Before that change every bench of a CI run ran at once on eight cores, and `signoff run` took 28 minutes. Each 2.2 us `idle` and `dc` run took 27 to 28 minutes of wall time, and the three `dc` points used 2820 to 2964 s of CPU together at each corner.
+
+The dc bench runs its three points as three single-thread ngspice runs side by side. It stops them five minutes before the time limit of its bench in `signoff/modulator.toml` (`minutes` times `patience`), so that a stuck point is named. CI prints the wall and CPU time of every run, and a run that signoff stopped at its time limit is shown as stopped, with no time.
 
 ## 6 Files
 

@@ -1,0 +1,76 @@
+# CPU time of the whole-circuit transients
+
+## 1 What failed
+
+The whole-modulator transients (`idle`, `wake` and the three points of `dc`) needed about 1.6 s of CPU a 3.125 ns clock in one ngspice thread, against a budget of about 1.1 s.
+
+## 2 Where the time goes
+
+The idle deck at tt was profiled with perf over its first 600 ns. The table below gives the shares of the whole run, and the solver times are ngspice's own accounting.
+
+| part | share of CPU |
+|---|---|
+| PSP evaluation (psp103.osdi, model code 46 % of it) | 55 % |
+| libm (pow, log and exp called by the PSP code) | 11 % |
+| ngspice itself, SPARSE LU factor 12 % and solve 3 % included | 31 % |
+| rsil and rppd (r3_cmc.osdi) | 2 % |
+| other | 1 % |
+
+ngspice bypasses no OSDI instance, so every one is evaluated at every Newton iteration and the device time follows the instance count. The loop logic holds 472 of the 779 PSP instances and so takes about 60 % of the device time.
+
+Over 300 to 600 ns the run made 80 accepted and 6.6 rejected time points a clock with 3.7 Newton iterations each, 324 iterations a clock. The 50 ps step cap set 44 of the 80 points. Each clock edge added about eight more, because every corner of the CLK pulse is a breakpoint after which ngspice restarts at a tenth of the step and at first order. The rejections came from the charge floor (chgtol) of the truncation error test on small device charges, not from Newton failures, since raising itl4 to 25 changed nothing.
+
+## 3 Fix
+
+The three whole-circuit decks now set `.option klu vntol=1e-4 chgtol=1e-13` beside `reltol=1e-3`, and a 60 ps step cap (`tran 50p STOP 0 60p`). KLU takes the LU factor and solve from 15 % to 6 % of the CPU. The 0.1 mV node floor and the 0.1 pC charge floor remove the rejections and a few iterations a point, and both stay below what reltol already allows on a 0.6 V node (0.6 mV). The cap removes 10 points a clock.
+
+The variants were run from the deck that `signoff sim` writes for idle at tt, from 0 to 600 ns with one ngspice thread each, and measured over 300 to 600 ns (96 clocks). The machine was shared, so the CPU time of the same deck moved by up to 20 % with the load, while the iteration count is exact. The table below therefore gives iterations for every variant, with its DOUT bits and its integrator 2 peak, the figure that moved most.
+
+| variant | iterations a clock | points a clock | rejected a clock | DOUT bits | int2 peak (mV) |
+|---|---|---|---|---|---|
+| as released | 324 | 79.9 | 6.55 | reference | 50.995 |
+| klu | 324 | 79.9 | 6.55 | same | 50.995 |
+| klu vntol=1e-5 | 319 | 79.9 | 6.55 | same | 50.995 |
+| klu vntol=1e-4 | 307 | 79.9 | 6.55 | same | 50.995 |
+| klu itl4=25 | 324 | 79.9 | 6.55 | same | 50.995 |
+| klu trtol=14 | 289 | 76.0 | 0.26 | same | 51.110 |
+| klu chgtol=1e-13 | 290 | 76.0 | 0.24 | same | 51.117 |
+| klu vntol=1e-4 chgtol=1e-13 | 273 | 76.0 | 0.24 | same | 51.116 |
+| the same, trtol=14 | 272 | 76.0 | 0.00 | same | 51.110 |
+| the same, vntol=1e-3 | 270 | 76.0 | 0.24 | same | 51.117 |
+| the same, cap 60 ps (adopted) | 251 | 66.0 | 1.38 | same | 51.109 |
+| the same, cap 75 ps | 259 | 57.0 | 1.98 | same | 50.995 |
+| the same, cap 100 ps | 247 | 48.9 | 2.03 | differ from 293 ns | 50.278 |
+| cap 100 ps alone | 286 | 60.6 | 8.41 | same | 50.794 |
+| klu vntol=1e-4, cap 100 ps | 280 | 60.6 | 8.35 | same | 50.803 |
+| klu method=gear | 392 | 95.5 | 13.93 | same | 51.142 |
+| klu, CLK as a B source without breakpoints | 279 | 66.3 | 5.02 | same | 52.535 |
+
+The CPU time was compared on runs made side by side, as given in the table below.
+
+| pair | as released (s a clock) | klu vntol chgtol (s a clock) | adopted (s a clock) |
+|---|---|---|---|
+| lightly loaded machine | 1.76 | 1.22 | 1.09 |
+| loaded machine | 1.92 | | 1.33 |
+| loaded machine | 2.23 | 1.42 | 1.31 |
+
+The adopted options take 59 to 69 % of the CPU time of the released decks, so the 1.6 s of a quiet machine becomes 0.95 to 1.1 s.
+
+The whole 2.2 us idle run at tt through `signoff sim` gave the same 704 DOUT bits as before. At tt `wake` gave 0.3004 us, and `dc` gave a worst code error of 0.2918 % FS and a gain error of 0.3851 %, against 0.300 us, 0.286 % FS and 0.377 % in the results table of the README. The idle figures are given in the table below.
+
+| figure | as released | adopted |
+|---|---|---|
+| bad_runs | 0 | 0 |
+| code | 0 | 0 |
+| power_mw | 4.13144 | 4.13337 |
+| int1_peak_v | 0.044406 | 0.044596 |
+| int2_peak_v | 0.050832 | 0.051491 |
+| wall time on the shared machine | 22.9 min | 16.6 min |
+
+The peaks are the largest value over 512 clocks of a cycle that is not exactly periodic. In the released run the int2 peak of each 200 ns stretch lies between 50.0 and 51.0 mV and the int1 peak between 44.26 and 44.40 mV, and the adopted run lies within 0.3 mV of those spreads. Without the cap change (klu vntol chgtol at 50 ps) the whole run gave the same bits with 4.13137 mW, 0.044420 V and 0.051033 V, which is the choice where the figures must not move at all, at about 1.2 s a clock. The failing -0.45 V `dc` deck of the note on whole-circuit time steps ran through 250 ns at tt and at ff_hot with the adopted options. KLU reports a singular matrix at the first operating point try, and the gmin stepping that follows, which the released decks needed as well, converges.
+
+## 4 Changes not taken
+
+A longer step cap saves the most points, but 100 ps together with the charge floor changed the first runs after the PD release (4 and 5 clocks in place of 3, 3 and 3) and left integrator 1 in a cycle of twice the swing. The release of the loop is the marginal event of idle, so any change to the time steps must be checked on the DOUT bits of a whole run. A clock written as a behavioural source has no breakpoints and saves 14 % of the iterations, but the int2 peak moved by 1.5 mV, far more than with any solver option. Gear integration needs more points than the trapezoidal rule.
+
+The remaining large saving lies in the design and is not made here. Five of the thirteen flops of the loop logic hold copies of two bits (DOUT, DAC2P and tap 0 hold q0, DAC2N and tap 0 of the other side its inverse), kept on purpose by the synthesis script. Merging them would remove 96 of the 779 PSP instances, about 8 % of the CPU time by the profile above. A behavioural model of the register chain would remove all 472 logic instances, about 40 %.
