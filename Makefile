@@ -36,12 +36,13 @@ CROSSING_BENCHES = startup,stab1,stab2,comparator_decision,dac_driver_ron,idle
 CROSSING_CORNERS = ss_cold_wcs,ff_hot_low,ff_cold_bcs,ss_hot_wcs
 CROSSING_JOBS   ?= 6
 
-# about an hour on six cores, outside CI; the table is committed
+# About an hour on six cores, outside CI; the table is committed. A missed
+# row makes signoff sim exit non-zero, and the table records it all the same.
 crossings: all
 	@mkdir -p build/crossings
-	signoff sim crossings/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) \
+	-signoff sim crossings/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) \
 	    --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings/signoff \
-	    > build/crossings/sim.log 2>&1 || { tail -20 build/crossings/sim.log; exit 1; }
+	    > build/crossings/sim.log 2>&1
 	$(PYTHON) crossings/report.py build/crossings/sim.log --benches $(CROSSING_BENCHES) \
 	    --corners $(CROSSING_CORNERS) --out doc/crossings.md
 

@@ -94,3 +94,13 @@ def test_missing_log_fails(tmp_path):
 def test_missing_bench_fails(tmp_path, benches):
     code, _ = run(tmp_path, LOG, benches=benches)
     assert code == 1
+
+
+def test_failed_run_is_recorded(tmp_path):
+    log = LOG.replace("stab1 ss_cold_wcs: phase_margin_deg=70.5, cm_phase_margin_deg=66.0",
+                      "stab1 ss_cold_wcs: the post of bench stab1 exited with 1: no margin; see x")
+    code, out = run(tmp_path, log)
+    assert code == 0
+    text = out.read_text()
+    assert "| stability_int1 | >= 45 deg | failed | 44.0 |" in text
+    assert "- stab1 at ss_cold_wcs: the post of bench stab1 exited with 1: no margin" in text

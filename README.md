@@ -2,17 +2,34 @@
 
 ## 1 Design
 
-`modulator` is a hard macro on IHP SG13G2 (sg13_lv devices, sg13g2_stdcell logic) that digitises a processor's divided core-rail sense node over a 2 MHz band. It is a second-order continuous-time sigma-delta modulator clocked at 320 MHz and held in a limit cycle at fs/8 (40 MHz). One clock of register delay in the loop makes it oscillate, so at zero input DOUT is four ones and four zeros, and the only idle tone lies twenty times above the band. The input pulse-width modulates that cycle, and a 4-tap FIR feedback DAC returns the delayed bits to the first integrator.
+`modulator` is a hard macro on IHP SG13G2 (sg13_lv devices, sg13g2_stdcell logic) that digitises a processor's divided core-rail sense node over a 2 MHz band. It is a second-order continuous-time sigma-delta modulator clocked at 320 MHz and held in a limit cycle at fs/8 (40 MHz). One clock of register delay in the loop makes it oscillate, so at zero input DOUT is four ones and four zeros, and the only idle tone lies twenty times above the band. The input pulse-width modulates that cycle, and a 4-tap FIR feedback DAC returns the delayed bits to the first integrator. The datasheet is not written yet; this page holds the design's figures.
 
-The loop is built as shown below. Integrator 1 is active-RC with rsil input and DAC resistors and cap_cmim capacitors, and integrator 2 is active-RC with rppd resistors. A resonator resistor Rg feeds integrator 2 back into integrator 1, and a feed-in Rff takes the input straight to integrator 2, so integrator 1 carries no DC. A clocked StrongARM comparator drives one rising-edge register chain. q0 drives DAC2 and DOUT, and q0 to q3 drive the four DAC1 taps.
+The loop is built as shown below. Integrator 1 is active-RC with rsil input and DAC1 resistors, an rppd resonator resistor Rg from integrator 2, and cap_cmim capacitors. Integrator 2 is active-RC with an rppd input resistor R2, two rsil DAC2 taps and an rsil feed-in Rff, which takes the input straight to integrator 2, so integrator 1 carries no DC. Because Rin, the DAC taps and Rff are all rsil, the in-band loop gain follows C1 R2 and not the rsil spread. A clocked StrongARM comparator drives one rising-edge register chain. q0 drives DOUT, q0 and q1 drive the two DAC2 taps, and q1 to q4 drive the four DAC1 taps.
 
 ```
- INP,INN --Rin------+--[OPAMP1, C1]--R2--+--[OPAMP2, C2]--> COMPARATOR --> SR --> q0 --> q1 --> q2 --> q3
- DAC1, 4 taps x 4R -+                    +-- DAC2 <-- q0                (CLK rise)      (every register on CLK rise)
- Rg from int2 ------+ (resonator)        +-- Rff <-- INP,INN (feed-in)                  DOUT = q0
+ INP,INN --Rin------+--[OPAMP1, C1]--R2--+--[OPAMP2, C2]--> COMPARATOR --> SR --> q0 --> q1 --> q2 --> q3 --> q4
+ DAC1, 4 taps x 4R -+                    +-- DAC2 <-- a0 q0 + a1 q1     (CLK rise)      (every register on CLK rise)
+ Rg from int2 ------+ (resonator)        +-- Rff <-- INP,INN (feed-in)                  DOUT = q0, DAC1 = q1..q4
 ```
+
+The loop coefficients come from the ideal loop model in `sizing/` (k1 = 0.2865, k2 = 0.2977, g = 0.0084, f = 2.708, a0 = 2.047, a1 = 0.45, preset q0 to q4 = 0 0 1 1 0), scaled so that both integrators stay within 0.2 V a side. The components per side are listed below.
+
+| component | device | value |
+|---|---|---|
+| Rin | rsil, 4 units of 1486.5 ohm (0.5 um by 109.1 um) | 5.95 kohm drawn, 5.98 kohm with the source |
+| DAC1 tap | rsil, 16 units and a trim | 24.13 kohm (gain correction G = 0.99127) |
+| Rg | rppd | 42.7 kohm |
+| C1 | cap_cmim, 6 units | 7.60 pF |
+| R2 | rppd | 10.5 kohm |
+| DAC2 taps q0, q1 | rsil | 21.4 and 97.2 kohm |
+| Rff | rsil | 16.06 kohm drawn |
+| C2 | cap_cmim, 2 units | 4.0 pF |
 
 PD turns off the bias, the CM reference divider, the DAC drivers and the switched logic rail, shorts both integrators and presets the register chain to the middle of a 4/4 cycle. On PD release the bias-ready flag and a two-flop synchroniser release the preset and the integrator switches on one rising CLK edge.
+
+Integrator 1 is drawn by `layout/integrator1.py` (gdstk with the kit's PCells): a common-centroid input pair in ABBA order with dummies, the Rin and DAC1 units of both sides interleaved, C1 as an ABBAAB array, and mirrored routing that matches every differential pair of nets to within 0.3 fF in the extraction. The cell is 330.6 um by 391.7 um.
+
+![integrator 1 layout](doc/integrator1_layout.png)
 
 ## 2 Pins
 
@@ -71,7 +88,7 @@ The first command is the whole CI run: packages, build, tests, the pending list 
 
 ## 5 Run time
 
-A whole-circuit transient holds about 1000 devices, the standard cells included. The decks of `idle`, `wake` and `dc` set KLU, a 0.1 mV node floor, a 0.1 pC charge floor and a 60 ps step cap, which bring a clock from 1.76 s to 1.09 s of CPU in one ngspice thread, measured side by side (see the failure note on whole-circuit CPU time). Before that change every bench of a CI run ran at once on eight cores, and `signoff run` took 28 minutes. Each 2.2 us `idle` and `dc` run took 27 to 28 minutes of wall time, and the three `dc` points used 2820 to 2964 s of CPU together at each corner.
+A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.7 to 2.2 s of CPU a clock in one ngspice thread on a shared eight-core machine, against a budget of about 1.1 s. KLU with looser node and charge floors and a 60 ps step cap brought a clock to 1.1 s, but one ff_hot run stopped with "timestep too small" under them, so the decks keep the 50 ps cap and default floors (see the failure notes on whole-circuit CPU time and time steps). The time limits of `idle` (90 minutes), `dc` (100) and `wake` (45) follow.
 
 The dc bench runs its three points as three single-thread ngspice runs side by side. It stops them five minutes before the time limit of its bench in `signoff/modulator.toml` (`minutes` times `patience`), so that a stuck point is named. CI prints the wall and CPU time of every run, and a run that signoff stopped at its time limit is shown as stopped, with no time.
 
@@ -83,9 +100,11 @@ The project is organised as follows.
 |---|---|
 | `sizing/` | loop model, gm/ID and delay table generators, opamp sizing |
 | `circuits/` | one SPICE subcircuit a block: bias, opamp, integrator1, integrator2, comparator, dac_driver, logic_rail, modulator |
+| `layout/` | gdstk layout script of integrator 1 and its picture script |
 | `rtl/`, `synth/` | loop logic in SystemVerilog, its testbench, Yosys synthesis to sg13g2_stdcell and the SPICE netlist |
 | `benches/` | ngspice decks of the specification's rows and the block benches |
-| `tools/` | measurement code of the whole-circuit benches (sinc2 code, run lengths, power) |
-| `tests/` | pytest tests of the measurement code, with their cases |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, loop model gates and the design failure notes |
+| `tools/` | measurement code of the whole-circuit benches (sinc2 code, run lengths, power, bench times) |
+| `crossings/` | configuration and report of the crossing runs (`make crossings`, outside CI) |
+| `tests/` | pytest tests of the measurement code, with their cases, and the planted faults |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/` | design review, loop model gates, crossing runs, the layout picture and the design failure notes |

@@ -22,7 +22,7 @@ Over 300 to 600 ns the run made 80 accepted and 6.6 rejected time points a clock
 
 ## 3 Fix
 
-The three whole-circuit decks now set `.option klu vntol=1e-4 chgtol=1e-13` beside `reltol=1e-3`, and a 60 ps step cap (`tran 50p STOP 0 60p`). KLU takes the LU factor and solve from 15 % to 6 % of the CPU. The 0.1 mV node floor and the 0.1 pC charge floor remove the rejections and a few iterations a point, and both stay below what reltol already allows on a 0.6 V node (0.6 mV). The cap removes 10 points a clock.
+The three whole-circuit decks were first given `.option klu vntol=1e-4 chgtol=1e-13` beside `reltol=1e-3`, and a 60 ps step cap (`tran 50p STOP 0 60p`). KLU takes the LU factor and solve from 15 % to 6 % of the CPU. The 0.1 mV node floor and the 0.1 pC charge floor remove the rejections and a few iterations a point, and both stay below what reltol already allows on a 0.6 V node (0.6 mV). The cap removes 10 points a clock. On the rewired loop one of six ff_hot idle runs under these options stopped with "timestep too small" at 1.44 us, so the decks went back to the proven 50 ps cap with default floors and no KLU, and the CPU budget of about 1.1 s a clock is not met (about 1.7 to 2.2 s, with the machine shared). The bench time limits were raised to match.
 
 The variants were run from the deck that `signoff sim` writes for idle at tt, from 0 to 600 ns with one ngspice thread each, and measured over 300 to 600 ns (96 clocks). The machine was shared, so the CPU time of the same deck moved by up to 20 % with the load, while the iteration count is exact. The table below therefore gives iterations for every variant, with its DOUT bits and its integrator 2 peak, the figure that moved most.
 
