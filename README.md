@@ -47,33 +47,36 @@ The macro has the following pins. The bench supplies CLK, VREFP, VREFN and the i
 
 ## 3 Results
 
-The table below gives every row of the specification with the figure of the last run that produced it. Transistor figures come from ngspice on the schematic (no layout is drawn yet), through `signoff sim` at the corner named. A code is the sinc2-weighted average of 512 clocks after 64 clocks of settling.
+The table below gives every row of the specification with the figure of the CI run of this version (`.ci/run` on a clean clone, eight shared cores). Transistor figures come from ngspice on the schematic, with integrator 1's schematic holding the drawn unit chain, except the offset row of the drawn integrator, which runs its extracted netlist. A code is the sinc2-weighted average of 512 clocks after 64 clocks of settling.
 
 | row | limit | tt | ss_cold | ff_hot | bench, source | status |
 |---|---|---|---|---|---|---|
-| idle_typical, idle: runs not 4 clocks long | 0 | 0 | 0 | 0 | `idle`, schematic | met |
-| convert_typical, convert: worst code error at -0.45, 0, +0.45 V | <= 1 % FS | 0.286 | 0.125 | 0.328 | `dc`, schematic | met |
-| gain_error | -1 to 1 % | 0.377 | 0.152 | 0.424 | `dc`, schematic | met |
-| offset: &#124;mean&#124; + 3 sigma, 30 samples | <= 6 mV | 3.47 | | | `offset`, schematic | met |
-| power, zero input | <= 6 mW | 4.13 | (3.33) | (5.71) | `idle`, schematic | met |
-| wake_up | <= 2 us | 0.300 | 0.338 | 0.266 | `wake`, schematic | met |
-| pd_current at 1.32 V, 105 C | <= 2 uA | 0.258 | 0.110 | 0.852 | `pd`, schematic | met |
-| stability_int1: phase margin | >= 45 deg | 71.7 | 73.0 | 72.0 | `stab1`, schematic | met |
-| stability_int1_cm | >= 45 deg | 74.6 | 70.2 | 77.8 | `stab1`, schematic | met |
-| stability_int2 | >= 45 deg | 81.4 | 84.2 | 81.5 | `stab2`, schematic | met |
-| stability_int2_cm | >= 45 deg | 74.6 | 70.3 | 77.4 | `stab2`, schematic | met |
-| startup | <= 2 us | 0.22 | 0.26 | 0.20 | `startup`, schematic | met |
+| idle_typical, idle: runs not 4 clocks long | 0 | 0 | 42 | 54 | `idle`, schematic | met at tt, missed at ss_cold and ff_hot (pending) |
+| convert_typical, convert: worst code error at -0.45, 0, +0.45 V | <= 1 % FS | 0.033 | SSCOLD_ERR | 0.277 | `dc`, schematic | STATUS_CONVERT |
+| gain_error | -1 to 1 % | -0.002 | SSCOLD_GAIN | 0.345 | `dc`, schematic | STATUS_GAIN |
+| offset (modulator): &#124;mean&#124; + 3 sigma, 30 samples | <= 6 mV | OFFSET_SCH | | | `offset`, schematic | met |
+| offset (integrator1): the same bench | <= 6 mV | 4.59 | | | `offset`, extracted integrator 1, comparator schematic | met on that netlist, open because the comparator has no layout (pending, tool) |
+| power, zero input | <= 6 mW | 4.27 | (3.39) | (5.82) | `idle`, schematic | met |
+| wake_up | <= 2 us | 0.689 | no value | no value | `wake`, schematic | met at tt, the runs of 4 do not hold at ss_cold and ff_hot (pending) |
+| pd_current at 1.32 V, 105 C | <= 2 uA | 0.278 | 0.124 | 0.888 | `pd`, schematic | met |
+| stability_int1: phase margin | >= 45 deg | 59.9 | 58.4 | 62.0 | `stab1`, schematic pieces with the extracted wiring | met |
+| stability_int1_cm | >= 45 deg | 73.5 | 69.2 | 76.6 | `stab1` | met |
+| stability_int2 | >= 45 deg | 68.2 | 70.3 | 68.7 | `stab2`, schematic | met |
+| stability_int2_cm | >= 45 deg | 74.3 | 69.9 | 77.2 | `stab2`, schematic | met |
+| startup | <= 2 us | 0.215 | 0.265 | 0.199 | `startup`, schematic | met |
 | sndr at -6 dBFS | >= 58 dB | | | | `model`, not built | pending |
 | sndr_stretch | >= 64 dB | | | | `model`, not built | stretch, not measured |
 | agreement | <= 0.5 % FS | | | | `dc` with the model, not built | pending |
 | logic_bench, logic_reset | 0 | | | | `logic`, not built | pending |
 | flow_route, flow setup and hold slack | 0 violations, >= 0 ns | | | | `flow`, not built | pending |
 
-The power row is held at tt alone, and the figures in parentheses are printed by the same bench at the other corners. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, wcs passives). Every process corner of `pd` runs at 1.32 V and 105 C. At zero input the code is exactly 0 at every corner, and the integrator peaks are 0.044 V (int1) and 0.051 V (int2) a side at tt.
+The power row is held at tt alone, and the figures in parentheses are printed by the same bench at the other corners. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, wcs passives). Every process corner of `pd` runs at 1.32 V and 105 C. At zero input the code is 0 at tt and ff_hot and -0.00018 at ss_cold, and the integrator peaks are 0.022 V (int1) and 0.021 V (int2) a side at tt. At ss_cold and ff_hot the runs of 4 are broken by bursts of 5, 6, 6, 5, which the failure note on idle at the corners records with three attempts.
+
+The drawn integrator passes the kit's DRC, LVS (223 devices, 20 ports) and extraction in `signoff/integrator1.toml`. The whole-circuit rows do not run its extracted netlist yet, because the kit's extraction puts every resistor body on a floating node, which more than doubles their CPU time (failure note on the extraction). The crossing runs of `make crossings` are recorded in Crossing runs (`doc/crossings.md`): the stability and start-up rows hold at all four crossings, idle misses at two of them, and at ff_cold_bcs the bias-ready flag never rises.
 
 The rows that are not met, and the parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
 
-The ideal loop model in `sizing/` chose the loop coefficients (k1 = 0.14, k2 = 0.0616, a = f = 1.5, g = 0.0182, taps q0 to q3, preset q0 to q4 = 0 0 1 1 0). It holds runs of 4 from the preset for every extra loop delay from 0.1 to 0.6 T and R C from 0.71 to 1.56 times nominal, but its ideal SNDR at -6 dBFS is 55.8 dB at nominal R C, below the 58 dB of the specification (table Loop model gates). The same model shows that after a large input (+/-0.45 V for 203 clocks) the loop can return to zero input in runs of 3 or of 5 and stay there (52 of 132 lag and R C cases). The control logic that would preset the loop again is not built yet, so the idle rows hold only from the PD preset.
+The ideal loop model in `sizing/` sets the loop coefficients (table Loop model gates). Over the 81 passive cases it holds runs of 4 from the preset in 3887 of 3888 cases, gives 65.3 dB at -6 dBFS at nominal passives and 59.4 dB in the worst case, and leaves up to 0.81% of DC code error at the passive extremes. After a large input (+/-0.45 V for 203 clocks) 325 of 1296 cases stay in runs other than 4. The control logic that would preset the loop again is not built yet, so the idle rows hold only from the PD preset.
 
 ## 4 Setup and run
 
