@@ -47,14 +47,14 @@ The macro has the following pins. The bench supplies CLK, VREFP, VREFN and the i
 
 ## 3 Results
 
-The table below gives every row of the specification with the figure of the CI run of this version (`.ci/run` on a clean clone, eight shared cores). Transistor figures come from ngspice on the schematic, with integrator 1's schematic holding the drawn unit chain, except the offset row of the drawn integrator, which runs its extracted netlist. A code is the sinc2-weighted average of 512 clocks after 64 clocks of settling.
+The table below gives every row of the specification with the figure of the CI run of this version (`.ci/run` on a clean clone, eight shared cores, 83 minutes in all). Transistor figures come from ngspice on the schematic, with integrator 1's schematic holding the drawn unit chain, except the offset row of the drawn integrator, which runs its extracted netlist. A code is the sinc2-weighted average of 512 clocks after 64 clocks of settling.
 
 | row | limit | tt | ss_cold | ff_hot | bench, source | status |
 |---|---|---|---|---|---|---|
 | idle_typical, idle: runs not 4 clocks long | 0 | 0 | 42 | 54 | `idle`, schematic | met at tt, missed at ss_cold and ff_hot (pending) |
-| convert_typical, convert: worst code error at -0.45, 0, +0.45 V | <= 1 % FS | 0.033 | SSCOLD_ERR | 0.277 | `dc`, schematic | STATUS_CONVERT |
-| gain_error | -1 to 1 % | -0.002 | SSCOLD_GAIN | 0.345 | `dc`, schematic | STATUS_GAIN |
-| offset (modulator): &#124;mean&#124; + 3 sigma, 30 samples | <= 6 mV | OFFSET_SCH | | | `offset`, schematic | met |
+| convert_typical, convert: worst code error at -0.45, 0, +0.45 V | <= 1 % FS | 0.033 | 0.641 | 0.277 | `dc`, schematic | met |
+| gain_error | -1 to 1 % | -0.002 | -0.683 | 0.345 | `dc`, schematic | met |
+| offset (modulator): &#124;mean&#124; + 3 sigma, 30 samples | <= 6 mV | 3.55 | | | `offset`, schematic | met |
 | offset (integrator1): the same bench | <= 6 mV | 4.59 | | | `offset`, extracted integrator 1, comparator schematic | met on that netlist, open because the comparator has no layout (pending, tool) |
 | power, zero input | <= 6 mW | 4.27 | (3.39) | (5.82) | `idle`, schematic | met |
 | wake_up | <= 2 us | 0.689 | no value | no value | `wake`, schematic | met at tt, the runs of 4 do not hold at ss_cold and ff_hot (pending) |
@@ -91,7 +91,7 @@ The first command is the whole CI run: packages, build, tests, the pending list 
 
 ## 5 Run time
 
-A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.7 to 2.2 s of CPU a clock in one ngspice thread on a shared eight-core machine, against a budget of about 1.1 s. KLU with looser node and charge floors and a 60 ps step cap brought a clock to 1.1 s, but one ff_hot run stopped with "timestep too small" under them, so the decks keep the 50 ps cap and default floors (see the failure notes on whole-circuit CPU time and time steps). The time limits of `idle` (90 minutes), `dc` (100) and `wake` (45) follow.
+A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.7 to 2.2 s of CPU a clock in one ngspice thread on a shared eight-core machine, against a budget of about 1.1 s. KLU with looser node and charge floors and a 60 ps step cap brought a clock to 1.1 s, but one ff_hot run stopped with "timestep too small" under them, so the decks keep the 50 ps cap and default floors (see the failure notes on whole-circuit CPU time and time steps). In the CI run of this version the fifteen whole-circuit runs shared eight cores: each `idle` run took 50 to 54 minutes of wall time, `wake` 17 at tt, and the three `dc` points 51 to 72 minutes (5225 to 6889 s of CPU together at a corner, the most at ss_cold). `signoff run` took 10 minutes on integrator 1 and 72 on the modulator, and the whole CI run 83 minutes against the 30 that it aims at. The time limits of `idle` (110 minutes), `dc` (145) and `wake` (40) are about twice those times.
 
 The dc bench runs its three points as three single-thread ngspice runs side by side. It stops them five minutes before the time limit of its bench in `signoff/modulator.toml` (`minutes` times `patience`), so that a stuck point is named. CI prints the wall and CPU time of every run, and a run that signoff stopped at its time limit is shown as stopped, with no time.
 
