@@ -226,21 +226,19 @@ DC_ERROR_MAX_PCT = 0.25
 SWING_MAX_V = 0.2
 
 
-def _chunks(cases, size):
-    for start in range(0, len(cases), size):
-        yield cases[start:start + size]
+def _run(batch, cases, size, pool):
+    """Results of every case, run in batches of `size` on the pool if one is given."""
+    chunks = [cases[start:start + size] for start in range(0, len(cases), size)]
+    results = pool.map(batch, chunks) if pool is not None else [batch(chunk) for chunk in chunks]
+    return [item for result in results for item in result]
 
 
-def _map(function, batches, pool):
-    if pool is None:
-        return [function(batch) for batch in batches]
-    return pool.map(function, batches)
-
-
-class _IdleBatch:
+class _Batch:
     def __init__(self, loop):
         self.loop = loop
 
+
+class _IdleBatch(_Batch):
     def __call__(self, cases):
         bits, _, _ = simulate(self.loop, cases, IDLE_CLOCKS)
         return [idle_ok(row, IDLE_START) for row in bits]
@@ -251,16 +249,12 @@ def gate_idle(loop, pool=None):
     cases = [(label, Case(r=r, p=p, c=c, lag=float(lag), latch=latch, u=u))
              for label, r, p, c in spread() for lag in IDLE_LAGS
              for u in IDLE_INPUTS for latch in (0, 1)]
-    results = _map(_IdleBatch(loop), list(_chunks([case for _, case in cases], 500)), pool)
-    flags = [flag for batch in results for flag in batch]
+    flags = _run(_IdleBatch(loop), [case for _, case in cases], 500, pool)
     fails = [(label, case) for (label, case), ok in zip(cases, flags) if not ok]
     return fails, len(cases)
 
 
-class _SndrBatch:
-    def __init__(self, loop):
-        self.loop = loop
-
+class _SndrBatch(_Batch):
     def __call__(self, cases):
         shape = sine_shape(SNDR_BIN, SNDR_CLOCKS)
         bits, peak1, peak2 = simulate(self.loop, cases, SNDR_CLOCKS, shape)
@@ -274,15 +268,10 @@ def gate_sndr(loop, pool=None, lags=SNDR_LAGS):
         for lag in lags:
             labels.append((label, lag))
             cases.append(Case(r=r, p=p, c=c, lag=lag, amplitude=SNDR_AMPLITUDE))
-    results = _map(_SndrBatch(loop), list(_chunks(cases, 28)), pool)
-    flat = [item for batch in results for item in batch]
-    return dict(zip(labels, flat))
+    return dict(zip(labels, _run(_SndrBatch(loop), cases, 28, pool)))
 
 
-class _DcBatch:
-    def __init__(self, loop):
-        self.loop = loop
-
+class _DcBatch(_Batch):
     def __call__(self, cases):
         bits, peak1, peak2 = simulate(self.loop, cases, DC_CLOCKS)
         return [(sinc2_code(row), p1, p2) for row, p1, p2 in zip(bits, peak1, peak2)]
@@ -296,9 +285,7 @@ def gate_dc(loop, pool=None, lags=SNDR_LAGS):
             for u in DC_POINTS:
                 labels.append((label, lag, u))
                 cases.append(Case(r=r, p=p, c=c, lag=lag, u=u))
-    results = _map(_DcBatch(loop), list(_chunks(cases, 60)), pool)
-    flat = [item for batch in results for item in batch]
-    return dict(zip(labels, flat))
+    return dict(zip(labels, _run(_DcBatch(loop), cases, 60, pool)))
 
 
 def gain_correction(loop):
@@ -323,8 +310,7 @@ def idle_window(loop, pool=None):
     cases = [Case(lag=float(lag), u=sign * uv * 1e-6 / 0.6, latch=latch)
              for lag in IDLE_LAGS for uv in WINDOW_INPUTS_UV for sign in (1, -1)
              for latch in (0, 1)]
-    results = _map(_IdleBatch(loop), list(_chunks(cases, 500)), pool)
-    flags = [flag for batch in results for flag in batch]
+    flags = _run(_IdleBatch(loop), cases, 500, pool)
     window = {}
     per_lag = len(WINDOW_INPUTS_UV) * 4
     for index, lag in enumerate(IDLE_LAGS):
@@ -347,10 +333,7 @@ RECOVERY_HOLD = 203
 RECOVERY_CLOCKS = 3000
 
 
-class _RecoveryBatch:
-    def __init__(self, loop):
-        self.loop = loop
-
+class _RecoveryBatch(_Batch):
     def __call__(self, cases):
         clocks = RECOVERY_START + RECOVERY_HOLD + RECOVERY_CLOCKS
         shape = np.zeros(clocks * STEPS)
@@ -367,9 +350,7 @@ def recovery(loop, pool=None):
             for level in RECOVERY_LEVELS:
                 labels.append((label, float(lag), level))
                 cases.append(Case(r=r, p=p, c=c, lag=float(lag), amplitude=level))
-    results = _map(_RecoveryBatch(loop), list(_chunks(cases, 300)), pool)
-    flat = [item for batch in results for item in batch]
-    return list(zip(labels, flat))
+    return list(zip(labels, _run(_RecoveryBatch(loop), cases, 300, pool)))
 
 
 # ------------------------------------------------------------ components
