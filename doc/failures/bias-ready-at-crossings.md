@@ -2,7 +2,7 @@
 
 ## 1 What failed
 
-In the crossing runs (`make crossings`, schematic, Crossing runs) the `idle` bench gave no figures at two crossings. At ff_cold_bcs (ff, 1.32 V, 0 C, bcs passives) the bias-ready flag never rose, so the loop was never released; the `startup` bench there prints 99 us for the bias-ready time, its value for a flag that never rises, while the mirror currents settle in 0.17 us. At ss_cold_wcs (ss, 1.08 V, 0 C, wcs passives) the release came so late that only 510 of the 512 window clocks fit in the 2.2 us record.
+In the crossing runs (`make crossings`, schematic, Crossing runs) the `idle` bench gave no figures at two crossings. At ff_cold_bcs (ff, 1.32 V, 0 C, bcs passives) the bias-ready flag never rose, so the loop was never released; the `startup` bench there prints 99 us for the bias-ready time, the value it gives for a signal that never settles, while the mirror currents settle in 0.17 us. At ss_cold_wcs (ss, 1.08 V, 0 C, wcs passives) the release came so late that only 510 of the 512 window clocks fit in the 2.2 us record.
 
 ## 2 Cause
 
