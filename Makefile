@@ -32,7 +32,7 @@ model-gates:
 
 # ------------------------------------------------------------- crossings ---
 
-CROSSING_BENCHES = startup,stab1,stab2,comparator_decision,dac_driver_ron,idle
+CROSSING_BENCHES = startup,stab1,stab2,comparator_decision,dac_driver_ron,dac1_lag,dac2_lag,idle
 CROSSING_CORNERS = ss_cold_wcs,ff_hot_low,ff_cold_bcs,ss_hot_wcs
 CROSSING_JOBS   ?= 6
 

@@ -37,12 +37,15 @@ XRB     VCMREF  DB     VSS   rppd w=1u l=38u
 XDV_N   DB      PDB    VREFN VSS   sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ about 250 ohm at ss_cold
 
 * ---------------------------------------------------------- ready flag ---
-* LIVE rises once half the branch current beats a fixed 1.5 to 1.9 uA sink,
-* at 50 to 70% of the final current. A one-eighth copy of the bias current
-* then charges DLY, and the flag rises about 0.1 us later, by which time the
-* bias has settled.
-XLV_P   LIVE    VBP    VDD   VDD   sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the branch current
-XLV_N   LIVE    PDB    VSS   VSS   sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1.5 to 1.9 uA at every corner
+* LIVE rises once the branch current beats a fixed sink. The sink's
+* current grows with VDD and at low temperature: at ff, 1.32 V, 0 C it is
+* about half the final branch current, so the source is a full copy of the
+* branch (half of it never beat the sink there). A one-eighth copy of the
+* bias current then charges DLY, and the flag rises about 0.1 us later.
+* The startup bench puts the bias current at the flag's rise within 0.5 to
+* 6.7 % of final over the sign-off and crossing corners.
+XLV_P   LIVE    VBP    VDD   VDD   sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ the branch current, twice the largest sink
+XLV_N   LIVE    PDB    VSS   VSS   sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ least width, long L: a sink of a few uA
 XLB_PA  LIVEB   LIVE   VDD   VDD   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XLB_PB  LIVEB   PDB    VDD   VDD   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XLB_NA  LIVEB   LIVE   NL    VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -35,8 +35,9 @@ Xlogic CLKB PD BIAS_OK CMPP DAC2P0 DAC2P1 DAC2N0 DAC2N1
 + TAPP1 TAPP2 TAPP3 TAPP4 TAPN1 TAPN2 TAPN3 TAPN4
 + DOUT_L RUN_L VDDL VSS loop_logic
 
-* integrators stay shorted until the loop is released
-Xrst RST RUN VDD VSS sg13g2_inv_1
+* integrators stay shorted until the loop is released; inv_4 for the
+* 168 um of switch gate (about 0.25 pF) across both integrators
+Xrst RST RUN VDD VSS sg13g2_inv_4
 
 * lock detector not built yet, so READY is held low
 Xready READY VDD VSS sg13g2_tielo

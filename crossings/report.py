@@ -16,7 +16,10 @@ PAIR = re.compile(r"(\w+)=([^,]+)")
 # block bench figures that no locked row names
 EXTRA = {
     "comparator_decision": ("decision_1mv_ns", "decision_15mv_ns", "current_ua"),
-    "dac_driver_ron": (),
+    "dac_driver_ron": ("ron_ohm",),
+    "startup": ("bias_ok_us", "ok_error_pct"),
+    "dac1_lag": ("lag1_clocks", "tap_kohm"),
+    "dac2_lag": ("lag_q0_clocks", "lag_q1_clocks", "lag_ff_clocks"),
     "idle": ("code", "int1_peak_v", "int2_peak_v"),
 }
 

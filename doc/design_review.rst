@@ -30,7 +30,10 @@ test in the project yet, and its row stays in ``signoff/pending``.
      - high
      - PD presets the chain to the middle of a 4/4 cycle (q0..q4 = 0 0 1 1 0,
        DAC1 at zero) with both integrators shorted, and one CLK edge releases
-       the preset and the integrator switches together.
+       the preset and the integrator switches together. The DAC2 preset
+       current flows through integrator 2's switches, so they are 64 um
+       wide: C2 is released holding 22 mV of x2 at ss_cold, against 155 mV
+       with 8 um switches, which started the loop off its cycle.
      - Loop model idle gate from the preset, both first decisions
        (``doc/loop_gates.md``); ``idle`` and ``wake`` benches at every corner.
    * - R2
@@ -48,8 +51,8 @@ test in the project yet, and its row stays in ``signoff/pending``.
      - high
      - k1 = 0.2865, k2 = 0.2977, g = 0.0084, f = 2.708, a0 = 2.047,
        a1 = 0.45 from the loop model (zero at 1.36 MHz), see R12.
-     - Loop model SNDR gates (``make model-gates``): 65.3 dB at nominal
-       passives, 59.4 dB worst over the spread against the 60 dB gate (failure
+     - Loop model SNDR gates (``make model-gates``): 63.6 dB at nominal
+       passives, 57.8 dB worst over the spread against the 60 dB gate (failure
        note on the loop model over the passive spread). The ``model`` bench
        is not built yet.
    * - R4
@@ -130,8 +133,8 @@ it.
        pattern is seen. Idle runs return to zero from +/-0.45 V and from
        overload at several clock phases.
      - Shown by the ideal loop model (Loop model gates, recovery table):
-       after 203 clocks at +/-0.45 V, 325 of 1296 cases (81 passive cases,
-       lag 0.05 to 0.40 T), and after +/-0.72 V 389 of 1296, still hold runs
+       after 203 clocks at +/-0.45 V, 252 of 1296 cases (81 passive cases,
+       lag 0.05 to 0.40 T), and after +/-0.72 V 287 of 1296, still hold runs
        other than 4 3000 clocks later. The model does not clip its
        integrators, so the overload case is only approximated. The fix and
        the transistor runs are not built yet.
@@ -160,17 +163,17 @@ are in the loop, the circuits, the benches and the layout of this version.
      - Rdac2 (two taps, q0 and q1) and Rff in rsil, R2 in rppd, so the
        in-band gain follows C1 R2. DAC1 on q1 to q4.
      - Loop model over 81 passive cases (``make model-gates``): rsil enters
-       only through the DAC1 chain lag; 65.3 dB nominal, 59.4 dB worst case against
-       the 60 dB gate, which stays not met. The ``model`` bench is not built
-       yet.
+       only through the DAC1 and DAC2 tap lags; 63.6 dB nominal, 57.8 dB
+       worst case against the 60 dB gate, which stays not met. The ``model``
+       bench is not built yet.
    * - R13
      - The resonator's DC error g x2avg spreads with rsil and passes the 1%
        rows.
      - high
      - Rg in rppd, and the gain correction in the Rin/Rdac1 ratio (the DAC1
        trim piece of each tap).
-     - Loop model DC gate: rsil enters only through the DAC1 chain lag, but
-       the error moves with rppd, cap_cmim and the lag, up to 0.81% after the correction, so
+     - Loop model DC gate: rsil enters only through the tap lags, but the
+       error moves with rppd, cap_cmim and the lag, up to 0.87% after the correction, so
        the 0.25% gate is not met (failure note). ``dc`` at every corner.
    * - R14
      - Fast transistors with bcs passives at 0 C give under 0.09 T of lag
@@ -178,8 +181,8 @@ are in the loop, the circuits, the benches and the layout of this version.
      - medium
      - Loop gates from 0.05 T of lag; crossing runs with fast transistors
        and bcs passives.
-     - Loop model idle gate (1 of 3888 fails, at lag 0.35 T); ``make
-       crossings`` at ff_cold_bcs, recorded in Crossing runs.
+     - Loop model idle gate (0 of 3888 fail); ``make crossings`` at
+       ff_cold_bcs, recorded in Crossing runs.
    * - R15
      - 1.6 s of CPU a clock, twice the plan, fills eight cores for 28 minutes.
      - medium
@@ -192,13 +195,16 @@ are in the loop, the circuits, the benches and the layout of this version.
      - READY a fixed count after release while the output oscillates, re-arm
        only on a sustained 3/3 or 5/5 or a stuck output. The model reports
        the idle window at each lag.
-     - Idle window in Loop model gates (100 uV up to lag 0.30 T, 300 and
-       400 uV at 0.35 and 0.40 T). The logic bench is not built yet.
+     - Idle window in Loop model gates (100 to 200 uV up to lag 0.30 T, 400
+       and 300 uV at 0.35 and 0.40 T). The logic bench is not built yet.
    * - R17
      - The reference current drops 0.56 to 0.83% over the 10 ohm pin sources.
      - high
-     - DAC1 taps of 24.1 kohm and DAC2 taps of 21.4 and 97.2 kohm halve the
+     - DAC1 taps of 24.1 kohm and DAC2 taps of 21.4 and 97.2 kohm cut the
        reference current; the nominal drops go into the Rin/Rdac1 ratio.
+       The DAC2 taps are now T networks (R20) and draw 46 and 27 uA a side,
+       the same in either state, which adds about 0.6 mV of steady drop
+       over each 10 ohm pin source; the ratio was not moved for it.
      - ``dc`` at every corner, on the schematic integrator (the extracted
        one is not in the whole-circuit rows yet, see ``signoff/pending``).
    * - R18
@@ -224,7 +230,11 @@ are in the loop, the circuits, the benches and the layout of this version.
      - medium
      - The schematic holds the drawn unit chain (16 units and a trim a
        tap). Units of 0.5 um width cut the tap's step delay from 0.51 to
-       0.18 T at tt, and the loop model carries it, scaled with rsil.
+       0.18 T at tt, and the loop model carries it, scaled with rsil. The
+       DAC2 taps, whose 1 um unit chains lagged 0.38 and 6.75 T at tt and
+       broke the runs of 4 at the corners, are T networks of 0.5 um units
+       (0.014 and 0.067 T), and the model carries those lags too.
      - ``benches/dac1_lag.sp`` (0.14, 0.18 and 0.26 T at ss_cold, tt and
-       ff_hot); LVS of the drawn integrator against the schematic; loop
-       model gates.
+       ff_hot); ``benches/dac2_lag.sp`` in the crossing runs; LVS of the
+       drawn integrator against the schematic; loop model gates; ``idle``
+       at every corner.

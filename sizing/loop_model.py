@@ -12,12 +12,16 @@ u is the input over 0.6 V differential and every DAC level is +/-1. r, p
 and c are the rsil, rppd and cap_cmim factors against nominal: Rin, the DAC1
 taps, Rdac2 and Rff are rsil, Rg and R2 rppd. G is the designed DAC1 gain
 (the Rin/Rdac1 ratio). The comparator samples sign(x2) on each rising edge
-and q0 takes that decision on the next edge. DAC2 moves `lag` clocks after
-its edge and DAC1 `lag + r lag1`, where lag1 is the step delay of the rsil
-unit chain of a tap at nominal rsil (benches/dac1_lag.sp: 0.14, 0.18 and
-0.26 T at ss_cold, tt and ff_hot, which is 0.18 T times r) and may pass
-the next edge. x1 and x2 are the
-integrator outputs over s1 and s2 times 0.6 V differential.
+and q0 takes that decision on the next edge. The DAC2 tap q0 moves
+`lag + r lag20` clocks after its edge, tap q1 `lag + r lag21` and DAC1
+`lag + r lag1`, where each added term is the step delay of that tap's rsil
+network at nominal rsil. DAC1 (benches/dac1_lag.sp: 0.14, 0.18 and 0.26 T
+at ss_cold, tt and ff_hot, which is 0.18 T times r) may pass the next
+edge. The DAC2 taps, each a T network of rsil units (benches/dac2_lag.sp:
+q0 0.011, 0.014 and 0.019 T, q1 0.053, 0.067 and 0.094 T at ss_cold, tt
+and ff_hot), stay within the clock. The Rff lag of the same bench (0.074 T
+at tt) is left out: it delays only the input. x1 and x2 are the integrator
+outputs over s1 and s2 times 0.6 V differential.
 
 Every run is a batch of cases simulated side by side.
 """
@@ -44,6 +48,8 @@ class Loop:
     a1: float = 0.45
     dac1_gain: float = 1.0
     lag1: float = 0.18
+    lag20: float = 0.014
+    lag21: float = 0.067
     preset: tuple = (0, 0, 1, 1, 0)
     s1: float = 0.24
     s2: float = 0.060
@@ -118,10 +124,13 @@ def simulate(loop, cases, clocks, shape=None):
     """
     n = len(cases)
     phi, gamma = _propagators(loop, cases, 1.0 / STEPS)
-    delay2 = np.array([int(round(case.lag * STEPS)) for case in cases])
+    delay20 = np.array([int(round((case.lag + loop.lag20 * case.r) * STEPS)) for case in cases])
+    delay21 = np.array([int(round((case.lag + loop.lag21 * case.r) * STEPS)) for case in cases])
     delay1 = np.array([int(round((case.lag + loop.lag1 * case.r) * STEPS)) for case in cases])
-    if delay2.min() < 0 or delay2.max() >= STEPS or delay1.max() >= 2 * STEPS:
-        raise ValueError("lag must lie in [0, 1) clock and lag + r lag1 in [0, 2)")
+    if (min(delay20.min(), delay21.min()) < 0 or max(delay20.max(), delay21.max()) >= STEPS
+            or delay1.max() >= 2 * STEPS):
+        raise ValueError("lag + r lag20 and lag + r lag21 must lie in [0, 1) clock "
+                         "and lag + r lag1 in [0, 2)")
     # DAC1 may lag past the next edge: whole clocks of delay pick an older level
     late1 = delay1 >= STEPS
     delay1 = delay1 - STEPS * late1
@@ -135,7 +144,7 @@ def simulate(loop, cases, clocks, shape=None):
     chain = np.tile(2.0 * np.array(loop.preset, dtype=float) - 1.0, (n, 1))
     latch = 2.0 * np.array([case.latch for case in cases], dtype=float) - 1.0
     decision = latch.copy()
-    old_inner = loop.a0 * chain[:, 0] + loop.a1 * chain[:, 1]
+    old_q0, old_q1 = chain[:, 0].copy(), chain[:, 1].copy()
     old_fir = older_fir = chain[:, 1:5].mean(axis=1)
     x1 = np.zeros(n)
     x2 = np.zeros(n)
@@ -148,14 +157,15 @@ def simulate(loop, cases, clocks, shape=None):
         if clock > 0:
             chain = np.column_stack([latch, chain[:, :-1]])
             latch = decision
-        new_inner = loop.a0 * chain[:, 0] + loop.a1 * chain[:, 1]
+        new_q0, new_q1 = chain[:, 0], chain[:, 1]
         new_fir = chain[:, 1:5].mean(axis=1)
         early_fir = np.where(late1, older_fir, old_fir)
         late_fir = np.where(late1, old_fir, new_fir)
         bits[:, clock] = chain[:, 0] > 0
         base = clock * STEPS
         for step in range(STEPS):
-            inner = np.where(step < delay2, old_inner, new_inner)
+            inner = (loop.a0 * np.where(step < delay20, old_q0, new_q0)
+                     + loop.a1 * np.where(step < delay21, old_q1, new_q1))
             fir = np.where(step < delay1, early_fir, late_fir)
             drive = level + amplitude * shape[base + step]
             x1, x2 = (p11 * x1 + p12 * x2 + g1[:, 0] * drive + g1[:, 1] * fir + g1[:, 2] * inner,
@@ -163,14 +173,28 @@ def simulate(loop, cases, clocks, shape=None):
             np.maximum(peak1, np.abs(x1), out=peak1)
             np.maximum(peak2, np.abs(x2), out=peak2)
         decision = np.where(x2 >= 0, 1.0, -1.0)
-        old_inner, older_fir, old_fir = new_inner, old_fir, new_fir
+        old_q0, old_q1, older_fir, old_fir = new_q0, new_q1, old_fir, new_fir
     return bits, peak1, peak2
 
 
 # ------------------------------------------------------------ figures
 
+def _record(bits, binary=True):
+    """A 1-D record of bits (0 or 1), or of levels in [0, 1] if not binary."""
+    y = np.asarray(bits, dtype=float)
+    if y.ndim != 1 or len(y) == 0:
+        raise ValueError("a record is a non-empty 1-D array")
+    if not np.all(np.isfinite(y)) or y.min() < 0 or y.max() > 1:
+        raise ValueError("a record holds values from 0 to 1 only")
+    if binary and not np.all((y == 0) | (y == 1)):
+        raise ValueError("a bit record holds 0 and 1 only")
+    return y
+
+
 def run_lengths(bits):
-    edges = np.flatnonzero(np.diff(bits.astype(int)) != 0)
+    """Lengths of the runs between the first and the last change."""
+    y = _record(bits)
+    edges = np.flatnonzero(np.diff(y) != 0)
     return np.diff(edges)
 
 
@@ -181,24 +205,36 @@ def idle_ok(bits, start=100):
 
 
 def sinc2_code(bits, n=512):
+    """Triangle-weighted (sinc2) mean of the last n bits as +/-1 levels."""
+    y = _record(bits)
+    if len(y) < n:
+        raise ValueError(f"sinc2 needs {n} bits, the record has {len(y)}")
     k = np.arange(n)
     weights = np.minimum(k + 1, n - k).astype(float)
     weights /= weights.sum()
-    return float(np.dot(weights, bits[-n:] * 2.0 - 1.0))
+    return float(np.dot(weights, y[-n:] * 2.0 - 1.0))
 
 
 def sndr_db(bits, bin_in, band_hz=2e6):
-    """SNDR of a coherent record with a 4-term Blackman-Harris window."""
-    y = bits * 2.0 - 1.0
-    y = y - y.mean()
+    """SNDR of a coherent record with a 4-term Blackman-Harris window.
+
+    The tone takes bins bin_in - 4 to bin_in + 4; the noise is every other
+    bin from 5 up to band_hz.
+    """
+    y = _record(bits, binary=False) * 2.0 - 1.0
     n = len(y)
+    band = int(band_hz / FS * n)
+    if not 9 <= bin_in <= band - 4:
+        raise ValueError(f"tone bin {bin_in} must lie from 9 to {band - 4}")
+    y = y - y.mean()
     k = np.arange(n)
     w = (0.35875 - 0.48829 * np.cos(2 * np.pi * k / n)
          + 0.14128 * np.cos(4 * np.pi * k / n) - 0.01168 * np.cos(6 * np.pi * k / n))
     spectrum = np.abs(np.fft.rfft(y * w)) ** 2
-    band = int(band_hz / FS * n)
     signal = spectrum[bin_in - 4:bin_in + 5].sum()
     noise = spectrum[5:band + 1].sum() - signal
+    if signal <= 0 or noise <= 0:
+        raise ValueError("no tone or no noise in the band")
     return 10 * math.log10(signal / noise)
 
 
@@ -467,7 +503,7 @@ def write_table(loop, path, processes):
         "| coefficient | value |",
         "|---|---|",
     ]
-    for name in ("k1", "k2", "g", "f", "a0", "a1", "lag1", "preset", "s1", "s2"):
+    for name in ("k1", "k2", "g", "f", "a0", "a1", "lag1", "lag20", "lag21", "preset", "s1", "s2"):
         lines.append(f"| {name} | {getattr(loop, name)} |")
     lines.append(f"| G | {loop.dac1_gain:.5f} |")
     lines += ["", "The gates are met or not as follows.", "",

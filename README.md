@@ -21,8 +21,8 @@ The loop coefficients come from the ideal loop model in `sizing/` (k1 = 0.2865, 
 | Rg | rppd | 42.7 kohm |
 | C1 | cap_cmim, 6 units | 7.60 pF |
 | R2 | rppd | 10.5 kohm |
-| DAC2 taps q0, q1 | rsil | 21.4 and 97.2 kohm |
-| Rff | rsil | 16.06 kohm drawn |
+| DAC2 taps q0, q1 | rsil, each a T network of 0.5 um units (two series arms a side and a shunt between the sides) | 21.4 and 97.2 kohm, step lag 0.014 and 0.067 T at tt |
+| Rff | rsil, 4 units of 4.01 kohm (0.5 um by 296.9 um) | 16.06 kohm drawn |
 | C2 | cap_cmim, 2 units | 4.0 pF |
 
 PD turns off the bias, the CM reference divider, the DAC drivers and the switched logic rail, shorts both integrators and presets the register chain to the middle of a 4/4 cycle. On PD release the bias-ready flag and a two-flop synchroniser release the preset and the integrator switches on one rising CLK edge.
@@ -51,13 +51,13 @@ The table below gives every row of the specification with the figure of the CI r
 
 | row | limit | tt | ss_cold | ff_hot | bench, source | status |
 |---|---|---|---|---|---|---|
-| idle_typical, idle: runs not 4 clocks long | 0 | 0 | 42 | 54 | `idle`, schematic | met at tt, missed at ss_cold and ff_hot (pending) |
+| idle_typical, idle: runs not 4 clocks long | 0 | 0 | 0 | 0 | `idle`, schematic | met |
 | convert_typical, convert: worst code error at -0.45, 0, +0.45 V | <= 1 % FS | 0.033 | 0.641 | 0.277 | `dc`, schematic | met |
 | gain_error | -1 to 1 % | -0.002 | -0.683 | 0.345 | `dc`, schematic | met |
 | offset (modulator): &#124;mean&#124; + 3 sigma, 30 samples | <= 6 mV | 3.55 | | | `offset`, schematic | met |
 | offset (integrator1): the same bench | <= 6 mV | 4.59 | | | `offset`, extracted integrator 1, comparator schematic | met on that netlist, open because the comparator has no layout (pending, tool) |
 | power, zero input | <= 6 mW | 4.27 | (3.39) | (5.82) | `idle`, schematic | met |
-| wake_up | <= 2 us | 0.689 | no value | no value | `wake`, schematic | met at tt, the runs of 4 do not hold at ss_cold and ff_hot (pending) |
+| wake_up | <= 2 us | 0.689 | 0.689 | 0.689 | `wake`, schematic | met |
 | pd_current at 1.32 V, 105 C | <= 2 uA | 0.278 | 0.124 | 0.888 | `pd`, schematic | met |
 | stability_int1: phase margin | >= 45 deg | 59.9 | 58.4 | 62.0 | `stab1`, schematic pieces with the extracted wiring | met |
 | stability_int1_cm | >= 45 deg | 73.5 | 69.2 | 76.6 | `stab1` | met |
@@ -70,13 +70,13 @@ The table below gives every row of the specification with the figure of the CI r
 | logic_bench, logic_reset | 0 | | | | `logic`, not built | pending |
 | flow_route, flow setup and hold slack | 0 violations, >= 0 ns | | | | `flow`, not built | pending |
 
-The power row is held at tt alone, and the figures in parentheses are printed by the same bench at the other corners. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, wcs passives). Every process corner of `pd` runs at 1.32 V and 105 C. At zero input the code is 0 at tt and ff_hot and -0.00018 at ss_cold, and the integrator peaks are 0.022 V (int1) and 0.021 V (int2) a side at tt. At ss_cold and ff_hot the runs of 4 are broken by bursts of 5, 6, 6, 5, which the failure note on idle at the corners records with three attempts.
+The power row is held at tt alone, and the figures in parentheses are printed by the same bench at the other corners. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, wcs passives). Every process corner of `pd` runs at 1.32 V and 105 C. At zero input the code is 0 at tt and ff_hot and -0.00018 at ss_cold, and the integrator peaks are 0.022 V (int1) and 0.021 V (int2) a side at tt. The runs of 4 at ss_cold and ff_hot needed two fixes, recorded in the failure notes on idle at the corners and on the reset residual of integrator 2: DAC2 taps drawn as T networks of 0.5 um rsil units (the 1 um unit chains lagged up to 6.75 T), and wider reset switches in integrator 2.
 
-The drawn integrator passes the kit's DRC, LVS (223 devices, 20 ports) and extraction in `signoff/integrator1.toml`. The whole-circuit rows do not run its extracted netlist yet, because the kit's extraction puts every resistor body on a floating node, which more than doubles their CPU time (failure note on the extraction). The crossing runs of `make crossings` are recorded in Crossing runs (`doc/crossings.md`): the stability and start-up rows hold at all four crossings, idle misses at two of them, and at ff_cold_bcs the bias-ready flag never rises.
+The drawn integrator passes the kit's DRC, LVS (223 devices, 20 ports) and extraction in `signoff/integrator1.toml`. The whole-circuit rows do not run its extracted netlist yet, because the kit's extraction puts every resistor body on a floating node, which more than doubles their CPU time (failure note on the extraction). The crossing runs of `make crossings` are recorded in Crossing runs (`doc/crossings.md`): the idle, stability and start-up rows hold at all four crossings. The bias-ready flag, which never rose at ff_cold_bcs before, now compares the whole branch current with its sink (failure note on the bias-ready flag and late release at the crossings).
 
 The rows that are not met, and the parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
 
-The ideal loop model in `sizing/` sets the loop coefficients (table Loop model gates). Over the 81 passive cases it holds runs of 4 from the preset in 3887 of 3888 cases, gives 65.3 dB at -6 dBFS at nominal passives and 59.4 dB in the worst case, and leaves up to 0.81% of DC code error at the passive extremes. After a large input (+/-0.45 V for 203 clocks) 325 of 1296 cases stay in runs other than 4. The control logic that would preset the loop again is not built yet, so the idle rows hold only from the PD preset.
+The ideal loop model in `sizing/` sets the loop coefficients (table Loop model gates). It carries the step lags of the DAC1 and DAC2 taps as drawn. Over the 81 passive cases it holds runs of 4 from the preset in all 3888 cases, gives 63.6 dB at -6 dBFS at nominal passives and 57.8 dB in the worst case, and leaves up to 0.87% of DC code error at the passive extremes. After a large input (+/-0.45 V for 203 clocks) 252 of 1296 cases stay in runs other than 4. The control logic that would preset the loop again is not built yet, so the idle rows hold only from the PD preset.
 
 ## 4 Setup and run
 

@@ -2,42 +2,45 @@
 
 # Crossing runs
 
-The benches below were run on the schematic by `make crossings` (whole-circuit decks with a 50 ps step cap and no KLU) at the crossings of process, supply, temperature and passives that the three sign-off corners leave out. The corners are named in `crossings/crossings.toml`.
+The benches below were run on the schematic by `make crossings` at the crossings of process, supply, temperature and passives that the three sign-off corners leave out. The corners are named in `crossings/crossings.toml`.
 
 The locked rows read as follows at each crossing.
 
 | row | limit | ss_cold_wcs | ff_hot_low | ff_cold_bcs | ss_hot_wcs |
 |---|---|---|---|---|---|
-| idle | <= 0 runs | failed | 45 | failed | 67 |
-| stability_int1 | >= 45 deg | 58.644 | 63.988 | 56.555 | 64.061 |
-| stability_int1_cm | >= 45 deg | 74.912 | 74.769 | 71.011 | 73.954 |
-| stability_int2 | >= 45 deg | 63.635 | 75.488 | 65.7 | 73.256 |
-| stability_int2_cm | >= 45 deg | 75.672 | 75.141 | 71.974 | 74.595 |
-| startup | <= 2 us | 0.27964 | 0.22611 | 0.17115 | 0.22624 |
+| idle | <= 0 runs | 0 | 0 | 0 | 0 |
+| stability_int1 | >= 45 deg | 58.643 | 63.988 | 56.555 | 64.061 |
+| stability_int1_cm | >= 45 deg | 74.911 | 74.762 | 71.013 | 73.947 |
+| stability_int2 | >= 45 deg | 62.534 | 74.621 | 64.656 | 72.189 |
+| stability_int2_cm | >= 45 deg | 75.704 | 75.183 | 71.941 | 74.603 |
+| startup | <= 2 us | 0.28552 | 0.23182 | 0.17853 | 0.23189 |
 
 Block figures that no locked row names are listed below.
 
 | bench | figure | ss_cold_wcs | ff_hot_low | ff_cold_bcs | ss_hot_wcs |
 |---|---|---|---|---|---|
+| startup | bias_ok_us | 0.3404 | 0.18598 | 0.18624 | 0.23908 |
+| startup | ok_error_pct | 0.53371 | 6.663 | 1.5831 | 1.655 |
 | comparator_decision | decision_1mv_ns | 0.80089 | 0.5162 | 0.3506 | 0.55198 |
 | comparator_decision | decision_15mv_ns | 0.62295 | 0.42676 | 0.2945 | 0.45982 |
 | comparator_decision | current_ua | 68.999 | 93.851 | 97.129 | 90.415 |
-| idle | code | failed | 0.000122 | failed | 0.000122 |
-| idle | int1_peak_v | failed | 0.0336 | failed | 0.0273 |
-| idle | int2_peak_v | failed | 0.0207 | failed | 0.0183 |
-
-These runs gave no figures.
-
-- idle at ss_cold_wcs: the post of bench idle exited with 1: idle bench failed: only 510 clocks after settling, 512 needed
-- idle at ff_cold_bcs: the post of bench idle exited with 1: idle bench failed: the loop was never released (RUN stayed low)
+| dac_driver_ron | ron_ohm | 31.601 | 20.869 | 19.586 | 32.538 |
+| dac1_lag | lag1_clocks | 0.18867 | 0.22481 | 0.14275 | 0.25596 |
+| dac1_lag | tap_kohm | 25.177 | 30.013 | 19.062 | 34.162 |
+| dac2_lag | lag_q0_clocks | 0.014405 | 0.01698 | 0.011211 | 0.019205 |
+| dac2_lag | lag_q1_clocks | 0.069705 | 0.082935 | 0.052746 | 0.094437 |
+| dac2_lag | lag_ff_clocks | 0.0777 | 0.092493 | 0.058776 | 0.10534 |
+| idle | code | -0 | 0 | 0 | 0 |
+| idle | int1_peak_v | 0.0203 | 0.0174 | 0.0295 | 0.0142 |
+| idle | int2_peak_v | 0.0245 | 0.0205 | 0.0338 | 0.0175 |
 
 The sign-off command judged each row over these corners as follows.
 
-- idle_typical: not measured: 2 of 4 runs gave no value: at ss_cold_wcs, the post of bench idle exited with 1: idle bench failed: only 510 clocks after settling, 512 needed; see build/crossings/signoff/spec/idle/ss_cold_wcs/post.log
-- idle: not measured: 2 of 4 runs gave no value: at ss_cold_wcs, the post of bench idle exited with 1: idle bench failed: only 510 clocks after settling, 512 needed; see build/crossings/signoff/spec/idle/ss_cold_wcs/post.log
-- power: not measured: 2 of 4 runs gave no value: at ss_cold_wcs, the post of bench idle exited with 1: idle bench failed: only 510 clocks after settling, 512 needed; see build/crossings/signoff/spec/idle/ss_cold_wcs/post.log
-- stability_int1: met on the schematic: 56.5554 deg (at least 45) at ff_cold_bcs; 4 values from 56.555 to 64.061
-- stability_int1_cm: met on the schematic: 71.0115 deg (at least 45) at ff_cold_bcs; 4 values from 71.011 to 74.912
-- stability_int2: met on the schematic: 63.6352 deg (at least 45) at ss_cold_wcs; 4 values from 63.635 to 75.488
-- stability_int2_cm: met on the schematic: 71.9742 deg (at least 45) at ff_cold_bcs; 4 values from 71.974 to 75.672
-- startup: met on the schematic: 0.279643 us (at most 2) at ss_cold_wcs; 4 values from 0.17115 to 0.27964
+- idle_typical: met on the schematic: 0 runs (at most 0) at ss_cold_wcs; 4 values from 0 to 0
+- idle: met on the schematic: 0 runs (at most 0) at ss_cold_wcs; 4 values from 0 to 0
+- power: met on the schematic: 5.3632 mW (at most 6) at ss_hot_wcs; 4 values from 2.8302 to 5.3632
+- stability_int1: met on the schematic: 56.5553 deg (at least 45) at ff_cold_bcs; 4 values from 56.555 to 64.061
+- stability_int1_cm: met on the schematic: 71.0134 deg (at least 45) at ff_cold_bcs; 4 values from 71.013 to 74.911
+- stability_int2: met on the schematic: 62.5342 deg (at least 45) at ss_cold_wcs; 4 values from 62.534 to 74.621
+- stability_int2_cm: met on the schematic: 71.9408 deg (at least 45) at ff_cold_bcs; 4 values from 71.941 to 75.704
+- startup: met on the schematic: 0.285523 us (at most 2) at ss_cold_wcs; 4 values from 0.17853 to 0.28552

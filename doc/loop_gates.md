@@ -15,50 +15,52 @@ The coefficients are listed below. G is the designed DAC1 gain, the Rin/Rdac1 ra
 | a0 | 2.047 |
 | a1 | 0.45 |
 | lag1 | 0.18 |
+| lag20 | 0.014 |
+| lag21 | 0.067 |
 | preset | (0, 0, 1, 1, 0) |
 | s1 | 0.24 |
 | s2 | 0.06 |
-| G | 0.99127 |
+| G | 0.99131 |
 
 The gates are met or not as follows.
 
 | gate | limit | model | verdict |
 |---|---|---|---|
-| runs of exactly 4 from the PD preset | 0 of 3888 cases fail | 1 of 3888 fail | not met |
-| SNDR at -6 dBFS, lag 0.15 T, worst of 81 cases | >= 60 dB | 59.9 dB (rsil bcs rppd wcs cap wcs 0 C) | not met |
-| SNDR at -6 dBFS, lag 0.15 T, nominal passives | recorded | 65.3 dB | recorded |
-| SNDR at -6 dBFS, lag 0.35 T, worst of 81 cases | >= 60 dB | 59.4 dB (rsil wcs rppd wcs cap wcs 0 C) | not met |
-| SNDR at -6 dBFS, lag 0.35 T, nominal passives | recorded | 62.4 dB | recorded |
-| DC code error at +/-0.45 V after the gain correction, worst case | <= 0.25 % FS | 0.809 % FS (rsil wcs rppd bcs cap bcs 0 C, lag 0.35 T) | not met |
+| runs of exactly 4 from the PD preset | 0 of 3888 cases fail | 0 of 3888 fail | met |
+| SNDR at -6 dBFS, lag 0.15 T, worst of 81 cases | >= 60 dB | 57.8 dB (rsil bcs rppd wcs cap wcs 27 C) | not met |
+| SNDR at -6 dBFS, lag 0.15 T, nominal passives | recorded | 63.6 dB | recorded |
+| SNDR at -6 dBFS, lag 0.35 T, worst of 81 cases | >= 60 dB | 58.1 dB (rsil typ rppd wcs cap wcs 27 C) | not met |
+| SNDR at -6 dBFS, lag 0.35 T, nominal passives | recorded | 63.9 dB | recorded |
+| DC code error at +/-0.45 V after the gain correction, worst case | <= 0.25 % FS | 0.872 % FS (rsil wcs rppd bcs cap bcs 27 C, lag 0.35 T) | not met |
 | integrator 1 peak, a side, worst case | <= 0.2 V | 0.165 V | met |
-| integrator 2 peak, a side, worst case | <= 0.2 V | 0.186 V | met |
+| integrator 2 peak, a side, worst case | <= 0.2 V | 0.187 V | met |
 
 The idle window is the largest DC input, on the grid 2, 5, 10, 20, 40, 70, 100, 150, 200, 300, 400, 600, 800, 1000 uV, at which every smaller grid point keeps runs of exactly 4 from the preset at nominal passives.
 
 | lag (T) | idle window (uV) |
 |---|---|
 | 0.05 | 100 |
-| 0.10 | 100 |
+| 0.10 | 150 |
 | 0.15 | 100 |
 | 0.20 | 100 |
 | 0.25 | 100 |
-| 0.30 | 100 |
-| 0.35 | 300 |
-| 0.40 | 400 |
+| 0.30 | 200 |
+| 0.35 | 400 |
+| 0.40 | 300 |
 
 After a held input (203 clocks) and 3000 clocks at zero input, these cases still hold runs other than 4 in their last 300 clocks (every passive case and idle lag, both signs).
 
 | held input | cases out of fs/8 |
 |---|---|
-| +/-0.45 V | 325 of 1296 |
-| +/-0.72 V | 389 of 1296 |
+| +/-0.45 V | 252 of 1296 |
+| +/-0.72 V | 287 of 1296 |
 
 The scaled coefficients give these component values per side.
 
 | component | value |
 |---|---|
 | Rin | 5.980 kohm |
-| DAC1 tap (4 Rin / G) | 24.132 kohm |
+| DAC1 tap (4 Rin / G) | 24.131 kohm |
 | C1 | 7.600 pF |
 | Rg | 42.716 kohm |
 | R2 | 10.497 kohm |
@@ -67,7 +69,3 @@ The scaled coefficients give these component values per side.
 | Rdac2 q1 | 97.196 kohm |
 | Rff | 16.151 kohm |
 | resonator zero | 1.363 MHz |
-
-Failing idle cases (passives, lag, input, first decision):
-
-- rsil bcs rppd bcs cap bcs 27 C, lag 0.35 T, -10 uV, latch 1

@@ -14,7 +14,7 @@ The compared node settled between the rails (0.38 to 0.62 V). A 10 to 25% curren
 
 ## 4 Fix
 
-The flag now has two steps. LIVE rises once half the branch current beats a fixed sink (sg13_lv_nmos 0.15/10 um with its gate on the inverse of PD), which draws 1.5 to 1.9 uA at every corner, so LIVE rises at 50 to 70% of the final current. Only then does a one-eighth copy of the bias current charge 150 fF, and BIAS_OK follows about 0.1 us later. The delay scales with the bias current, so it is longest where settling is slowest.
+The flag now has two steps. LIVE rises once half the branch current beats a fixed sink (sg13_lv_nmos 0.15/10 um with its gate on the inverse of PD), which draws 1.5 to 1.9 uA at the three sign-off corners, so LIVE rises at 50 to 70% of the final current there. (At ff, 1.32 V, 0 C the sink takes about half the branch, and the source is now the whole branch: failure note on the bias-ready flag and late release at the crossings.) Only then does a one-eighth copy of the bias current charge 150 fF, and BIAS_OK follows about 0.1 us later. The delay scales with the bias current, so it is longest where settling is slowest.
 
 The table below gives the results of `benches/startup.sp` with the fix. The last column is the bias current's error at the flag's rise.
 

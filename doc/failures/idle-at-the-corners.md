@@ -6,7 +6,19 @@ With the rewired loop the `idle` bench on the schematic gave 0 bad runs at tt, b
 
 ## 2 Cause
 
-Not found yet. The ideal loop model holds runs of 4 in 3887 of 3888 cases over the passive spread and lags from 0.05 to 0.40 T, so the transistor loop adds something the model leaves out. Candidates are the opamps' finite bandwidth in integrator 2 with its 4 pF C2, the comparator's kickback on X2 (5 to 17 mV differential into 200 ohm with the larger input pair, against 2 to 7 mV before) and the slower DAC1 taps at wcs rsil.
+Two causes, found one after the other.
+
+The first is the lag of the DAC2 taps, which the loop model did not carry. Integrator 2 drew its DAC2 taps and Rff as chains of 1 um wide rsil units, and the kit model puts each unit's body capacitance on its heads, so a chain lags like an RC line, about R C / 6, which goes as w^2 R^2. A step bench of the integrator 2 network with its summing nodes held (the deck that became `benches/dac2_lag.sp`, schematic, kit corners) gave:
+
+| path | tt | ss_cold (bcs) | ff_hot (wcs) |
+|---|---|---|---|
+| DAC2 tap q0, 4 x 1 um units | 0.38 T | 0.30 T | 0.54 T |
+| DAC2 tap q1, 8 x 1 um units | 6.75 T | 5.83 T | 7.97 T |
+| Rff, 4 x 1 um units | 0.21 T | 0.17 T | 0.30 T |
+
+With the 0.09 to 0.20 T of circuit delay that puts the inner loop's lag near 0.55 to 0.7 T. The loop model, run past its gate range, reproduces the failure: at zero input it holds runs of 4 at tt up to 0.55 T of lag, and gives bursts of 5, 6, 5 and 5, 6, 6, 5 at 0.6 to 0.7 T (43 bad runs in 600 clocks at the bcs passives and 0.6 T), close to the 42 and 54 of the transistor runs.
+
+The second, at ss_cold only, is the state in which integrator 2 is released: C2 held the DAC2 preset current times the reset switch, 155 mV of x2 (failure note on the reset residual of integrator 2).
 
 ## 3 Attempts
 
@@ -17,7 +29,16 @@ Each attempt ran `idle` at ss_cold and ff_hot on the schematic, in a copy of the
 | 1 | the first-cut comparator (2 um2 pair, less kickback) | 46 | 55 |
 | 2 | a1 = 0.382 (the plan's point) | 40 | stopped, time step too small at 1.44 us |
 | 3 | both | 40 | 64 |
+| 4 | DAC2 taps and Rff in 0.5 um units, both taps T networks (the fix below, without the wider reset switches) | 10 | 0 |
 
 ## 4 Fix
 
-None yet. The idle and wake_up rows stay in `signoff/pending` with these figures. The next step is to put the opamp poles and the comparator's kickback into the loop model, so that the point can be chosen against them.
+Every DAC2 and Rff unit is now 0.5 um wide, and both DAC2 taps are T networks of rsil units: two series arms a side and a shunt between the two sides' middle nodes, R = Ra + Rb + Ra Rb / (Rs / 2). Tap q0 has arms of 5.0 kohm and a 4.39 kohm shunt (21.37 kohm), tap q1 arms of 10 kohm and a 2.59 kohm shunt (97.17 kohm); Rff is four 4.01 kohm units. `benches/dac2_lag.sp` (schematic) gives:
+
+| path | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| DAC2 tap q0 | 0.011 T, 16.86 kohm | 0.014 T, 21.37 kohm | 0.019 T, 30.29 kohm |
+| DAC2 tap q1 | 0.053 T, 76.60 kohm | 0.067 T, 97.17 kohm | 0.094 T, 137.7 kohm |
+| Rff | 0.059 T | 0.074 T | 0.105 T |
+
+The T networks draw more steady current from the reference, 46 uA a side for tap q0 and 27 uA for tap q1 (14 and 3 uA as chains), the same in either state of the tap, and a driver's on-resistance counts 3.3 and 8.7 times into the two taps. The loop model now carries both tap lags, scaled with rsil (Loop model gates). With the reset switches of integrator 2 widened as well, the `idle` bench (schematic, `signoff sim`, one corner at a time) gives 0 bad runs at ss_cold and ff_hot (codes 0, integrator peaks 0.030 and 0.033 V a side at ss_cold), and the `wake` bench gives 0.689 us at tt, ss_cold and ff_hot. `idle` at tt was run only before the switches were widened (0 bad runs); the CI run of this version runs it at all three corners.

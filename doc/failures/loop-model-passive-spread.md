@@ -31,3 +31,7 @@ Each attempt was run in the ideal model with the gain correction that zeroes the
 ## 4 Fix
 
 The unit chain first lagged 0.51 T at tt, because the kit's rsil model puts each unit's body capacitance on its heads, and a chain of units then behaves as a distributed RC line while one long piece lags only 2 ps. Units of 0.5 um by 109.1 um (a quarter of the body area) brought the lag to 0.18 T. The point of the plan was then kept with a1 raised from 0.382 to 0.45, the best of attempt 4. No point of attempts 2 to 4 brings the DC spread under 0.25%. The gain correction is a fixed Rin/Rdac1 ratio (G = 0.99127, the trim piece of each DAC1 tap) taken from the model's nominal slope, which leaves up to 0.8% at the passive extremes against the 1% rows. The `dc` bench at every corner checks it on transistors. The model gates that are not met stay in the table as not met. The SNDR row of the specification (58 dB, model) is judged by the real-number model, which is not built yet.
+
+## 5 With the DAC2 tap lags
+
+The DAC2 taps, first drawn as chains of units, lagged 0.38 T (tap q0) and 6.75 T (tap q1) at tt, which broke the transistor loop's runs of 4 at the corners (failure note on idle at the corners). They are now T networks of 0.5 um units, and the model carries their lags, scaled with rsil: lag20 = 0.014 T for tap q0 and lag21 = 0.067 T for tap q1 (`benches/dac2_lag.sp` at tt). With the same coefficients the table gives 0 idle failures in 3888, a worst-case SNDR of 57.8 dB at lag 0.15 T and 58.1 dB at 0.35 T (63.6 and 63.9 dB at nominal passives), and 0.87 % FS of DC code error after the gain correction. The designed gain G moves from 0.99127 to 0.99131, which moves the DAC1 tap from 24.132 to 24.131 kohm (0.004 %), so the drawn integrator is left as it is. No new search of the coefficients was made with the tap lags in; the SNDR and DC gates stay not met.
