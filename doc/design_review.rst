@@ -171,7 +171,11 @@ are in the loop, the circuits, the benches and the layout of this version.
        rows.
      - high
      - Rg in rppd, and the gain correction in the Rin/Rdac1 ratio (the DAC1
-       trim piece of each tap).
+       trim piece of each tap). After the DAC2 taps became T networks the
+       ``dc`` bench gave +0.62, -0.26 and +0.77 % of gain error at tt,
+       ss_cold and ff_hot with the model's ratio, so the trim takes 0.255 %
+       off the tap to centre the corners (failure note on the gain
+       correction).
      - Loop model DC gate: rsil enters only through the tap lags, but the
        error moves with rppd, cap_cmim and the lag, up to 0.87% after the correction, so
        the 0.25% gate is not met (failure note). ``dc`` at every corner.

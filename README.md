@@ -17,7 +17,7 @@ The loop coefficients come from the ideal loop model in `sizing/` (k1 = 0.2865, 
 | component | device | value |
 |---|---|---|
 | Rin | rsil, 4 units of 1486.5 ohm (0.5 um by 109.1 um) | 5.95 kohm drawn, 5.98 kohm with the source |
-| DAC1 tap | rsil, 16 units and a trim | 24.13 kohm (gain correction G = 0.99127) |
+| DAC1 tap | rsil, 16 units and a trim | 24.07 kohm (the loop model's gain correction G = 0.99131, less 0.255 % to centre the transistor gain error over the corners) |
 | Rg | rppd | 42.7 kohm |
 | C1 | cap_cmim, 6 units | 7.60 pF |
 | R2 | rppd | 10.5 kohm |
