@@ -47,32 +47,32 @@ The macro has the following pins. The bench supplies CLK, VREFP, VREFN and the i
 
 ## 3 Results
 
-The table below gives every row of the specification with the figure of the CI run of this version (`.ci/run` on a clean clone, eight shared cores, 83 minutes in all). Transistor figures come from ngspice on the schematic, with integrator 1's schematic holding the drawn unit chain, except the offset row of the drawn integrator, which runs its extracted netlist. A code is the sinc2-weighted average of 512 clocks after 64 clocks of settling.
+The table below gives every row of the specification with the figure of the CI run of this version (`.ci/run` on a clean clone, eight shared cores, 54 minutes in all). Transistor figures come from ngspice on the schematic, with integrator 1's schematic holding the drawn unit chain, except the offset row of the drawn integrator, which runs its extracted netlist. A code is the sinc2-weighted average of 512 clocks after 64 clocks of settling.
 
 | row | limit | tt | ss_cold | ff_hot | bench, source | status |
 |---|---|---|---|---|---|---|
 | idle_typical, idle: runs not 4 clocks long | 0 | 0 | 0 | 0 | `idle`, schematic | met |
-| convert_typical, convert: worst code error at -0.45, 0, +0.45 V | <= 1 % FS | 0.033 | 0.641 | 0.277 | `dc`, schematic | met |
-| gain_error | -1 to 1 % | -0.002 | -0.683 | 0.345 | `dc`, schematic | met |
+| convert_typical, convert: worst code error at -0.45, 0, +0.45 V | <= 1 % FS | 0.268 | 0.526 | 0.392 | `dc`, schematic | met |
+| gain_error | -1 to 1 % | 0.353 | -0.669 | 0.511 | `dc`, schematic | met |
 | offset (modulator): &#124;mean&#124; + 3 sigma, 30 samples | <= 6 mV | 3.55 | | | `offset`, schematic | met |
-| offset (integrator1): the same bench | <= 6 mV | 4.59 | | | `offset`, extracted integrator 1, comparator schematic | met on that netlist, open because the comparator has no layout (pending, tool) |
-| power, zero input | <= 6 mW | 4.27 | (3.39) | (5.82) | `idle`, schematic | met |
+| offset (integrator1): the same bench | <= 6 mV | 4.30 | | | `offset`, extracted integrator 1, comparator schematic | met on that netlist, open because the comparator has no layout (pending, tool) |
+| power, zero input | <= 6 mW | 4.28 | (3.45) | (5.92) | `idle`, schematic | met |
 | wake_up | <= 2 us | 0.689 | 0.689 | 0.689 | `wake`, schematic | met |
-| pd_current at 1.32 V, 105 C | <= 2 uA | 0.278 | 0.124 | 0.888 | `pd`, schematic | met |
+| pd_current at 1.32 V, 105 C | <= 2 uA | 0.289 | 0.129 | 0.930 | `pd`, schematic | met |
 | stability_int1: phase margin | >= 45 deg | 59.9 | 58.4 | 62.0 | `stab1`, schematic pieces with the extracted wiring | met |
 | stability_int1_cm | >= 45 deg | 73.5 | 69.2 | 76.6 | `stab1` | met |
-| stability_int2 | >= 45 deg | 68.2 | 70.3 | 68.7 | `stab2`, schematic | met |
-| stability_int2_cm | >= 45 deg | 74.3 | 69.9 | 77.2 | `stab2`, schematic | met |
-| startup | <= 2 us | 0.215 | 0.265 | 0.199 | `startup`, schematic | met |
+| stability_int2 | >= 45 deg | 67.1 | 69.6 | 67.6 | `stab2`, schematic | met |
+| stability_int2_cm | >= 45 deg | 74.3 | 69.9 | 77.3 | `stab2`, schematic | met |
+| startup | <= 2 us | 0.220 | 0.271 | 0.204 | `startup`, schematic | met |
 | sndr at -6 dBFS | >= 58 dB | | | | `model`, not built | pending |
 | sndr_stretch | >= 64 dB | | | | `model`, not built | stretch, not measured |
 | agreement | <= 0.5 % FS | | | | `dc` with the model, not built | pending |
 | logic_bench, logic_reset | 0 | | | | `logic`, not built | pending |
 | flow_route, flow setup and hold slack | 0 violations, >= 0 ns | | | | `flow`, not built | pending |
 
-The power row is held at tt alone, and the figures in parentheses are printed by the same bench at the other corners. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, wcs passives). Every process corner of `pd` runs at 1.32 V and 105 C. At zero input the code is 0 at tt and ff_hot and -0.00018 at ss_cold, and the integrator peaks are 0.022 V (int1) and 0.021 V (int2) a side at tt. The runs of 4 at ss_cold and ff_hot needed two fixes, recorded in the failure notes on idle at the corners and on the reset residual of integrator 2: DAC2 taps drawn as T networks of 0.5 um rsil units (the 1 um unit chains lagged up to 6.75 T), and wider reset switches in integrator 2.
+The power row is held at tt alone, and the figures in parentheses are printed by the same bench at the other corners. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, wcs passives). Every process corner of `pd` runs at 1.32 V and 105 C. At zero input the code is 0 at every corner, and the integrator peaks are 0.022 V (int1) and 0.026 V (int2) a side at tt. The runs of 4 at ss_cold and ff_hot needed two fixes, recorded in the failure notes on idle at the corners and on the reset residual of integrator 2: DAC2 taps drawn as T networks of 0.5 um rsil units (the 1 um unit chains lagged up to 6.75 T), and wider reset switches in integrator 2.
 
-The drawn integrator passes the kit's DRC, LVS (223 devices, 20 ports) and extraction in `signoff/integrator1.toml`. The whole-circuit rows do not run its extracted netlist yet, because the kit's extraction puts every resistor body on a floating node, which more than doubles their CPU time (failure note on the extraction). The crossing runs of `make crossings` are recorded in Crossing runs (`doc/crossings.md`): the idle, stability and start-up rows hold at all four crossings. The bias-ready flag, which never rose at ff_cold_bcs before, now compares the whole branch current with its sink (failure note on the bias-ready flag and late release at the crossings).
+The drawn integrator passes the kit's DRC, LVS (223 devices, 20 ports) and extraction in `signoff/integrator1.toml`. The whole-circuit rows do not run its extracted netlist yet, because the kit's extraction puts every resistor body on a floating node, which more than doubles their CPU time (failure note on the extraction). The crossing runs of `make crossings` are recorded in Crossing runs (`doc/crossings.md`): the idle, stability and start-up rows hold at all four crossings. They were made before the DAC1 trim moved by 0.255 % (failure note on the gain correction) and were not run again after it. The bias-ready flag, which never rose at ff_cold_bcs before, now compares the whole branch current with its sink (failure note on the bias-ready flag and late release at the crossings).
 
 The rows that are not met, and the parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -91,7 +91,7 @@ The first command is the whole CI run: packages, build, tests, the pending list 
 
 ## 5 Run time
 
-A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.7 to 2.2 s of CPU a clock in one ngspice thread on a shared eight-core machine, against a budget of about 1.1 s. KLU with looser node and charge floors and a 60 ps step cap brought a clock to 1.1 s, but one ff_hot run stopped with "timestep too small" under them, so the decks keep the 50 ps cap and default floors (see the failure notes on whole-circuit CPU time and time steps). In the CI run of this version the fifteen whole-circuit runs shared eight cores: each `idle` run took 50 to 54 minutes of wall time, `wake` 17 at tt, and the three `dc` points 51 to 72 minutes (5225 to 6889 s of CPU together at a corner, the most at ss_cold). `signoff run` took 10 minutes on integrator 1 and 72 on the modulator, and the whole CI run 83 minutes against the 30 that it aims at. The time limits of `idle` (110 minutes), `dc` (145) and `wake` (40) are about twice those times.
+A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.7 to 2.2 s of CPU a clock in one ngspice thread on a shared eight-core machine, against a budget of about 1.1 s. KLU with looser node and charge floors and a 60 ps step cap brought a clock to 1.1 s, but one ff_hot run stopped with "timestep too small" under them, so the decks keep the 50 ps cap and default floors (see the failure notes on whole-circuit CPU time and time steps). In the CI run of this version the fifteen whole-circuit runs shared eight cores: each `idle` run took 42 to 44 minutes of wall time, `wake` 14 to 16, and each corner's three `dc` points 42 to 44 minutes (4330 to 4763 s of CPU together at a corner, the most at ff_hot). `signoff run` took 9 minutes on integrator 1 and 44 on the modulator, and the whole CI run 54 minutes against the 30 that it aims at. The time limits of `idle` (110 minutes), `dc` (145) and `wake` (40) are about twice those times.
 
 The dc bench runs its three points as three single-thread ngspice runs side by side. It stops them five minutes before the time limit of its bench in `signoff/modulator.toml` (`minutes` times `patience`), so that a stuck point is named. CI prints the wall and CPU time of every run, and a run that signoff stopped at its time limit is shown as stopped, with no time.
 

@@ -10,4 +10,4 @@ Not separated into its parts. Two changes bear on it: the T networks draw 56 uA 
 
 ## 3 Fix
 
-The trim piece of each DAC1 tap is now 19.94 um (286 ohm) instead of 24.51 um, which takes 0.255 % off the tap (24.07 kohm) and centres the three corners on about +/-0.5 %. The drawn integrator was built again from the schematic and passes DRC and LVS in its own configuration; the CI run of this version gives the new figures in the README's results table.
+The trim piece of each DAC1 tap is now 19.94 um (286 ohm) instead of 24.51 um, which takes 0.255 % off the tap (24.07 kohm), chosen to centre the three corners on about +/-0.5 %. The drawn integrator was built again from the schematic and passes DRC and LVS in its own configuration. The CI run of this version gives a gain error of +0.35, -0.67 and +0.51 % at tt, ss_cold and ff_hot and code errors of 0.27, 0.53 and 0.39 % FS: ss_cold moved 0.41 % where tt and ff_hot moved 0.27 and 0.26 %, so the corners are inside +/-0.67 % rather than +/-0.5 %, against +/-0.77 % before. Why ss_cold moved more was not studied.

@@ -41,4 +41,4 @@ Every DAC2 and Rff unit is now 0.5 um wide, and both DAC2 taps are T networks of
 | DAC2 tap q1 | 0.053 T, 76.60 kohm | 0.067 T, 97.17 kohm | 0.094 T, 137.7 kohm |
 | Rff | 0.059 T | 0.074 T | 0.105 T |
 
-The T networks draw more steady current from the reference, 46 uA a side for tap q0 and 27 uA for tap q1 (14 and 3 uA as chains), the same in either state of the tap, and a driver's on-resistance counts 3.3 and 8.7 times into the two taps. The loop model now carries both tap lags, scaled with rsil (Loop model gates). With the reset switches of integrator 2 widened as well, the `idle` bench (schematic, `signoff sim`, one corner at a time) gives 0 bad runs at ss_cold and ff_hot (codes 0, integrator peaks 0.030 and 0.033 V a side at ss_cold), and the `wake` bench gives 0.689 us at tt, ss_cold and ff_hot. `idle` at tt was run only before the switches were widened (0 bad runs); the CI run of this version runs it at all three corners.
+The T networks draw more steady current from the reference, 46 uA a side for tap q0 and 27 uA for tap q1 (14 and 3 uA as chains), the same in either state of the tap, and a driver's on-resistance counts 3.3 and 8.7 times into the two taps. The loop model now carries both tap lags, scaled with rsil (Loop model gates). With the reset switches of integrator 2 widened as well, the `idle` bench (schematic, `signoff sim`, one corner at a time) gives 0 bad runs at ss_cold and ff_hot (codes 0, integrator peaks 0.030 and 0.033 V a side at ss_cold), and the `wake` bench gives 0.689 us at tt, ss_cold and ff_hot. The CI run of this version (with the DAC1 trim of the failure note on the gain correction) gives 0 bad runs at tt, ss_cold and ff_hot, and the crossing runs, made before that trim, 0 at all four crossings.
