@@ -30,8 +30,12 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools import measure  # noqa: E402  the project's tested sinc2 and run lengths
 
 STEPS = 32
 FS = 320e6
@@ -179,23 +183,9 @@ def simulate(loop, cases, clocks, shape=None):
 
 # ------------------------------------------------------------ figures
 
-def _record(bits, binary=True):
-    """A 1-D record of bits (0 or 1), or of levels in [0, 1] if not binary."""
-    y = np.asarray(bits, dtype=float)
-    if y.ndim != 1 or len(y) == 0:
-        raise ValueError("a record is a non-empty 1-D array")
-    if not np.all(np.isfinite(y)) or y.min() < 0 or y.max() > 1:
-        raise ValueError("a record holds values from 0 to 1 only")
-    if binary and not np.all((y == 0) | (y == 1)):
-        raise ValueError("a bit record holds 0 and 1 only")
-    return y
-
-
 def run_lengths(bits):
     """Lengths of the runs between the first and the last change."""
-    y = _record(bits)
-    edges = np.flatnonzero(np.diff(y) != 0)
-    return np.diff(edges)
+    return measure.run_lengths(bits)[1:-1]
 
 
 def idle_ok(bits, start=100):
@@ -204,15 +194,7 @@ def idle_ok(bits, start=100):
     return len(runs) > 0 and bool(np.all(runs == 4))
 
 
-def sinc2_code(bits, n=512):
-    """Triangle-weighted (sinc2) mean of the last n bits as +/-1 levels."""
-    y = _record(bits)
-    if len(y) < n:
-        raise ValueError(f"sinc2 needs {n} bits, the record has {len(y)}")
-    k = np.arange(n)
-    weights = np.minimum(k + 1, n - k).astype(float)
-    weights /= weights.sum()
-    return float(np.dot(weights, y[-n:] * 2.0 - 1.0))
+sinc2_code = measure.sinc2_code
 
 
 def sndr_db(bits, bin_in, band_hz=2e6):
@@ -221,7 +203,12 @@ def sndr_db(bits, bin_in, band_hz=2e6):
     The tone takes bins bin_in - 4 to bin_in + 4; the noise is every other
     bin from 5 up to band_hz.
     """
-    y = _record(bits, binary=False) * 2.0 - 1.0
+    y = np.asarray(bits, dtype=float)
+    if y.ndim != 1 or len(y) == 0:
+        raise ValueError("a record is a non-empty 1-D array")
+    if not np.all(np.isfinite(y)) or y.min() < 0 or y.max() > 1:
+        raise ValueError("a record holds levels from 0 to 1 only")
+    y = y * 2.0 - 1.0
     n = len(y)
     band = int(band_hz / FS * n)
     if not 9 <= bin_in <= band - 4:
