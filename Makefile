@@ -7,12 +7,14 @@ comma   := ,
 TABLES   = build/tables
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables test model-gates crossings signoff clean
+.PHONY: all tables test model-gates crossings recovery signoff clean
 
 all: tables logic layout
 
 include synth/logic.mk
 include layout/layout.mk
+include flow/flow.mk
+include model/model.mk
 
 # ---------------------------------------------------------------- tables ---
 
@@ -45,6 +47,19 @@ crossings: all
 	    > build/crossings/sim.log 2>&1
 	$(PYTHON) crossings/report.py build/crossings/sim.log --benches $(CROSSING_BENCHES) \
 	    --corners $(CROSSING_CORNERS) --out doc/crossings.md
+
+# -------------------------------------------------------------- recovery ---
+
+# Wake-up with an input and the return from large inputs, at tt outside CI
+# (about an hour on seven cores). A missed row makes signoff sim exit
+# non-zero; the logs are kept all the same.
+recovery: all
+	@mkdir -p build/recovery
+	-signoff sim recovery/recovery.toml wake_input --corner tt --at vin=-0.45,0,0.45 \
+	    -j 3 --out build/recovery/wake > build/recovery/wake.log 2>&1
+	-signoff sim recovery/recovery.toml recovery --corner tt --at vbig=-0.45,0.45,-0.72,0.72 \
+	    -j 4 --out build/recovery/step > build/recovery/step.log 2>&1
+	@grep -h '^\(wake_input\|recovery\) ' build/recovery/wake.log build/recovery/step.log
 
 # ----------------------------------------------------------------- tests ---
 

@@ -8,6 +8,9 @@ idle: whole modulator from the PD preset at zero input
 .include $ROOT/circuits/modulator.sp
 .include $ROOT/benches/pins.inc
 
+* lock detector in d_cosim, with a flop's clock to Q as its output delay
+.model control_logic_cosim d_cosim simulation="$ROOT/build/logic/control_logic.so" delay=300p
+
 .option reltol=1e-3
 * The 50 ps step cap (the clock's edge time) keeps the trapezoidal steps
 * from straddling a clock edge; 200 ps gave "timestep too small" at the
@@ -17,8 +20,13 @@ idle: whole modulator from the PD preset at zero input
 * CPU time).
 .param vin=0
 
+* The lock detector is an XSPICE A-device, and ngspice drops trtol to 1 in
+* any deck that holds one, which cost 57 % more CPU time in a tt wake run.
+* xtrtol keeps the default of 7, as before the co-simulation.
+
 .control
 set num_threads=1
+set xtrtol=7
 save v(clk) v(dout) v(xdut.run) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + i(vdd) i(vrefp_src) i(vrefn_src)
 tran 50p 2.2u

@@ -7,6 +7,9 @@ pd: whole modulator with PD asserted and the clock stopped
 .include $ROOT/circuits/integrator2.sp
 .include $ROOT/circuits/modulator.sp
 
+* lock detector in d_cosim, with a flop's clock to Q as its output delay
+.model control_logic_cosim d_cosim simulation="$ROOT/build/logic/control_logic.so" delay=300p
+
 * ---------------------------------------------------------------- supplies ---
 
 vdd       vdd       0 {vdd}
@@ -30,8 +33,13 @@ xdoutload dout_load dout vdd 0 sg13g2_inv_1
 
 .option method=gear reltol=1e-3
 
+* The lock detector is an XSPICE A-device, and ngspice drops trtol to 1 in
+* any deck that holds one, which cost 57 % more CPU time in a tt wake run.
+* xtrtol keeps the default of 7, as before the co-simulation.
+
 .control
 set num_threads=1
+set xtrtol=7
 save i(vdd) i(vrefp_src) i(vrefn_src)
 tran 1n 400n
 meas tran ivdd   avg i(vdd)       from=300n to=400n

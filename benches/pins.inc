@@ -15,8 +15,12 @@ rrefn     vrefn_bus vrefn 10
 
 * ------------------------------------------------------------------ inputs ---
 
-vinp      inp_src 0 {vcm + vin/2}
-vinn      inn_src 0 {vcm - vin/2}
+* steady at vin, or at vstep from tstep for thold where a deck sets them
+.param vstep=0 tstep=1 thold=1
+vinp      inp_src 0 pwl(0 {vcm + vin/2} {tstep} {vcm + vin/2} {tstep + 50p} {vcm + vstep/2}
++                     {tstep + thold} {vcm + vstep/2} {tstep + thold + 50p} {vcm + vin/2})
+vinn      inn_src 0 pwl(0 {vcm - vin/2} {tstep} {vcm - vin/2} {tstep + 50p} {vcm - vstep/2}
++                     {tstep + thold} {vcm - vstep/2} {tstep + thold + 50p} {vcm - vin/2})
 rinp      inp_src inp 25
 rinn      inn_src inn 25
 

@@ -2,13 +2,13 @@
 * logic_rail.sp : switched logic rail and its power-down clamps
 * ----------------------------------------------------------------------------
 
-* DOUT_IN and RUN_IN come from loop_logic on VDDL, and DOUT and RUN leave on
-* VDD. Each clamp is an AND2 with PD_B on the NMOS at VSS, so a floating input
-* draws no crowbar current in PD, and it leaks through one 1.12 um PMOS only
-* (about 9 nA at ff, 1.32 V, 105 C). The DAC drivers sit on VDDL with the
-* logic, so their inputs need no clamp.
+* DOUT_IN, RUN_IN and READY_IN come from the logic on VDDL, and DOUT, RUN
+* and READY leave on VDD. Each clamp is an AND2 with PD_B on the NMOS at
+* VSS, so a floating input draws no crowbar current in PD, and it leaks
+* through one 1.12 um PMOS only (about 9 nA at ff, 1.32 V, 105 C). The DAC
+* drivers sit on VDDL with the logic, so their inputs need no clamp.
 
-.subckt logic_rail VDD VSS PD VDDL DOUT_IN DOUT RUN_IN RUN
+.subckt logic_rail VDD VSS PD VDDL DOUT_IN DOUT RUN_IN RUN READY_IN READY
 
 * ------------------------------------------------------------------ header ---
 
@@ -25,8 +25,9 @@ Xdecap VDDL VSS cap_cmim w=26u l=26u
 
 * ---------------------------------------------------------------- clamps ---
 
-Xpdb  PD_B PD      VDD VSS sg13g2_inv_1
-Xdout DOUT DOUT_IN PD_B VDD VSS sg13g2_and2_1
-Xrun  RUN  RUN_IN  PD_B VDD VSS sg13g2_and2_1
+Xpdb   PD_B  PD       VDD VSS sg13g2_inv_1
+Xdout  DOUT  DOUT_IN  PD_B VDD VSS sg13g2_and2_1
+Xrun   RUN   RUN_IN   PD_B VDD VSS sg13g2_and2_1
+Xready READY READY_IN PD_B VDD VSS sg13g2_and2_1
 
 .ends logic_rail

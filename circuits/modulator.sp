@@ -29,9 +29,9 @@ Xclkbuf CLKB CLK VDD VSS sg13g2_buf_4
 
 * ------------------------------------------------------------------ logic ---
 
-Xrail VDD VSS PD VDDL DOUT_L DOUT RUN_L RUN logic_rail
+Xrail VDD VSS PD VDDL DOUT_L DOUT RUN_L RUN READY_L READY logic_rail
 
-Xlogic CLKB PD BIAS_OK CMPP DAC2P0 DAC2P1 DAC2N0 DAC2N1
+Xlogic CLKB PD BIAS_OK CMPP REARM DAC2P0 DAC2P1 DAC2N0 DAC2N1
 + TAPP1 TAPP2 TAPP3 TAPP4 TAPN1 TAPN2 TAPN3 TAPN4
 + DOUT_L RUN_L VDDL VSS loop_logic
 
@@ -39,8 +39,25 @@ Xlogic CLKB PD BIAS_OK CMPP DAC2P0 DAC2P1 DAC2N0 DAC2N1
 * 168 um of switch gate (about 0.25 pF) across both integrators
 Xrst RST RUN VDD VSS sg13g2_inv_4
 
-* lock detector not built yet, so READY is held low
-Xready READY VDD VSS sg13g2_tielo
+* ---------------------------------------------------------- lock detector ---
+
+* control_logic runs as its RTL in d_cosim, from the library that make
+* builds, and each deck gives the model control_logic_cosim its path. As
+* about 110 cells it would double the CPU time of every whole-circuit run.
+* The bridges switch at VDD/2 and drive 0 and VDD, close to VDDL while it is
+* on. Any A-device drops the trtol of ngspice to 1, so each deck sets
+* xtrtol=7. The model draws no supply current, so the pd bench leaves out
+* the leakage of these cells.
+Acontrol_in [CLKB BIAS_OK PD RUN_L DOUT_L] [CLK_D BIAS_OK_D PD_D RUN_D DOUT_D] control_in
+Apd_b       PD_D PD_B_D control_inv
+Aalive      [BIAS_OK_D PD_B_D] ALIVE_D control_and
+Acontrol    [CLK_D ALIVE_D RUN_D DOUT_D] [REARM_D READY_D] control_logic_cosim
+Acontrol_out [REARM_D READY_D] [REARM READY_L] control_out
+
+.model control_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model control_inv d_inverter rise_delay=10p fall_delay=10p
+.model control_and d_and      rise_delay=10p fall_delay=10p
+.model control_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 * ------------------------------------------------------------ DAC drivers ---
 

@@ -10,6 +10,7 @@ module loop_logic #(
     input  logic       pd,
     input  logic       bias_ok,
     input  logic       cmp,
+    input  logic       rearm,
     output logic [1:0] dac2_p,
     output logic [1:0] dac2_n,
     output logic [3:0] tap_p,
@@ -31,7 +32,8 @@ module loop_logic #(
     logic       allow;
     logic [1:0] sync;
 
-    assign allow = bias_ok & ~pd;
+    // rearm comes from a flop of control_logic, so the clear is glitch-free
+    assign allow = bias_ok & ~pd & ~rearm;
 
     always_ff @(posedge clk or negedge allow)
         if (!allow) sync <= 2'b00;

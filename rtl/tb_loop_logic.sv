@@ -17,6 +17,7 @@ module tb_loop_logic;
     logic       pd      = 1'bx;
     logic       bias_ok = 1'bx;
     logic       cmp     = 1'bx;
+    logic       rearm   = 1'bx;
     logic       dout, run;
     logic [1:0] dac2_p, dac2_n;
     logic [3:0] tap_p, tap_n;
@@ -109,6 +110,31 @@ module tb_loop_logic;
         for (int n = 0; n < cycles; n++) tick(random_bit(), 1'b0, 1'b0);
     endtask
 
+    // rearm as from a flop: up just after one rising edge, down just after
+    // the next. The chain takes its preset on that next edge, and run rises
+    // two edges later, so run is low for three clocks.
+    task automatic rearm_pulse();
+        cmp = random_bit();
+        #(PERIOD / 2) clk = 1'b1;
+        chain = {chain[3:0], cmp};
+        #(PERIOD / 8) rearm = 1'b1;
+        #1 check_stopped("rearm raised");
+        #(PERIOD / 8 - 1);
+        cmp = ~cmp;
+        #(PERIOD / 4 - 1) clk = 1'b0;
+        #1;
+
+        cmp = random_bit();
+        #(PERIOD / 2) clk = 1'b1;
+        chain = PRESET;
+        #(PERIOD / 8) rearm = 1'b0;
+        #(PERIOD / 8) check_outputs(1'b0, "rearm dropped");
+        cmp = ~cmp;
+        #(PERIOD / 4 - 1) clk = 1'b0;
+        #1;
+        check_outputs(1'b0, "after rearm, falling edge");
+    endtask
+
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
@@ -121,6 +147,7 @@ module tb_loop_logic;
         pd      = 1'b1;
         bias_ok = 1'b0;
         cmp     = 1'b0;
+        rearm   = 1'b0;
         #(PERIOD / 8);
         check_stopped("PD at power-up");
         #(PERIOD / 4);
@@ -171,6 +198,14 @@ module tb_loop_logic;
         hold(1);
         pd = 1'b0;
         start_loop(64);
+
+        // rearm pulse, then once more right after the loop restarts
+        rearm_pulse();
+        start_loop(30);
+        rearm_pulse();
+        start_loop(1);
+        rearm_pulse();
+        start_loop(24);
 
         $display("unknown_outputs = %0d", unknown);
         $display("%0d passed, %0d failed", passed, failed);

@@ -197,32 +197,7 @@ def idle_ok(bits, start=100):
 sinc2_code = measure.sinc2_code
 
 
-def sndr_db(bits, bin_in, band_hz=2e6):
-    """SNDR of a coherent record with a 4-term Blackman-Harris window.
-
-    The tone takes bins bin_in - 4 to bin_in + 4; the noise is every other
-    bin from 5 up to band_hz.
-    """
-    y = np.asarray(bits, dtype=float)
-    if y.ndim != 1 or len(y) == 0:
-        raise ValueError("a record is a non-empty 1-D array")
-    if not np.all(np.isfinite(y)) or y.min() < 0 or y.max() > 1:
-        raise ValueError("a record holds levels from 0 to 1 only")
-    y = y * 2.0 - 1.0
-    n = len(y)
-    band = int(band_hz / FS * n)
-    if not 9 <= bin_in <= band - 4:
-        raise ValueError(f"tone bin {bin_in} must lie from 9 to {band - 4}")
-    y = y - y.mean()
-    k = np.arange(n)
-    w = (0.35875 - 0.48829 * np.cos(2 * np.pi * k / n)
-         + 0.14128 * np.cos(4 * np.pi * k / n) - 0.01168 * np.cos(6 * np.pi * k / n))
-    spectrum = np.abs(np.fft.rfft(y * w)) ** 2
-    signal = spectrum[bin_in - 4:bin_in + 5].sum()
-    noise = spectrum[5:band + 1].sum() - signal
-    if signal <= 0 or noise <= 0:
-        raise ValueError("no tone or no noise in the band")
-    return 10 * math.log10(signal / noise)
+sndr_db = measure.sndr_db
 
 
 def sine_shape(bin_in, clocks):

@@ -9,7 +9,7 @@ import re
 import sys
 
 SUBCKT_PORTS = (
-    ["clk", "pd", "bias_ok", "cmp"]
+    ["clk", "pd", "bias_ok", "cmp", "rearm"]
     + [f"dac2_p.{i}" for i in range(2)]
     + [f"dac2_n.{i}" for i in range(2)]
     + [f"tap_p.{i}" for i in range(4)]

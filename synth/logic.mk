@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# logic.mk : loop_logic synthesis and Icarus testbench
+# logic.mk : logic synthesis, co-simulation library and testbenches
 # ----------------------------------------------------------------------------
 #
 # Included by the top Makefile and run from the project root. Parameter
@@ -9,14 +9,18 @@
 LOGIC_OUT      ?= build/logic
 LOGIC_PARAMS   ?=
 LOGIC_STDCELL   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LOGIC_MODELS    = $(LOGIC_STDCELL)/verilog/sg13g2_stdcell.v $(LOGIC_STDCELL)/verilog/sg13g2_udp.v
 LOGIC_NETLISTS  = $(LOGIC_OUT)/loop_logic.v $(LOGIC_OUT)/loop_logic.sp
 LOGIC_SOURCES   = rtl/loop_logic.sv synth/loop_logic.tcl synth/dfrbpq_map.v synth/check_netlist.py \
                   $(LOGIC_OUT)/params
+LOGIC_TOP_RTL   = rtl/modulator_logic.sv rtl/loop_logic.sv rtl/control_logic.sv
+LOGIC_TOP       = $(LOGIC_OUT)/modulator_logic.v
+LOGIC_COSIM     = $(LOGIC_OUT)/control_logic.so
 LOGIC_TB_PARAMS = $(foreach p,$(LOGIC_PARAMS),-Ptb_loop_logic.$(p))
 
 .PHONY: logic logic-test logic-always
 
-logic: $(LOGIC_NETLISTS)
+logic: $(LOGIC_NETLISTS) $(LOGIC_TOP) $(LOGIC_COSIM)
 
 # ------------------------------------------------------------- synthesis ---
 
@@ -30,7 +34,8 @@ $(LOGIC_OUT)/params: logic-always
 $(LOGIC_NETLISTS) &: $(LOGIC_SOURCES)
 	@test -d "$(LOGIC_STDCELL)" || { echo "PDK_ROOT does not hold sg13g2_stdcell"; exit 1; }
 	rm -f $(LOGIC_NETLISTS)
-	LOGIC_OUT=$(LOGIC_OUT) LOGIC_PARAMS="$(LOGIC_PARAMS)" TMPDIR=/tmp \
+	LOGIC_OUT=$(LOGIC_OUT) LOGIC_TOP=loop_logic LOGIC_RTL=rtl/loop_logic.sv \
+	    LOGIC_PARAMS="$(LOGIC_PARAMS)" TMPDIR=/tmp \
 	    yosys -q -c synth/loop_logic.tcl -l $(LOGIC_OUT)/synth.log > /dev/null \
 	    || { tail -20 $(LOGIC_OUT)/synth.log; rm -f $(LOGIC_NETLISTS); exit 1; }
 	python3 synth/check_netlist.py \
@@ -38,18 +43,50 @@ $(LOGIC_NETLISTS) &: $(LOGIC_SOURCES)
 	    --kit-verilog $(LOGIC_STDCELL)/verilog/sg13g2_stdcell.v \
 	    $(LOGIC_NETLISTS) || { rm -f $(LOGIC_NETLISTS); exit 1; }
 
+# The joined top is built with the default parameters, for the gate-level
+# reset test only.
+$(LOGIC_TOP): $(LOGIC_TOP_RTL) synth/loop_logic.tcl synth/dfrbpq_map.v
+	@test -d "$(LOGIC_STDCELL)" || { echo "PDK_ROOT does not hold sg13g2_stdcell"; exit 1; }
+	@mkdir -p $(LOGIC_OUT)
+	rm -f $@
+	LOGIC_OUT=$(LOGIC_OUT) LOGIC_TOP=modulator_logic LOGIC_RTL="$(LOGIC_TOP_RTL)" \
+	    LOGIC_PARAMS= TMPDIR=/tmp \
+	    yosys -q -c synth/loop_logic.tcl -l $(LOGIC_OUT)/modulator_logic.log > /dev/null \
+	    || { tail -20 $(LOGIC_OUT)/modulator_logic.log; rm -f $@; exit 1; }
+
+# ----------------------------------------------------- co-simulation ---
+
+# vlnggen names its library after a .v source in the working folder and
+# exits 0 when Verilator fails, so it builds from a copy in a folder of its
+# own and the library is checked afterwards.
+$(LOGIC_COSIM): rtl/control_logic.sv
+	rm -rf $(LOGIC_OUT)/cosim $@
+	@mkdir -p $(LOGIC_OUT)/cosim
+	cp rtl/control_logic.sv $(LOGIC_OUT)/cosim/control_logic.v
+	cd $(LOGIC_OUT)/cosim && ngspice vlnggen control_logic.v > vlnggen.log 2>&1 \
+	    || { tail -20 vlnggen.log; exit 1; }
+	@test -f $(LOGIC_OUT)/cosim/control_logic.so \
+	    || { tail -20 $(LOGIC_OUT)/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	mv $(LOGIC_OUT)/cosim/control_logic.so $@
+
 # ------------------------------------------------------------- testbench ---
 
 # The RTL runs with the default parameters and with the other tap choice;
-# the synthesised netlist runs on the kit's cell models.
-logic-test: $(LOGIC_OUT)/loop_logic.v
+# the synthesised netlists run on the kit's cell models.
+logic-test: $(LOGIC_OUT)/loop_logic.v $(LOGIC_TOP)
 	iverilog -g2012 -o $(LOGIC_OUT)/tb_rtl.vvp rtl/tb_loop_logic.sv rtl/loop_logic.sv
 	vvp -n $(LOGIC_OUT)/tb_rtl.vvp
 	iverilog -g2012 -Ptb_loop_logic.TAP_FIRST=0 -Ptb_loop_logic.PRESET=6 \
 	    -o $(LOGIC_OUT)/tb_rtl_tap0.vvp rtl/tb_loop_logic.sv rtl/loop_logic.sv
 	vvp -n $(LOGIC_OUT)/tb_rtl_tap0.vvp
 	iverilog -g2012 -DGATE $(LOGIC_TB_PARAMS) -o $(LOGIC_OUT)/tb_gate.vvp \
-	    rtl/tb_loop_logic.sv $(LOGIC_OUT)/loop_logic.v \
-	    $(LOGIC_STDCELL)/verilog/sg13g2_stdcell.v $(LOGIC_STDCELL)/verilog/sg13g2_udp.v \
+	    rtl/tb_loop_logic.sv $(LOGIC_OUT)/loop_logic.v $(LOGIC_MODELS) \
 	    2> $(LOGIC_OUT)/tb_gate.log || { cat $(LOGIC_OUT)/tb_gate.log; exit 1; }
 	vvp -n $(LOGIC_OUT)/tb_gate.vvp
+	iverilog -g2012 -o $(LOGIC_OUT)/tb_control.vvp rtl/tb_control_logic.sv rtl/control_logic.sv
+	vvp -n $(LOGIC_OUT)/tb_control.vvp
+	iverilog -g2012 -o $(LOGIC_OUT)/tb_reset_rtl.vvp rtl/tb_reset.sv $(LOGIC_TOP_RTL)
+	vvp -n $(LOGIC_OUT)/tb_reset_rtl.vvp
+	iverilog -g2012 -o $(LOGIC_OUT)/tb_reset_gate.vvp rtl/tb_reset.sv $(LOGIC_TOP) $(LOGIC_MODELS) \
+	    2> $(LOGIC_OUT)/tb_reset_gate.log || { cat $(LOGIC_OUT)/tb_reset_gate.log; exit 1; }
+	vvp -n $(LOGIC_OUT)/tb_reset_gate.vvp

@@ -1,14 +1,17 @@
 # ----------------------------------------------------------------------------
-# loop_logic.tcl : yosys synthesis of loop_logic to sg13g2_stdcell
+# loop_logic.tcl : yosys synthesis of the logic to sg13g2_stdcell
 # ----------------------------------------------------------------------------
 
-# Called from the project root by synth/logic.mk, which sets LOGIC_OUT and
-# LOGIC_PARAMS.
+# Called from the project root by synth/logic.mk, which sets LOGIC_OUT,
+# LOGIC_TOP, LOGIC_RTL and LOGIC_PARAMS. Only loop_logic gets a SPICE
+# netlist, because the whole-circuit runs co-simulate the control logic.
 
 set stdcell  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set liberty  $stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set kitspice $stdcell/spice/sg13g2_stdcell.spice
 set out      $::env(LOGIC_OUT)
+set top      $::env(LOGIC_TOP)
+set sources  $::env(LOGIC_RTL)
 set here     [file dirname [info script]]
 
 set overrides {}
@@ -19,8 +22,8 @@ if {[info exists ::env(LOGIC_PARAMS)]} {
 # ----------------------------------------------------------------- read ---
 
 yosys read_liberty -lib $liberty
-yosys read_slang {*}$overrides --top loop_logic rtl/loop_logic.sv
-yosys hierarchy -check -top loop_logic
+yosys read_slang {*}$overrides --top $top {*}$sources
+yosys hierarchy -check -top $top
 
 # ---------------------------------------------------------------- flops ---
 
@@ -53,9 +56,11 @@ yosys rename -enumerate -pattern n%
 
 yosys select -assert-none {t:$*}
 yosys select -assert-none t:* t:sg13g2_* %d
-yosys tee -o $out/loop_logic.stat stat -liberty $liberty
+yosys tee -o $out/$top.stat stat -liberty $liberty
 
-yosys write_verilog -noattr -noexpr $out/loop_logic.v
+yosys write_verilog -noattr -noexpr $out/$top.v
+
+if {$top ne "loop_logic"} { return }
 
 # ---------------------------------------------------------- SPICE netlist ---
 

@@ -20,7 +20,7 @@ import tomllib
 
 import numpy as np
 
-from tools import measure
+from tools import measure, model_run
 
 PERIOD = 3.125e-9
 PD_RELEASE = 10e-9
@@ -145,9 +145,11 @@ DC_DECK = """dc point {vin} V
 .include {root}/circuits/modulator.sp
 .param vin={vin}
 .include {root}/benches/pins.inc
+.model control_logic_cosim d_cosim simulation="{root}/build/logic/control_logic.so" delay=300p
 .option reltol=1e-3
 .control
 set num_threads=1
+set xtrtol=7
 save v(clk) v(dout) v(xdut.run)
 tran 50p {stop}
 wrdata {out} v(clk) v(dout) v(xdut.run)
@@ -261,6 +263,13 @@ def dc(config):
     print(f"error_pct_fs = {measure.error_pct_fs(list(codes.values()), list(codes.keys())):.4f}")
     print(f"gain_error_pct = "
           f"{measure.gain_error_pct(codes[-0.45], codes[0.45], -0.45, 0.45):.4f}")
+
+    # the model at the same points, parameters from this corner's block benches
+    params = model_run.corner_params(folder / "model")
+    model = model_run.model_codes(folder / "model", params, DC_POINTS)
+    for vin, code in zip(DC_POINTS, model):
+        print(f"model_code_{_label(vin)} = {code:.6f}")
+    print(f"agreement_pct_fs = {measure.agreement_pct_fs(model, list(codes.values())):.4f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
@@ -273,7 +282,7 @@ def main(argv):
         return 2
     try:
         commands[argv[1]][0](*argv[2:])
-    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+    except (BenchError, model_run.ModelError, measure.MeasureError, OSError, ValueError) as error:
         print(f"{argv[1]} bench failed: {error}", file=sys.stderr)
         return 1
     return 0

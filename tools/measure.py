@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import sys
 
 import numpy as np
 
 FULL_SCALE_V = 0.6
+CLOCK_HZ = 320e6
 SINC2_LENGTH = 512
 IDLE_RUN = 4
 
@@ -224,6 +226,49 @@ def gain_error_pct(code_neg, code_pos, v_neg, v_pos):
         raise MeasureError(f"v_pos {v_pos} must lie above v_neg {v_neg}")
     slope = (code_pos - code_neg) / (v_pos - v_neg)
     return float((slope * FULL_SCALE_V - 1) * 100)
+
+
+def agreement_pct_fs(model_codes, circuit_codes):
+    """Worst |model code - circuit code| over the points, in % of full scale."""
+    model_codes = np.asarray(model_codes, dtype=float)
+    circuit_codes = np.asarray(circuit_codes, dtype=float)
+    if model_codes.ndim != 1 or model_codes.size == 0 or model_codes.shape != circuit_codes.shape:
+        raise MeasureError(f"{model_codes.size} model codes against {circuit_codes.size} circuit codes")
+    if not (np.all(np.isfinite(model_codes)) and np.all(np.isfinite(circuit_codes))):
+        raise MeasureError("codes hold NaN or infinite values")
+    if np.any(np.abs(model_codes) > 1) or np.any(np.abs(circuit_codes) > 1):
+        raise MeasureError("a code lies outside -1 .. +1")
+    return float(np.max(np.abs(model_codes - circuit_codes)) * 100)
+
+
+# ------------------------------------------------------------------- SNDR ---
+
+def sndr_db(bits, bin_in, band_hz=2e6):
+    """SNDR of a coherent record with a 4-term Blackman-Harris window.
+
+    The tone takes bins bin_in - 4 to bin_in + 4; the noise is every other
+    bin from 5 up to band_hz.
+    """
+    y = np.asarray(bits, dtype=float)
+    if y.ndim != 1 or len(y) == 0:
+        raise MeasureError("a record is a non-empty 1-D array")
+    if not np.all(np.isfinite(y)) or y.min() < 0 or y.max() > 1:
+        raise MeasureError("a record holds levels from 0 to 1 only")
+    y = y * 2.0 - 1.0
+    n = len(y)
+    band = int(band_hz / CLOCK_HZ * n)
+    if not 9 <= bin_in <= band - 4:
+        raise MeasureError(f"tone bin {bin_in} must lie from 9 to {band - 4}")
+    y = y - y.mean()
+    k = np.arange(n)
+    w = (0.35875 - 0.48829 * np.cos(2 * np.pi * k / n)
+         + 0.14128 * np.cos(4 * np.pi * k / n) - 0.01168 * np.cos(6 * np.pi * k / n))
+    spectrum = np.abs(np.fft.rfft(y * w)) ** 2
+    signal = spectrum[bin_in - 4:bin_in + 5].sum()
+    noise = spectrum[5:band + 1].sum() - signal
+    if signal <= 0 or noise <= 0:
+        raise MeasureError("no tone or no noise in the band")
+    return 10 * math.log10(signal / noise)
 
 
 # -------------------------------------------------------------------- CLI ---

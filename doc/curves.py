@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# curves.py : datasheet records and plots
+# ----------------------------------------------------------------------------
+"""Long model records and the datasheet's plots.
+
+    python3 doc/curves.py params RUN_FOLDER...     model parameters of signoff sim runs
+    python3 doc/curves.py records                  SNDR sweep, spectrum, DC transfer
+    python3 doc/curves.py plots [--wake FOLDER]    PNG plots from the records
+"""
+
+import argparse
+import csv
+import json
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tools import measure, model_run  # noqa: E402
+
+RECORDS = ROOT / "doc" / "records"
+PLOTS = ROOT / "doc" / "plots"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+LEVELS = (-60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2)
+TRANSFER_POINTS = np.round(np.arange(-0.575, 0.5751, 0.025), 3)
+WORK = ROOT / "build" / "curves"
+GENERATED = "# written by doc/curves.py"
+
+
+class CurveError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- records
+
+def write_csv(path, header, rows, source):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"{GENERATED} from {source}\n")
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def read_csv(path):
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    if len(lines) < 2:
+        raise CurveError(f"{path} holds no rows")
+    return list(csv.DictReader(lines))
+
+
+def command_params(args):
+    rows = []
+    for folder in args.folders:
+        found = sorted(pathlib.Path(folder).rglob("params.json"))
+        if not found:
+            raise CurveError(f"no params.json under {folder}")
+        for path in found:
+            corner = next((c for c in CORNERS if c in path.parts), None)
+            if corner is None:
+                raise CurveError(f"{path} names no corner")
+            params = model_run.check_parameters(json.loads(path.read_text()))
+            rows += [(corner, name, f"{value:.6g}") for name, value in params.items()]
+    write_csv(RECORDS / "model_params.csv", ("corner", "name", "value"), rows,
+              "the model bench of signoff sim at each corner")
+
+
+def corner_params():
+    params = {}
+    for row in read_csv(RECORDS / "model_params.csv"):
+        params.setdefault(row["corner"], {})[row["name"]] = float(row["value"])
+    missing = [corner for corner in CORNERS if corner not in params]
+    if missing:
+        raise CurveError(f"no model parameters for {', '.join(missing)}")
+    return params
+
+
+def command_records(args):
+    params = corner_params()
+    sweep_rows, transfer_rows = [], []
+    for corner in CORNERS:
+        folder = WORK / corner
+        vvp = model_run.build(folder)
+        runs = [model_run.sine_run(level, f"sine_{index}") for index, level in enumerate(LEVELS)]
+        records = model_run.run_all(vvp, folder, params[corner], runs, minutes=30)
+        for level, item in zip(LEVELS, runs):
+            sweep_rows.append((corner, level, f"{model_run.sine_sndr(records[item.name][0]):.2f}"))
+            if corner == "tt" and level == -6:
+                np.save(WORK / "spectrum_bits.npy", records[item.name][0][:, 0])
+
+        points = [model_run.dc_run(volts) for volts in TRANSFER_POINTS]
+        for start in range(0, len(points), 8):
+            batch = points[start:start + 8]
+            codes = model_run.run_all(vvp, folder, params[corner], batch)
+            for volts, item in zip(TRANSFER_POINTS[start:start + 8], batch):
+                code = model_run.dc_code(codes[item.name][0])
+                transfer_rows.append((corner, f"{volts:.3f}", f"{code:.6f}"))
+    write_csv(RECORDS / "sndr_sweep.csv", ("corner", "level_dbfs", "sndr_db"), sweep_rows,
+              "the real-number model, 16384 clocks a level")
+    write_csv(RECORDS / "dc_transfer.csv", ("corner", "input_v", "code"), transfer_rows,
+              "the real-number model, sinc2 code of 512 clocks after 64")
+
+
+# ---------------------------------------------------------------- plots
+
+def figure(width=5.0, height=3.0):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axis = plt.subplots(figsize=(width, height), dpi=100)
+    axis.grid(True, alpha=0.3)
+    return plt, fig, axis
+
+
+def save(plt, fig, name):
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    fig.tight_layout()
+    fig.savefig(PLOTS / name)
+    plt.close(fig)
+
+
+def plot_spectrum():
+    bits = np.load(WORK / "spectrum_bits.npy")
+    record = bits[model_run.SETTLE_CLOCKS:model_run.SETTLE_CLOCKS + model_run.SNDR_CLOCKS] * 2.0 - 1
+    n = len(record)
+    k = np.arange(n)
+    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * k / n)
+              + 0.14128 * np.cos(4 * np.pi * k / n) - 0.01168 * np.cos(6 * np.pi * k / n))
+    spectrum = np.abs(np.fft.rfft((record - record.mean()) * window)) ** 2
+    spectrum /= spectrum.max()
+    frequency = np.arange(len(spectrum)) * model_run.SNDR_CLOCKS ** -1 * measure.CLOCK_HZ
+    plt, fig, axis = figure()
+    axis.semilogx(frequency[1:] / 1e6, 10 * np.log10(spectrum[1:] + 1e-20), linewidth=0.6)
+    axis.axvline(2.0, color="k", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power (dB, tone at 0)")
+    axis.set_ylim(-140, 5)
+    axis.set_title("Output spectrum, -6 dBFS, model at tt", fontsize=9)
+    save(plt, fig, "spectrum.png")
+
+
+def plot_sweep():
+    rows = read_csv(RECORDS / "sndr_sweep.csv")
+    plt, fig, axis = figure()
+    for corner in CORNERS:
+        points = [(float(r["level_dbfs"]), float(r["sndr_db"])) for r in rows if r["corner"] == corner]
+        axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
+    axis.axhline(58, color="k", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR over 2 MHz (dB)")
+    axis.legend(fontsize=8)
+    axis.set_title("SNDR against input level, model", fontsize=9)
+    save(plt, fig, "sndr_sweep.png")
+
+
+def plot_transfer():
+    rows = read_csv(RECORDS / "dc_transfer.csv")
+    plt, fig, axis = figure()
+    for corner in CORNERS:
+        points = np.array([(float(r["input_v"]), float(r["code"])) for r in rows
+                           if r["corner"] == corner])
+        axis.plot(points[:, 0], (points[:, 1] - points[:, 0] / model_run.FULL_SCALE) * 100,
+                  marker="o", markersize=2, label=corner)
+    axis.set_xlabel("differential input (V)")
+    axis.set_ylabel("code error (% FS)")
+    axis.legend(fontsize=8)
+    axis.set_title("DC error over the input range, model", fontsize=9)
+    save(plt, fig, "dc_error.png")
+
+
+def plot_wake(folder):
+    from tools import benches
+    columns = benches._read(pathlib.Path(folder) / "wake.txt", ["clk", "dout", "run"])
+    plt, fig, axis = figure(5.0, 2.6)
+    time_us = columns["time"] * 1e6
+    axis.plot(time_us, columns["dout"], linewidth=0.4, label="DOUT")
+    axis.plot(time_us, columns["run"] + 1.5, linewidth=0.8, label="RUN (offset 1.5 V)")
+    if "ready" in columns:
+        axis.plot(time_us, columns["ready"] + 3.0, linewidth=0.8, label="READY (offset 3 V)")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.legend(fontsize=7, loc="upper left")
+    axis.set_title("Wake-up from PD release, schematic at tt", fontsize=9)
+    save(plt, fig, "wake.png")
+
+
+def command_plots(args):
+    plot_spectrum()
+    plot_sweep()
+    plot_transfer()
+    if args.wake:
+        plot_wake(args.wake)
+
+
+def main(argv=None):
+    top = argparse.ArgumentParser(description=__doc__,
+                                  formatter_class=argparse.RawDescriptionHelpFormatter)
+    modes = top.add_subparsers(dest="mode", required=True)
+    params = modes.add_parser("params")
+    params.add_argument("folders", nargs="+")
+    modes.add_parser("records")
+    plots = modes.add_parser("plots")
+    plots.add_argument("--wake", help="run folder of a wake bench")
+    args = top.parse_args(argv)
+    try:
+        {"params": command_params, "records": command_records, "plots": command_plots}[args.mode](args)
+    except (CurveError, model_run.ModelError, measure.MeasureError, OSError, KeyError) as error:
+        print(f"{args.mode} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

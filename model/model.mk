@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------------
+# model.mk : real-number model targets
+# ----------------------------------------------------------------------------
+
+MODEL_SOURCES = model/model_bench.sv model/modulator_model.sv model/logic_bench.sv \
+                rtl/modulator_logic.sv rtl/loop_logic.sv rtl/control_logic.sv
+MODEL_CORNERS = tt,ss_cold,ff_hot
+
+.PHONY: model-params model-records datasheet-plots
+
+# ------------------------------------------------------------ parameters ---
+
+# the model bench at each corner; its parameters are kept in doc/records
+model-params: all
+	rm -rf build/curves/params
+	signoff sim signoff/modulator.toml model --corner $(MODEL_CORNERS) -j 3 \
+	    --out build/curves/params | tee build/curves-params.log
+	$(PYTHON) doc/curves.py params build/curves/params
+
+# ---------------------------------------------------------- long records ---
+
+# SNDR against level and the DC transfer at each corner, about 5 minutes
+model-records: $(MODEL_SOURCES) doc/records/model_params.csv
+	$(PYTHON) doc/curves.py records
+
+# the wake plot needs a wake run folder, e.g. WAKE=build/curves/wake/...
+datasheet-plots:
+	$(PYTHON) doc/curves.py plots $(if $(WAKE),--wake $(WAKE))

@@ -43,7 +43,7 @@ The macro has the following pins. The bench supplies CLK, VREFP, VREFN and the i
 | CLK | digital in | 320 MHz, 50 ohm source, 50 ps edges |
 | PD | digital in | high: bias, reference path, DAC drivers and logic rail off, integrators shorted, registers preset |
 | DOUT | digital out | modulator bit (q0), changes after the rising CLK edge, held low in PD |
-| READY | digital out | tied low; the lock detector that drives it is not built yet |
+| READY | digital out | high 128 clocks after the release while the loop runs; low in PD and after a re-arm of the preset |
 
 ## 3 Results
 

@@ -1,4 +1,4 @@
-# Loop logic and logic rail
+# Loop logic, control logic and logic rail
 
 ## 1 Design
 
@@ -6,7 +6,11 @@
 
 While `run` is low every chain flop loads its preset value on each rising CLK edge, and the complement flop loads its inverse. The preset is synchronous so that every flop, preset to 1 or to 0, is the same plain cell `sg13g2_dfrbpq_1` driving from Q with RESET_B tied high, and a pair differs only in the gate in front of its D input. The clock must run during wake-up for the preset to load, which the release needs anyway. `run` comes from a two-flop synchroniser whose input is tied high and whose flops are reset asynchronously while `bias_ok & ~pd` is low. It rises on the second rising CLK edge after the release request, and the chain first moves on the edge after that. `run` also opens the integrator reset switches, so the preset and the switches are released on the same edge.
 
-The logic runs on VDDL, a rail switched by `logic_rail`. One PMOS header gated by PD connects VDDL to VDD, and a cap_cmim of about 1 pF decouples it. Always-on AND2 gates on VDD pass DOUT and RUN while PD is low and hold them low while PD is high. The PD input of each AND2 drives the NMOS next to VSS, so an input that floats with the dead rail draws no crowbar current. The DAC drivers are supplied from VDDL too, so their inputs come straight from `loop_logic` with no clamp.
+`control_logic` drives READY and re-arms the preset when the loop has left the fs/8 cycle. It takes q0 (DOUT) on every rising CLK edge while `run` is high and measures the length of each run of equal bits. READY rises READY_CLOCKS clocks after the chain's first move and falls on the first edge with `run` low. The lock detector sends a one-clock `rearm` pulse from a flop on a sustained pure pattern, PURE_RUNS + 1 runs in a row of exactly 3 or of exactly 5 clocks, or when the output holds for more than STUCK_CLOCKS clocks. Runs that merely differ from 4, as an input or an offset makes them, never re-arm. The first run after a release counts from the preset q0, which belongs to it. `rearm` clears the release synchroniser of `loop_logic`, so `run` drops at once, the chain takes its preset on the next edge and `run` rises again two edges later, which holds the integrator switches closed for three clocks. Every flop of `control_logic` is reset asynchronously while `alive` (`bias_ok & ~pd`) is low. `modulator_logic` joins the two blocks and is the top of the logic flow and of the reset test.
+
+In the whole-circuit runs `loop_logic` is simulated as transistors, because its timing sets the loop, and `control_logic` runs as its RTL in the XSPICE model d_cosim. As about 110 cells it would double the CPU time of every whole-circuit run. `make logic` builds the Verilator library `build/logic/control_logic.so` with `ngspice vlnggen`, and every deck that includes `circuits/modulator.sp` gives the model `control_logic_cosim` its path and an output delay of 300 ps, close to a flop's clock-to-Q. adc_bridge inputs switch at VDD/2, XSPICE gates form `alive` from BIAS_OK and PD, and dac_bridge outputs drive `rearm` and READY_IN between 0 and VDD with 50 ps edges. The library is two-state and draws no current, so the supply current of a run leaves out the control cells, and the PD current leaves out their leakage behind the off header. It can hold one instance only, because the ngspice shim that vlnggen compiles in keeps the output state in static storage.
+
+The logic runs on VDDL, a rail switched by `logic_rail`. One PMOS header gated by PD connects VDDL to VDD, and a cap_cmim of about 1 pF decouples it. Always-on AND2 gates on VDD pass DOUT, RUN and READY while PD is low and hold them low while PD is high. The PD input of each AND2 drives the NMOS next to VSS, so an input that floats with the dead rail draws no crowbar current. The DAC drivers are supplied from VDDL too, so their inputs come straight from `loop_logic` with no clamp.
 
 ## 2 Parameters
 
@@ -16,6 +20,14 @@ The system model sets the following parameters of `loop_logic`. `make logic` tak
 |---|---|---|
 | TAP_FIRST | 1 | first chain stage on the FIR taps: 1 for q1 to q4, 0 for q0 to q3 |
 | PRESET | 5'b01100 (q2 = q3 = 1, the middle of a 4/4 cycle with DAC1 at zero) | value of q0 to q4 (bit 0 is q0) while `run` is low; the complement chain holds its inverse |
+
+The lock rules are set by the parameters of `control_logic` below. `modulator_logic` and the co-simulation library take the defaults.
+
+| parameter | default | meaning |
+|---|---|---|
+| READY_CLOCKS | 128 | clocks from the chain's first move to READY |
+| STUCK_CLOCKS | 256 | longest run that does not re-arm |
+| PURE_RUNS | 32 | equal runs of 3 or of 5 after the first that re-arm |
 
 ## 3 Pins
 
@@ -27,22 +39,37 @@ The synthesised subcircuit `loop_logic` in `build/logic/loop_logic.sp` has its p
 | 2 | pd | in | PD pin, active high, asynchronous |
 | 3 | bias_ok | in | bias-ready flag |
 | 4 | cmp | in | comparator latch, high when integrator 2 is positive |
-| 5, 6 | dac2_p.0, dac2_p.1 | out | q0 and q1 for the two DAC2 taps |
-| 7, 8 | dac2_n.0, dac2_n.1 | out | their complements |
-| 9 to 12 | tap_p.0 to tap_p.3 | out | FIR taps, stage TAP_FIRST + k on bit k |
-| 13 to 16 | tap_n.0 to tap_n.3 | out | complements of the taps |
-| 17 | dout | out | q0 |
-| 18 | run | out | high once released |
-| 19, 20 | VDD, VSS | supply | switched rail VDDL, ground |
+| 5 | rearm | in | one-clock pulse from `control_logic`, clears the release synchroniser |
+| 6, 7 | dac2_p.0, dac2_p.1 | out | q0 and q1 for the two DAC2 taps |
+| 8, 9 | dac2_n.0, dac2_n.1 | out | their complements |
+| 10 to 13 | tap_p.0 to tap_p.3 | out | FIR taps, stage TAP_FIRST + k on bit k |
+| 14 to 17 | tap_n.0 to tap_n.3 | out | complements of the taps |
+| 18 | dout | out | q0 |
+| 19 | run | out | high once released |
+| 20, 21 | VDD, VSS | supply | switched rail VDDL, ground |
 
-The hand-written subcircuit `logic_rail` in `circuits/logic_rail.sp` has the following ports, in this order. Every `*_IN` port is wired to the `loop_logic` output of the same name.
+The ports of `control_logic` are listed below in the order of the d_cosim instance, inputs first.
+
+| order | port | direction | function |
+|---|---|---|---|
+| 1 | clk | in | 320 MHz clock, rising edges only |
+| 2 | alive | in | `bias_ok & ~pd`, low resets every flop asynchronously |
+| 3 | run | in | `run` of `loop_logic` |
+| 4 | bit_q0 | in | `dout` of `loop_logic` |
+| 5 | rearm | out | one-clock pulse that presets the loop again |
+| 6 | ready | out | READY before its clamp |
+
+`modulator_logic` has the ports of `loop_logic` without `rearm` and without the supplies, and adds `ready` as its last output.
+
+The hand-written subcircuit `logic_rail` in `circuits/logic_rail.sp` has the following ports, in this order. Every `*_IN` port is wired to the logic output of the same name.
 
 | order | port | function |
 |---|---|---|
 | 1, 2, 3 | VDD, VSS, PD | always-on supply, ground, PD pin |
-| 4 | VDDL | switched rail for `loop_logic` |
+| 4 | VDDL | switched rail for the logic |
 | 5, 6 | DOUT_IN, DOUT | DOUT pin |
 | 7, 8 | RUN_IN, RUN | integrator switch release |
+| 9, 10 | READY_IN, READY | READY pin |
 
 ## 4 Measured figures
 
@@ -63,16 +90,35 @@ The figures below come from ngspice runs of the first synthesised netlist, on th
 
 In the same runs the chain held its preset from PD release until `run` rose on the second edge after `bias_ok`, shifted the comparator pattern with no mismatch over 51 edges at tt and ss_cold, and every output went low when PD was asserted again. That netlist had 13 sg13g2_sdfbbp_1 and 855 um2 of cells. It was replaced by the synchronous preset on sg13g2_dfrbpq_1 to cut the transistor count of the whole-circuit runs by about a fifth and to gain about 100 ps of clock-to-Q, and the figures above were not run again on it.
 
-The DAC predrivers were later moved onto VDDL as well, which adds their switching current to the header and was not simulated here. The header cannot hold the drop under 20 mV at 0.25 mA within its 20 um limit (see the failure notes). The logic itself draws about 0.1 mA, so the drop in operation stays near 13 to 15 mV. `loop_logic` has no clock buffer, so its CLK port loads 13 flop clock inputs.
+The DAC predrivers were later moved onto VDDL as well, which adds their switching current to the header and was not simulated here. The header cannot hold the drop under 20 mV at 0.25 mA within its 20 um limit (see the failure notes). The logic itself draws about 0.1 mA, so the drop in operation stays near 13 to 15 mV. `loop_logic` has no clock buffer, so its CLK port loads 17 flop clock inputs.
+
+The co-simulated control logic was checked in `wake` runs at tt through `signoff sim`, from PD release at zero input. RUN rose at 248.5 ns, READY 403.2 ns later on the 129th rising CLK edge after RUN (0.62 ns after the CLK pin edge), and no `rearm` pulse was sent. The wake figure stayed at 0.6885 us. In `pd` at tt (1.32 V, 105 C) the current is 0.291 uA, against 0.289 uA before the READY clamp was added.
+
+Any XSPICE A-device makes ngspice drop trtol from 7 to 1 for the whole deck, so the `idle`, `wake`, `pd` and `dc` decks set `xtrtol=7`. The table below gives the CPU time of the `wake` deck against the same deck with the A-devices replaced by tie cells, each pair run side by side in one ngspice thread on the shared machine.
+
+| deck | trtol | time points | CPU time |
+|---|---|---|---|
+| without control logic | 7 | 17904 | 449 s |
+| with control logic | 1 | 27329 | 707 s |
+| without control logic | 7 | 17904 | 516 s |
+| with control logic, `xtrtol=7` | 7 | 17901 | 497 s |
 
 ## 5 Build and test
 
-The netlists and the testbench are built from the project root by the targets below.
+The netlists, the co-simulation library and the testbenches are built from the project root by the targets below.
 
 | command | result |
 |---|---|
-| `make logic` | `build/logic/loop_logic.v` and `build/logic/loop_logic.sp`, checked by `synth/check_netlist.py` |
-| `make logic-test` | Icarus testbench on the RTL with both tap choices and on the synthesised netlist with the kit's cell models |
+| `make logic` | `build/logic/loop_logic.v` and `build/logic/loop_logic.sp`, checked by `synth/check_netlist.py`, the gate netlist `build/logic/modulator_logic.v` with the default parameters, and `build/logic/control_logic.so` |
+| `make logic-test` | the Icarus testbenches listed below |
 | `python3 -m pytest -q tests` | tests of the measurement tools |
 
-The netlist check fails unless every instance in the SPICE netlist has its pins in the kit's SPICE order, the subcircuit ports are as in Section 3, no jumper source aliases two nets, and each DAC pair is driven from the same pin of the same flop cell clocked by `clk`. The testbench prints `N passed, N failed` and `unknown_outputs = N` and exits non-zero on any failure.
+The netlist check fails unless every instance in the SPICE netlist has its pins in the kit's SPICE order, the subcircuit ports are as in Section 3, no jumper source aliases two nets, and each DAC pair is driven from the same pin of the same flop cell clocked by `clk`. `make logic-test` runs the following testbenches, and the gate netlists run on the kit's Verilog cell models.
+
+| testbench | design | checks |
+|---|---|---|
+| `rtl/tb_loop_logic.sv` | `loop_logic`, RTL with both tap choices and gates | preset, release on the second edge, shifting against a reference chain, PD and bias-ready drops, `rearm` pulses that hold `run` low for three clocks |
+| `rtl/tb_control_logic.sv` | `control_logic`, RTL | READY time and every `rearm` pulse against a reference of the rules, for 4/4, 3/3, 5/5, mixed 3/4/5, 13/2, 14/2, 2/14, a long first run, 124/2 and stuck patterns, and `alive` dropped in a run |
+| `rtl/tb_reset.sv` | `modulator_logic`, RTL and gates | every input and flop unknown at start, then PD with the clock running: outputs unknown in either clock phase from the fourth edge of PD on, through a release, a 3/3 re-arm and a second PD |
+
+Every testbench prints `N passed, N failed` and `unknown_outputs = N` and exits non-zero on any failure. `tb_control_logic` holds the defaults of Section 2 as its own parameters and fails when the RTL's differ.
