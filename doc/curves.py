@@ -5,6 +5,7 @@
 """Long model records and the datasheet's plots.
 
     python3 doc/curves.py params RUN_FOLDER...     model parameters of signoff sim runs
+    python3 doc/curves.py codes RUN_FOLDER         dc codes of a signoff run, circuit and model
     python3 doc/curves.py records                  SNDR sweep, spectrum, DC transfer
     python3 doc/curves.py plots [--wake FOLDER]    PNG plots from the records
 """
@@ -66,6 +67,24 @@ def command_params(args):
             rows += [(corner, name, f"{value:.6g}") for name, value in params.items()]
     write_csv(RECORDS / "model_params.csv", ("corner", "name", "value"), rows,
               "the model bench of signoff sim at each corner")
+
+
+def command_codes(args):
+    rows = []
+    for corner in CORNERS:
+        log = pathlib.Path(args.folder) / "spec" / "dc" / corner / "command.log"
+        figures = {}
+        for line in log.read_text().splitlines():
+            name, _, value = line.partition(" = ")
+            if name.startswith(("code_", "model_code_")):
+                figures[name] = float(value)
+        for label, volts in (("m0p45", -0.45), ("p0p00", 0.0), ("p0p45", 0.45)):
+            for source, key in (("schematic", f"code_{label}"), ("model", f"model_code_{label}")):
+                if key not in figures:
+                    raise CurveError(f"{log} has no {key}")
+                rows.append((corner, source, f"{volts:.2f}", f"{figures[key]:.6f}"))
+    write_csv(RECORDS / "dc_codes.csv", ("corner", "source", "input_v", "code"), rows,
+              "the dc bench of a CI run")
 
 
 def corner_params():
@@ -164,23 +183,34 @@ def plot_transfer():
                            if r["corner"] == corner])
         axis.plot(points[:, 0], (points[:, 1] - points[:, 0] / model_run.FULL_SCALE) * 100,
                   marker="o", markersize=2, label=corner)
+    codes = RECORDS / "dc_codes.csv"
+    if codes.exists():
+        for index, corner in enumerate(CORNERS):
+            points = np.array([(float(r["input_v"]), float(r["code"])) for r in read_csv(codes)
+                               if r["corner"] == corner and r["source"] == "schematic"])
+            axis.plot(points[:, 0], (points[:, 1] - points[:, 0] / model_run.FULL_SCALE) * 100,
+                      linestyle="none", marker="s", markersize=6, fillstyle="none",
+                      color=f"C{index}", label=f"{corner}, schematic")
     axis.set_xlabel("differential input (V)")
     axis.set_ylabel("code error (% FS)")
     axis.legend(fontsize=8)
-    axis.set_title("DC error over the input range, model", fontsize=9)
+    axis.set_title("DC error: model (lines) and schematic (squares)", fontsize=9)
     save(plt, fig, "dc_error.png")
 
 
 def plot_wake(folder):
     from tools import benches
-    columns = benches._read(pathlib.Path(folder) / "wake.txt", ["clk", "dout", "run"])
-    plt, fig, axis = figure(5.0, 2.6)
-    time_us = columns["time"] * 1e6
-    axis.plot(time_us, columns["dout"], linewidth=0.4, label="DOUT")
-    axis.plot(time_us, columns["run"] + 1.5, linewidth=0.8, label="RUN (offset 1.5 V)")
-    if "ready" in columns:
-        axis.plot(time_us, columns["ready"] + 3.0, linewidth=0.8, label="READY (offset 3 V)")
-    axis.set_xlabel("time (us)")
+    folder = pathlib.Path(folder)
+    columns = benches._read(folder / "wake.txt", ["clk", "dout", "run"])
+    ready = benches._read(folder / "ready.txt", ["clk", "run", "ready", "rearm"])
+    bias = benches._read(folder / "bias.txt", ["ibop1", "ibop2", "vcmref"])
+    plt, fig, axis = figure(5.0, 3.0)
+    axis.plot(columns["time"] * 1e6, columns["dout"], linewidth=0.4, label="DOUT")
+    axis.plot(columns["time"] * 1e6, columns["run"] + 1.5, linewidth=0.8, label="RUN + 1.5 V")
+    axis.plot(ready["time"] * 1e6, ready["ready"] + 3.0, linewidth=0.8, label="READY + 3 V")
+    axis.plot(bias["time"] * 1e6, bias["ibop1"] / max(abs(bias["ibop1"][-1]), 1e-12) + 4.5,
+              linewidth=0.8, label="opamp 1 bias / final + 4.5")
+    axis.set_xlabel("time (us), PD released at 0.01 us")
     axis.set_ylabel("V")
     axis.legend(fontsize=7, loc="upper left")
     axis.set_title("Wake-up from PD release, schematic at tt", fontsize=9)
@@ -201,12 +231,15 @@ def main(argv=None):
     modes = top.add_subparsers(dest="mode", required=True)
     params = modes.add_parser("params")
     params.add_argument("folders", nargs="+")
+    codes = modes.add_parser("codes")
+    codes.add_argument("folder", help="signoff output folder of the modulator")
     modes.add_parser("records")
     plots = modes.add_parser("plots")
     plots.add_argument("--wake", help="run folder of a wake bench")
     args = top.parse_args(argv)
     try:
-        {"params": command_params, "records": command_records, "plots": command_plots}[args.mode](args)
+        {"params": command_params, "codes": command_codes, "records": command_records,
+         "plots": command_plots}[args.mode](args)
     except (CurveError, model_run.ModelError, measure.MeasureError, OSError, KeyError) as error:
         print(f"{args.mode} failed: {error}", file=sys.stderr)
         return 1

@@ -53,8 +53,9 @@ test in the project yet, and its row stays in ``signoff/pending``.
        a1 = 0.45 from the loop model (zero at 1.36 MHz), see R12.
      - Loop model SNDR gates (``make model-gates``): 63.6 dB at nominal
        passives, 57.8 dB worst over the spread against the 60 dB gate (failure
-       note on the loop model over the passive spread). The ``model`` bench
-       is not built yet.
+       note on the loop model over the passive spread). ``model`` bench at
+       every corner: 64.6, 62.3 and 63.7 dB at tt, ss_cold and ff_hot
+       (real-number model, parameters from the block benches).
    * - R4
      - Without a feed-in, integrator 1 holds the input as DC and clips at
        +/-0.45 V.
@@ -122,8 +123,10 @@ it.
        pattern of the wrong length (3/3 or 5/5) and otherwise raises READY a
        fixed number of clocks after the release. Wake-up is run at -0.45, 0
        and +0.45 V.
-     - Not built yet: the control logic and READY do not exist (READY is
-       tied low).
+     - ``logic`` bench: release at -0.45, 0 and +0.45 V, each held 2000
+       clocks, READY 128 clocks after the release and no re-arm (model
+       around the RTL). ``make recovery``: wake-up with -0.45, 0 and +0.45 V
+       on transistors at tt, recorded in the datasheet.
    * - R11
      - After a large input the loop returns to zero input in the fs/6 or
        fs/10 cycle and stays there until the next PD, because only the PD
@@ -136,8 +139,15 @@ it.
        after 203 clocks at +/-0.45 V, 252 of 1296 cases (81 passive cases,
        lag 0.05 to 0.40 T), and after +/-0.72 V 287 of 1296, still hold runs
        other than 4 3000 clocks later. The model does not clip its
-       integrators, so the overload case is only approximated. The fix and
-       the transistor runs are not built yet.
+       integrators, so the overload case is only approximated. With the
+       control logic, the ``logic`` bench returns to runs of 4 in 15 of its
+       16 steps from +/-0.45 V and +/-0.72 V at four clock phases (model,
+       which clips), and forced 3/3, 5/5 and stuck patterns re-arm. After
+       +0.45 V at phase 0 the loop holds a zero-mean cycle of runs 4, 4, 4,
+       3, 4, 5, which the rule cannot tell from an offset's pattern, so the
+       row stays pending (failure note on the mixed cycle after a large
+       input). ``make recovery`` runs the return from +/-0.45 V and
+       +/-0.72 V on transistors at tt, recorded in the datasheet.
 
 3 Review of the first cut
 =========================
@@ -164,8 +174,9 @@ are in the loop, the circuits, the benches and the layout of this version.
        in-band gain follows C1 R2. DAC1 on q1 to q4.
      - Loop model over 81 passive cases (``make model-gates``): rsil enters
        only through the DAC1 and DAC2 tap lags; 63.6 dB nominal, 57.8 dB
-       worst case against the 60 dB gate, which stays not met. The ``model``
-       bench is not built yet.
+       worst case against the 60 dB gate, which stays not met. ``model``
+       bench at every corner: 64.6, 62.3 and 63.7 dB at tt, ss_cold and
+       ff_hot against the specification's 58 dB.
    * - R13
      - The resonator's DC error g x2avg spreads with rsil and passes the 1%
        rows.
@@ -178,7 +189,8 @@ are in the loop, the circuits, the benches and the layout of this version.
        correction).
      - Loop model DC gate: rsil enters only through the tap lags, but the
        error moves with rppd, cap_cmim and the lag, up to 0.87% after the correction, so
-       the 0.25% gate is not met (failure note). ``dc`` at every corner.
+       the 0.25% gate is not met (failure note). ``dc`` at every corner,
+       with the real-number model at the same points (agreement row).
    * - R14
      - Fast transistors with bcs passives at 0 C give under 0.09 T of lag
        with the shortest time constants.
@@ -200,7 +212,12 @@ are in the loop, the circuits, the benches and the layout of this version.
        only on a sustained 3/3 or 5/5 or a stuck output. The model reports
        the idle window at each lag.
      - Idle window in Loop model gates (100 to 200 uV up to lag 0.30 T, 400
-       and 300 uV at 0.35 and 0.40 T). The logic bench is not built yet.
+       and 300 uV at 0.35 and 0.40 T). ``logic`` bench with the model at
+       +/-1 mV and +/-0.45 V: READY at 128 clocks and no re-arm in 2000
+       clocks. The plan's limits (16 clocks stuck, nine equal runs)
+       re-armed every +/-0.45 V start and the +/-1 mV cases in the model,
+       so the limits are 256 clocks and 33 runs (failure note on the
+       lock-detector thresholds).
    * - R17
      - The reference current drops 0.56 to 0.83% over the 10 ohm pin sources.
      - high
@@ -241,4 +258,5 @@ are in the loop, the circuits, the benches and the layout of this version.
      - ``benches/dac1_lag.sp`` (0.14, 0.18 and 0.26 T at ss_cold, tt and
        ff_hot); ``benches/dac2_lag.sp`` in the crossing runs; LVS of the
        drawn integrator against the schematic; loop model gates; ``idle``
-       at every corner.
+       at every corner; the ``model`` bench takes lag1, lag20 and lag21
+       from the same method at its corner.

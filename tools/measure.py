@@ -206,14 +206,20 @@ def peak(time, v, t_start):
 
 # ------------------------------------------------------------------ codes ---
 
+def _paired(first, second, what):
+    """Two equal, non-empty 1-D arrays of finite values."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.size == 0 or first.shape != second.shape:
+        raise MeasureError(f"{first.size} {what[0]} against {second.size} {what[1]}")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError(f"{what[0]} or {what[1]} hold NaN or infinite values")
+    return first, second
+
+
 def error_pct_fs(codes, inputs):
     """Worst |code - input / 0.6 V| over the points, in % of full scale."""
-    codes = np.asarray(codes, dtype=float)
-    inputs = np.asarray(inputs, dtype=float)
-    if codes.ndim != 1 or codes.size == 0 or codes.shape != inputs.shape:
-        raise MeasureError(f"{codes.size} codes against {inputs.size} inputs")
-    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(inputs))):
-        raise MeasureError("codes or inputs hold NaN or infinite values")
+    codes, inputs = _paired(codes, inputs, ("codes", "inputs"))
     return float(np.max(np.abs(codes - inputs / FULL_SCALE_V)) * 100)
 
 
@@ -230,12 +236,8 @@ def gain_error_pct(code_neg, code_pos, v_neg, v_pos):
 
 def agreement_pct_fs(model_codes, circuit_codes):
     """Worst |model code - circuit code| over the points, in % of full scale."""
-    model_codes = np.asarray(model_codes, dtype=float)
-    circuit_codes = np.asarray(circuit_codes, dtype=float)
-    if model_codes.ndim != 1 or model_codes.size == 0 or model_codes.shape != circuit_codes.shape:
-        raise MeasureError(f"{model_codes.size} model codes against {circuit_codes.size} circuit codes")
-    if not (np.all(np.isfinite(model_codes)) and np.all(np.isfinite(circuit_codes))):
-        raise MeasureError("codes hold NaN or infinite values")
+    model_codes, circuit_codes = _paired(model_codes, circuit_codes,
+                                         ("model codes", "circuit codes"))
     if np.any(np.abs(model_codes) > 1) or np.any(np.abs(circuit_codes) > 1):
         raise MeasureError("a code lies outside -1 .. +1")
     return float(np.max(np.abs(model_codes - circuit_codes)) * 100)

@@ -58,7 +58,7 @@ def wake_input():
     print(f"ready_clocks = {(columns['time'][ready[0]] - release) / benches.PERIOD:.1f}")
     print(f"rearms = {rising_edges(columns['rearm'], vdd / 2)}")
     print(f"longest_run = {runs.max()}")
-    print(f"code = {measure.sinc2_code(after[-measure.SINC2_LENGTH:]):.5f}")
+    print(f"code_256 = {measure.sinc2_code(after, 256):.5f}")
 
 
 def recovery():

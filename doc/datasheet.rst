@@ -1,0 +1,438 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst : limit-cycle sigma-delta modulator on IHP SG13G2
+.. ---------------------------------------------------------------------------
+
+=======================================
+Rail monitor modulator (``modulator``)
+=======================================
+
+1 Design
+========
+
+``modulator`` is a hard macro on IHP SG13G2 that digitises a divided
+core-rail sense node over a 2 MHz band. It is a second-order
+continuous-time sigma-delta modulator clocked at 320 MHz and held in a limit
+cycle at fs/8 (40 MHz). One clock of register delay in the loop makes it
+oscillate, so at zero input DOUT is four ones and four zeros and the only
+idle tone lies twenty times above the band. The input pulse-width modulates
+that cycle, and the loop filter shapes the timing error of the modulation
+out of the band. Slow rail droops are therefore read with no idle tones
+near DC.
+
+.. code-block:: text
+
+    INP,INN --Rin------+--[OPAMP1, C1]--R2--+--[OPAMP2, C2]--> COMPARATOR --> q0 --> q1 --> q2 --> q3 --> q4
+    DAC1, 4 taps x 4R -+                    +-- DAC2 <-- a0 q0 + a1 q1       (every register on CLK rise)
+    Rg from int2 ------+ (resonator)        +-- Rff <-- INP,INN (feed-in)     DOUT = q0, DAC1 = q1..q4
+                                                        control_logic --> READY, re-arm of the preset
+
+Integrator 1 is active-RC with rsil input and DAC1 resistors, an rppd
+resonator resistor Rg from integrator 2 and cap_cmim capacitors. Integrator
+2 is active-RC with an rppd input resistor R2, two rsil DAC2 taps and an
+rsil feed-in Rff, which takes the input straight to integrator 2, so
+integrator 1 carries no DC. Because Rin, the DAC taps and Rff are all rsil,
+the in-band loop gain follows C1 R2 and not the rsil spread. A clocked
+StrongARM comparator drives one rising-edge register chain on
+sg13g2_stdcell. Each DAC half has its own flop, so every differential DAC
+edge averages one rising and one falling flop edge.
+
+The components of one side are listed below.
+
+============================  ==========================================  =======================
+component                     device                                      value
+============================  ==========================================  =======================
+Rin                           rsil, 4 units of 1486.5 ohm (0.5 x 109.1)   5.95 kohm
+DAC1 tap (q1 to q4)           rsil, 16 units and a trim                   24.07 kohm
+Rg                            rppd                                        42.7 kohm
+C1                            cap_cmim, 6 units                           7.60 pF
+R2                            rppd                                        10.5 kohm
+DAC2 taps q0, q1              rsil T networks of 0.5 um units             21.4 and 97.2 kohm
+Rff                           rsil, 4 units                               16.06 kohm
+C2                            cap_cmim, 2 units                           4.0 pF
+============================  ==========================================  =======================
+
+The loop coefficients come from the ideal loop model of the sizing scripts
+(k1 = 0.2865, k2 = 0.2977, g = 0.0084, f = 2.708, a0 = 2.047, a1 = 0.45,
+preset q0 to q4 = 0 0 1 1 0). The DAC1 ratio carries the designed gain
+correction of the resonator's DC error and the reference drop, and is not
+a trim.
+
+2 Pins
+======
+
+The macro has the following pins. The bench supplies CLK, VREFP, VREFN and
+the input common mode.
+
+============  ===========  ======================================================================
+pin           direction    function
+============  ===========  ======================================================================
+VDD, VSS      supply       1.08 to 1.32 V, 0 to 105 C
+INP, INN      analog in    common mode 0.6 V, full scale 1.2 V peak-to-peak differential, 25 ohm a side
+VREFP, VREFN  analog in    DAC reference 0.9 and 0.3 V, 10 ohm source a pin, decoupled inside
+CLK           digital in   320 MHz, 50 ohm source, 50 ps edges
+PD            digital in   high: bias, reference path, DAC drivers and logic rail off, integrators
+                           shorted, registers preset
+DOUT          digital out  modulator bit (q0), changes after the rising CLK edge, low in PD
+READY         digital out  high 128 clocks after the release while the loop runs, low in PD
+============  ===========  ======================================================================
+
+3 Electrical characteristics
+============================
+
+The table below gives every row of the specification at each corner. The
+corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and
+ff_hot (ff, 1.32 V, 105 C, wcs passives). A code is the sinc2-weighted
+average of 512 clocks after 64 clocks of settling, scaled to +/-1, and a
+code error in % FS is 100 times the code difference. Transistor figures
+come from ngspice on the schematic, whose integrator 1 holds the drawn unit
+chain. Model figures come from the real-number model with parameters from
+the block benches of the same corner. Every figure is from the CI run named
+in Section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 28
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - bench, source
+   * - zero input: runs not 4 clocks long
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``idle``, schematic
+   * - worst code error at -0.45, 0, +0.45 V (% FS)
+     - <= 1
+     - 0.261
+     - 0.532
+     - 0.392
+     - ``dc``, schematic
+   * - gain error (%)
+     - -1 to 1
+     - +0.349
+     - -0.687
+     - +0.511
+     - ``dc``, schematic
+   * - offset, abs(mean) + 3 sigma, 30 samples (mV)
+     - <= 6
+     - 3.56
+     -
+     -
+     - ``offset``, schematic
+   * - offset of the drawn integrator 1 (mV)
+     - <= 6
+     - 4.30
+     -
+     -
+     - ``offset``, extracted integrator 1 with the comparator's schematic
+   * - SNDR over 2 MHz at -6 dBFS (dB)
+     - >= 58
+     - 64.60
+     - 62.26
+     - 63.66
+     - ``model``, model
+   * - SNDR stretch (dB)
+     - >= 64
+     - 64.60
+     - 62.26
+     - 63.66
+     - ``model``, model, gates nothing
+   * - model against transistors at -0.45, 0, +0.45 V (% FS)
+     - <= 0.5
+     - 0.027
+     - 0.164
+     - 0.021
+     - ``dc``, model and schematic
+   * - wake-up to biases within 2 % and runs of 4 (us)
+     - <= 2
+     - 0.689
+     - 0.689
+     - 0.689
+     - ``wake``, schematic
+   * - PD current, clock stopped, 1.32 V, 105 C (uA)
+     - <= 2
+     - 0.291
+     - 0.129
+     - 0.939
+     - ``pd``, schematic
+   * - active power at zero input (mW)
+     - <= 6 at tt
+     - 4.28
+     - (3.45)
+     - (5.92)
+     - ``idle``, schematic
+   * - phase margin of integrator 1, differential and CM (deg)
+     - >= 45
+     - 59.9, 73.5
+     - 58.4, 69.2
+     - 62.0, 76.6
+     - ``stab1``, schematic
+   * - phase margin of integrator 2, differential and CM (deg)
+     - >= 45
+     - 67.1, 74.3
+     - 69.6, 69.9
+     - 67.6, 77.3
+     - ``stab2``, schematic
+   * - bias start-up from all nodes at 0 V (us)
+     - <= 2
+     - 0.220
+     - 0.271
+     - 0.204
+     - ``startup``, schematic
+   * - logic testbench failures and unknown outputs after reset
+     - 0
+     - 1 failure (not met), 0 unknown
+     -
+     -
+     - ``logic``, RTL around the model and the cell netlist
+   * - route violations, setup and hold slack at slow and fast (ns)
+     - 0, >= 0
+     - 0; 0.637, 0.215 slow; 0.938, 0.061 fast
+     -
+     -
+     - ``flow``, stock OpenROAD flow
+
+The power row is held at tt alone; the figures in parentheses are printed
+by the same bench at the other corners. Every process corner of ``pd`` runs
+at 1.32 V and 105 C. The co-simulated control logic draws no current in the
+whole-circuit runs, so its leakage in PD and its switching power are not in
+the ``pd`` and ``power`` figures. Its cells sit behind the logic rail's
+header, whose off-current is counted.
+
+4 Typical performance curves
+============================
+
+The curves below are made by ``doc/curves.py`` from the records in
+``doc/records``. The spectrum, the SNDR sweep and the DC transfer come from
+the real-number model with the parameters of each corner's ``model`` bench
+(``make model-params model-records datasheet-plots``). The transistor
+codes and the wake-up come from the ``dc`` and ``wake`` runs of the CI run
+of Section 9 (``doc/curves.py codes`` and ``plots --wake``).
+
+.. figure:: plots/spectrum.png
+
+   Output spectrum at -6 dBFS, 16384 clocks, model at tt. The dashed line
+   marks the 2 MHz band edge.
+
+.. figure:: plots/sndr_sweep.png
+
+   SNDR over 2 MHz against the input level, model. The noise floor is
+   about -70 dBFS, so the SNDR falls dB for dB below -6 dBFS.
+
+.. figure:: plots/dc_error.png
+
+   Code error against a DC input over the range, model (lines), with the
+   codes of the ``dc`` bench on the schematic at -0.45, 0 and +0.45 V
+   (squares, the CI run of Section 9). Beyond about +/-0.5 V the runs of
+   the cycle grow past 60 clocks and the code compresses, most at ss_cold.
+
+.. figure:: plots/wake.png
+
+   Wake-up from PD release at tt, schematic with the co-simulated control
+   logic: RUN releases the loop once the bias-ready flag is up, and READY
+   follows 128 clocks later.
+
+5 Power-down and wake-up
+========================
+
+PD high turns off the bias, which starves every opamp, the CMFB and the
+comparator, disconnects the CM divider, opens the DAC driver headers and
+footers, switches off the logic rail, closes the integrator switches and
+holds the registers in the preset. Always-on AND2 gates hold DOUT, RUN and
+READY low. On PD release the logic rail and the bias come up with the
+registers held. Once the bias-ready flag rises, the preset and both
+integrator switches are released on one rising CLK edge after a two-flop
+synchroniser, and the loop starts in the middle of its 4/4 cycle.
+
+The control logic raises READY a fixed number of clocks after the release
+and re-arms the preset only on the patterns below. It never acts on runs
+that are merely not 4 long, because with an input or a part's own offset
+the runs vary. A re-arm is a one-clock pulse from a flop that clears the
+release synchroniser, so the chain is preset and the integrators are
+shorted for three clocks.
+
+=====================  ==============================  ==================
+event                  condition                       action
+=====================  ==============================  ==================
+READY                  128 clocks after the release    READY high
+sustained fs/6 cycle   33 consecutive runs of 3        re-arm, READY low
+sustained fs/10 cycle  33 consecutive runs of 5        re-arm, READY low
+stuck output           a run longer than 256 clocks    re-arm, READY low
+=====================  ==============================  ==================
+
+The thresholds are larger than the plan's 16-clock stuck limit and nine
+equal runs. After the preset a +/-0.45 V input starts with one run of 37 to
+41 clocks, and with about 1 mV at the input the loop passes through
+stretches of up to ten runs of 3. Both would have re-armed the loop for ever
+(see the failure note on the lock-detector thresholds). With a 256-clock
+limit the longest run up to +/-0.59 V is 124 clocks in the model, so the
+whole input range runs free.
+
+The wake-up row counts from PD release until every bias is within 2 % of
+final and the runs are 4 long again. Wake-up with a steady input and the
+return to runs of 4 after a large input are run on transistors at tt by
+``make recovery`` (Section 9).
+
+6 Real-number model
+===================
+
+The model (``model/modulator_model.sv``) wraps the RTL of the loop and
+control logic in Icarus Verilog at 32 steps a clock. With vin the
+differential input, vd1 the sum of the four DAC1 tap voltages and vd20,
+vd21 the DAC2 tap voltages, each taken at the driver outputs, the
+integrators are
+
+.. code-block:: text
+
+    ds1/dt = w_in1 vin - w_d1 vd1 - w_g x2 - s1 / tau_leak1,        x1 = s1 through a pole tau_bw1
+    ds2/dt = w_x1 x1 - w_d20 vd20 - w_d21 vd21 + w_ff vin - s2 / tau_leak2,   x2 likewise
+
+with s1 and s2 clipped at x1_clip and x2_clip. Each DAC half moves its
+driver's rise or fall delay after the clock edge, plus its tap's rsil lag,
+so the halves of a tap can meet during an edge. The comparator samples x2
+against its offset and hysteresis on every rising edge and settles
+cmp_delay later. The parameters below come from the block benches of
+``tools/model_params.py`` (AC transfers of each integrator with its bias
+and loads, the DC operating point of the reference network, the
+flop-and-driver delay, the tap lags and the comparator's ramps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 18
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - w_in1, w_d1, w_g (1/us)
+     - 21.5, -5.33, 3.01
+     - 29.9, -7.45, 3.70
+     - 13.9, -3.44, 2.47
+   * - tau_leak1, tau_bw1
+     - 15.3 us, 0.554 ns
+     - 8.53 us, 0.529 ns
+     - 24.3 us, 0.596 ns
+   * - w_x1, w_d20, w_d21, w_ff (1/us)
+     - 22.9, -11.2, -2.47, 14.9
+     - 28.0, -15.7, -3.45, 20.7
+     - 18.8, -7.27, -1.60, 9.64
+   * - tau_leak2, tau_bw2
+     - 7.73 us, 0.478 ns
+     - 4.54 us, 0.467 ns
+     - 11.6 us, 0.502 ns
+   * - x1_clip, x2_clip (V)
+     - 1.14, 1.14
+     - 1.01, 1.01
+     - 1.25, 1.25
+   * - vd1_level, vd2_level (V)
+     - 0.5964, 0.5950
+     - 0.5953, 0.5926
+     - 0.5974, 0.5967
+   * - t_rise, t_fall (ns)
+     - 0.579, 0.593
+     - 0.912, 0.965
+     - 0.419, 0.416
+   * - lag1, lag20, lag21 (ns)
+     - 0.562, 0.043, 0.209
+     - 0.444, 0.035, 0.165
+     - 0.796, 0.060, 0.295
+   * - cmp_hysteresis (uV), cmp_delay (ns)
+     - 1.6, 0.547
+     - 2.2, 0.896
+     - 1.3, 0.426
+
+The comparator's offset is zero at every corner with no mismatch, and its
+hysteresis lies below the 16 uV resolution of the ramp. The integrator
+gains come out 2 to 5 % below the ideal loop model's coefficients at the
+same passives, because of the opamps' finite gain-bandwidth.
+
+7 Logic
+=======
+
+``loop_logic`` holds the register chain, the DAC flops and the release
+synchroniser, and ``control_logic`` the lock detector and READY. Both are
+SystemVerilog, synthesised to sg13g2_stdcell by Yosys. In the whole-circuit
+ngspice runs the loop logic is its transistor netlist, because its timing
+sets the loop. The control logic, about 110 cells, runs there as its RTL
+through ngspice's d_cosim with Verilator, with bridges at VDD/2. As
+transistors it would double the CPU time of every whole-circuit run.
+
+The joined top ``modulator_logic`` goes through the kit's stock OpenROAD
+flow (``flow/``) at 320 MHz with the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) libraries and a 5 % derate. The stock synthesis of that flow merges
+equal flops (DOUT with the DAC2 q0 flop, for example), which the project's
+own synthesis keeps apart for the DAC pairing, so the flow's netlist is
+timed but is not the one in the whole-circuit runs. The results are given
+in Section 3.
+
+8 Layout
+========
+
+Integrator 1 is drawn by ``layout/integrator1.py`` (gdstk with the kit's
+PCells): a common-centroid input pair in ABBA order with dummies, the Rin
+and DAC1 units of both sides interleaved, C1 as an ABBAAB array and
+mirrored routing. It passes the kit's DRC, LVS (223 devices, 20 ports) and
+extraction in its own configuration. The cell is 330.6 um by 391.7 um.
+
+.. figure:: integrator1_layout.png
+
+   Integrator 1 as drawn.
+
+9 Verification status
+=====================
+
+The figures of Section 3 come from one CI run (``.ci/run`` on a clean
+clone of the version that added the model, the control logic and the flow,
+eight shared cores). ``signoff run`` took 45 minutes on the modulator and
+10 on integrator 1. The modulator's verdict in that run was SIGNOFF FAIL
+on two items, the ``logic_bench`` row and the fault that needs it, which
+are now on the pending list, so the same figures give SIGNOFF OPEN. The
+rows and parts that are not met are listed below with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - item
+     - state
+   * - ``logic_bench``
+     - Not met: 1 of 139 checks fails. After +0.45 V at phase 0 the model
+       holds a zero-mean 24-clock cycle of runs 4, 4, 4, 3, 4, 5 (failure
+       note on the mixed cycle after a large input).
+   * - fault on the lock detector
+     - Caught by hand on a patched copy (4 failures against 1), but not
+       judged by ``signoff`` while ``logic_bench`` fails without it.
+   * - ``offset`` of integrator 1
+     - Met on the extracted integrator (4.30 mV), open because the
+       comparator in its bench has no layout (a limit of the tool's check).
+   * - extracted integrator 1 in the loop
+     - The whole-circuit rows run the schematic, which holds the drawn unit
+       chain, because the kit's extraction floats every resistor body and
+       more than doubles the CPU time.
+   * - ideal loop model gates
+     - Not met (57.8 dB against the model's own 60 dB gate, 0.87 % DC error
+       against 0.25 %); the specification's rows are met by the
+       real-number model and the transistors.
+   * - SNDR stretch (64 dB)
+     - Met at tt only (62.3 dB at ss_cold, 63.7 dB at ff_hot); it gates
+       nothing.
+
+Wake-up with a steady input was run on transistors at tt by ``make
+recovery`` (``benches/wake_input.sp``, schematic with the co-simulated
+control logic, 1.5 us from PD release). The results are given below.
+
+=========  ============  ==========  =======  ===========  =====================
+input (V)  release (us)  READY (us)  re-arms  longest run  code, last 256 clocks
+=========  ============  ==========  =======  ===========  =====================
+-0.45      0.239         0.642       0        42           -0.7527
+0          0.239         0.642       0        4            0.0000
++0.45      0.239         0.642       0        32           +0.7524
+=========  ============  ==========  =======  ===========  =====================
+
+READY rises 129 clock edges after RUN at every input, and the first run
+after the preset at +/-0.45 V (42 and 32 clocks) stays well inside the
+256-clock stuck limit.
