@@ -436,3 +436,27 @@ input (V)  release (us)  READY (us)  re-arms  longest run  code, last 256 clocks
 READY rises 129 clock edges after RUN at every input, and the first run
 after the preset at +/-0.45 V (42 and 32 clocks) stays well inside the
 256-clock stuck limit.
+
+The return to zero input after a large input was run on transistors at tt
+by ``make recovery`` (``benches/recovery.sp``, schematic with the
+co-simulated control logic). The input steps to the level below 1.25 us
+after PD release, once READY is up, holds it for 1.25 us (400 clocks) and
+returns to 0 V. The record ends 1.3 us (416 clocks) after the return.
+
+==========  =======  =====================  ===============================
+step (V)    re-arms  bad runs, last 256     clocks after the return until
+                     clocks                 the last run that is not 4
+==========  =======  =====================  ===============================
+-0.45       0        32                     407 (not settled)
++0.45       0        0                      12
+-0.72       1        2                      187
++0.72       1        14                     311 (not settled)
+==========  =======  =====================  ===============================
+
+After -0.45 V the loop holds a mixed cycle of runs 3, 4 and 5 with zero
+mean to the end of the record, the same kind of cycle as the model's miss
+in the ``logic`` bench, and the lock detector does not act on it. After
++0.72 V pairs of runs of 3 still appear near the end. The one re-arm
+after each overload comes from the stuck rule while the input is beyond
+full scale. The return from a large input is therefore not met on
+transistors either, and stays on the pending list.

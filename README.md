@@ -65,7 +65,7 @@ The longer runs are make targets whose results are committed with the run that m
 
 ## 4 Run time
 
-A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.7 to 2.2 s of CPU a clock in one ngspice thread on a shared eight-core machine, against a budget of about 1.1 s. KLU with looser node and charge floors and a 60 ps step cap brought a clock to 1.1 s, but one ff_hot run stopped with "timestep too small" under them, so the decks keep the 50 ps cap and default floors (see the failure notes on whole-circuit CPU time and time steps). In the CI run of this version the fifteen whole-circuit runs shared eight cores: each `idle` run took 41 to 43 minutes of wall time, `wake` 12 to 13, and each corner's three `dc` points 41 to 43 minutes (4242 to 4500 s of CPU together at a corner, the most at ff_hot), followed by about a minute of block benches and model runs for the agreement row. The `model` bench took about 2 minutes a corner, `flow` 2.3 minutes and `logic` 1 minute. `signoff run` took 10 minutes on integrator 1 and 45 on the modulator, and the whole CI run 56 minutes against the 30 that it aims at. The time limits of `idle` (110 minutes), `dc` (145) and `wake` (40) are about twice those times.
+A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.7 to 2.2 s of CPU a clock in one ngspice thread on a shared eight-core machine, against a budget of about 1.1 s. KLU with looser node and charge floors and a 60 ps step cap brought a clock to 1.1 s, but one ff_hot run stopped with "timestep too small" under them, so the decks keep the 50 ps cap and default floors (see the failure notes on whole-circuit CPU time and time steps). In the CI run of this version the fifteen whole-circuit runs shared eight cores: each `idle` run took 41 to 43 minutes of wall time, `wake` 12 to 13, and each corner's three `dc` points 41 to 43 minutes (4242 to 4500 s of CPU together at a corner, the most at ff_hot), followed by about a minute of block benches and model runs for the agreement row. The `model` bench took about 2 minutes a corner, `flow` 2.3 minutes and `logic` 1 minute. `signoff run` took 10 minutes on integrator 1 and 45 on the modulator, and the whole CI run 56 minutes against the 30 that it aims at. A second CI run of the same circuits, with the datasheet added and four transistor runs of `make recovery` sharing the machine, gave the same figures in 70 minutes (`idle` 48 to 49 minutes, `dc` 49 to 50). The time limits of `idle` (110 minutes), `dc` (145) and `wake` (40) are about twice those times.
 
 The dc bench runs its three points as three single-thread ngspice runs side by side. It stops them five minutes before the time limit of its bench in `signoff/modulator.toml` (`minutes` times `patience`), so that a stuck point is named. CI prints the wall and CPU time of every run, and a run that signoff stopped at its time limit is shown as stopped, with no time.
 

@@ -12,4 +12,4 @@ The lock detector does not act on it. A part with about 1 mV of its own offset r
 
 ## 3 Status
 
-Not fixed. The case stays in the bench and the `logic_bench` row stays in the pending list as not met. A fix must tell this zero-mean cycle from an offset's pattern, for example by the period of the pattern or by the sign of the drift of integrator 1, and was not attempted in this version. `make recovery` runs the same return on transistors at tt.
+Not fixed. The case stays in the bench and the `logic_bench` row stays in the pending list as not met. A fix must tell this zero-mean cycle from an offset's pattern, and was not attempted in this version. One candidate is the period: the cycle repeats exactly every 24 clocks with twelve ones, while an input of a few millivolts cannot hold an exactly periodic pattern of zero mean, because integrator 1 integrates the difference and moves the pattern within a few hundred clocks. A rule that re-arms when DOUT equals itself 24 clocks earlier for more than 1024 clocks, with twelve ones in the 24 and a run other than 4 among them, would not act on such an input, nor on an input of exactly k/24 of full scale, whose pattern has a non-zero mean. `make recovery` ran the same return on transistors at tt: after -0.45 V the loop held a zero-mean cycle of runs 3, 4 and 5 to the end of the record (416 clocks) with no re-arm, after +0.72 V pairs of runs of 3 remained, and after +0.45 V and -0.72 V it returned to runs of 4 (datasheet, Section 9).
