@@ -108,7 +108,7 @@ def command_records(args):
         for level, item in zip(LEVELS, runs):
             sweep_rows.append((corner, level, f"{model_run.sine_sndr(records[item.name][0]):.2f}"))
             if corner == "tt" and level == -6:
-                np.save(WORK / "spectrum_bits.npy", records[item.name][0][:, 0])
+                np.save(WORK / "spectrum_bits.npy", records[item.name][0])
 
         points = [model_run.dc_run(volts) for volts in TRANSFER_POINTS]
         for start in range(0, len(points), 8):
@@ -142,13 +142,7 @@ def save(plt, fig, name):
 
 
 def plot_spectrum():
-    bits = np.load(WORK / "spectrum_bits.npy")
-    record = bits[model_run.SETTLE_CLOCKS:model_run.SETTLE_CLOCKS + model_run.SNDR_CLOCKS] * 2.0 - 1
-    n = len(record)
-    k = np.arange(n)
-    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * k / n)
-              + 0.14128 * np.cos(4 * np.pi * k / n) - 0.01168 * np.cos(6 * np.pi * k / n))
-    spectrum = np.abs(np.fft.rfft((record - record.mean()) * window)) ** 2
+    spectrum = measure.power_spectrum(model_run.sine_record(np.load(WORK / "spectrum_bits.npy")))
     spectrum /= spectrum.max()
     frequency = np.arange(len(spectrum)) * model_run.SNDR_CLOCKS ** -1 * measure.CLOCK_HZ
     plt, fig, axis = figure()

@@ -245,27 +245,32 @@ def agreement_pct_fs(model_codes, circuit_codes):
 
 # ------------------------------------------------------------------- SNDR ---
 
-def sndr_db(bits, bin_in, band_hz=2e6):
-    """SNDR of a coherent record with a 4-term Blackman-Harris window.
-
-    The tone takes bins bin_in - 4 to bin_in + 4; the noise is every other
-    bin from 5 up to band_hz.
-    """
+def power_spectrum(bits):
+    """Power spectrum of a 0/1 record, mean removed, 4-term Blackman-Harris window."""
     y = np.asarray(bits, dtype=float)
     if y.ndim != 1 or len(y) == 0:
         raise MeasureError("a record is a non-empty 1-D array")
     if not np.all(np.isfinite(y)) or y.min() < 0 or y.max() > 1:
         raise MeasureError("a record holds levels from 0 to 1 only")
     y = y * 2.0 - 1.0
-    n = len(y)
-    band = int(band_hz / CLOCK_HZ * n)
-    if not 9 <= bin_in <= band - 4:
-        raise MeasureError(f"tone bin {bin_in} must lie from 9 to {band - 4}")
     y = y - y.mean()
+    n = len(y)
     k = np.arange(n)
     w = (0.35875 - 0.48829 * np.cos(2 * np.pi * k / n)
          + 0.14128 * np.cos(4 * np.pi * k / n) - 0.01168 * np.cos(6 * np.pi * k / n))
-    spectrum = np.abs(np.fft.rfft(y * w)) ** 2
+    return np.abs(np.fft.rfft(y * w)) ** 2
+
+
+def sndr_db(bits, bin_in, band_hz=2e6):
+    """SNDR of a coherent record.
+
+    The tone takes bins bin_in - 4 to bin_in + 4; the noise is every other
+    bin from 5 up to band_hz.
+    """
+    spectrum = power_spectrum(bits)
+    band = int(band_hz / CLOCK_HZ * len(bits))
+    if not 9 <= bin_in <= band - 4:
+        raise MeasureError(f"tone bin {bin_in} must lie from 9 to {band - 4}")
     signal = spectrum[bin_in - 4:bin_in + 5].sum()
     noise = spectrum[5:band + 1].sum() - signal
     if signal <= 0 or noise <= 0:

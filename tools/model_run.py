@@ -139,8 +139,13 @@ def sine_run(level_dbfs=SNDR_LEVEL_DBFS, name=None):
                amplitude=amplitude, cycles=SNDR_BIN, period_clocks=SNDR_CLOCKS)
 
 
+def sine_record(bits):
+    """DOUT of the coherent record, after the settling clocks."""
+    return bits[SETTLE_CLOCKS:SETTLE_CLOCKS + SNDR_CLOCKS, 0]
+
+
 def sine_sndr(bits):
-    return measure.sndr_db(bits[SETTLE_CLOCKS:SETTLE_CLOCKS + SNDR_CLOCKS, 0], SNDR_BIN)
+    return measure.sndr_db(sine_record(bits), SNDR_BIN)
 
 
 def dc_run(volts):
