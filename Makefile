@@ -7,7 +7,7 @@ comma   := ,
 TABLES   = build/tables
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables test model-gates crossings recovery signoff clean
+.PHONY: all tables test model-gates crossings model-crossings recovery signoff clean
 
 all: tables logic layout
 
@@ -47,6 +47,15 @@ crossings: all
 	    > build/crossings/sim.log 2>&1
 	$(PYTHON) crossings/report.py build/crossings/sim.log --benches $(CROSSING_BENCHES) \
 	    --corners $(CROSSING_CORNERS) --out doc/crossings.md
+
+# The model bench (block benches, then SNDR) at the four crossings, about
+# ten minutes on three cores, outside CI; the table is committed.
+model-crossings: all
+	@mkdir -p build/crossings
+	-signoff sim crossings/crossings.toml model --corner $(CROSSING_CORNERS) -j 3 \
+	    --out build/crossings/model > build/crossings/model.log 2>&1
+	$(PYTHON) crossings/report.py build/crossings/model.log --benches model \
+	    --corners $(CROSSING_CORNERS) --run '`make model-crossings`' --out doc/model_crossings.md
 
 # -------------------------------------------------------------- recovery ---
 

@@ -13,7 +13,9 @@ recovery: whole modulator back to zero input after a large input
 .option reltol=1e-3
 .param vin=0
 
-* The input steps to vbig for 400 clocks once READY is up, then back to 0
+* The input steps to vbig for 400 clocks once READY is up, then back to 0.
+* The record runs 5 us (1600 clocks) past the return, so that the one-shot
+* check after a large input (1024 clocks) and its re-arm fall inside.
 .param vbig=0.45
 .param vstep={vbig} tstep=1.25u thold=1.25u
 
@@ -21,7 +23,7 @@ recovery: whole modulator back to zero input after a large input
 set num_threads=1
 set xtrtol=7
 save v(clk) v(dout) v(xdut.run) v(ready) v(xdut.rearm)
-tran 50p 3.8u
+tran 50p 7.5u
 wrdata recovery.txt v(clk) v(dout) v(xdut.run) v(ready) v(xdut.rearm)
 .endc
 .end

@@ -73,7 +73,7 @@ CLK           digital in   320 MHz, 50 ohm source, 50 ps edges
 PD            digital in   high: bias, reference path, DAC drivers and logic rail off, integrators
                            shorted, registers preset
 DOUT          digital out  modulator bit (q0), changes after the rising CLK edge, low in PD
-READY         digital out  high 128 clocks after the release while the loop runs, low in PD
+READY         digital out  high 300 clocks after the release while the loop runs, low in PD
 ============  ===========  ======================================================================
 
 3 Electrical characteristics
@@ -253,24 +253,41 @@ and re-arms the preset only on the patterns below. It never acts on runs
 that are merely not 4 long, because with an input or a part's own offset
 the runs vary. A re-arm is a one-clock pulse from a flop that clears the
 release synchroniser, so the chain is preset and the integrators are
-shorted for three clocks.
+shorted for three clocks. Only a re-arm or PD restarts the READY count.
 
-=====================  ==============================  ==================
-event                  condition                       action
-=====================  ==============================  ==================
-READY                  128 clocks after the release    READY high
-sustained fs/6 cycle   33 consecutive runs of 3        re-arm, READY low
-sustained fs/10 cycle  33 consecutive runs of 5        re-arm, READY low
-stuck output           a run longer than 256 clocks    re-arm, READY low
-=====================  ==============================  ==================
+=====================  ===============================================  ==================
+event                  condition                                        action
+=====================  ===============================================  ==================
+READY                  300 clocks after the release                     READY high
+sustained fs/6 cycle   33 consecutive runs of 3                         re-arm, READY low
+sustained fs/10 cycle  33 consecutive runs of 5                         re-arm, READY low
+stuck output           a run longer than 256 clocks                     re-arm, READY low
+mixed cycle after a    a run longer than 12 clocks, then 1024 clocks    re-arm once,
+large input            with every quarter zero-mean within 16 and at    READY low
+                       least 4 runs other than 4 in the last quarter
+=====================  ===============================================  ==================
 
-The thresholds are larger than the plan's 16-clock stuck limit and nine
-equal runs. After the preset a +/-0.45 V input starts with one run of 37 to
-41 clocks, and with about 1 mV at the input the loop passes through
-stretches of up to ten runs of 3. Both would have re-armed the loop for ever
-(see the failure note on the lock-detector thresholds). With a 256-clock
-limit the longest run up to +/-0.59 V is 124 clocks in the model, so the
-whole input range runs free.
+READY counts longer than the stuck limit, so a loop that is stuck from the
+release is re-armed before READY can rise. The stuck and pattern limits are
+larger than the plan's 16 clocks and nine equal runs. After the preset a
++/-0.45 V input starts with one run of 37 to 41 clocks, and with about 1 mV
+at the input the loop passes through stretches of up to ten runs of 3. Both
+would have re-armed the loop for ever (see the failure note on the
+lock-detector thresholds). With a 256-clock limit the longest run up to
++/-0.595 V is 136 clocks at ff_hot passives, so the whole input range runs
+free.
+
+The last rule catches the zero-mean cycles of runs 3, 4 and 5 that a large
+input can leave behind (16, 24 and 26 clocks long in the model). Every input
+beyond about 0.3 V gives runs longer than 12 clocks, and each such run
+restarts the 1024-clock window, so the check only decides once the input has
+come back near zero. It looks at one window and disarms, so it fires at most
+once a large input. A part's own offset never arms it, and an input held
+anywhere from -0.595 to +0.595 V gives one re-arm at the most. Each quarter
+of the window must be zero-mean on its own, so that a large slow sine through
+zero does not fire it (a -0.4 dBFS sine from 20 to 200 kHz gave no re-arm
+at any corner in the model). The thresholds were sized with the model by
+the ``model-steps`` sweep of Section 6.
 
 The wake-up row counts from PD release until every bias is within 2 % of
 final and the runs are 4 long again. Wake-up with a steady input and the
@@ -281,7 +298,9 @@ return to runs of 4 after a large input are run on transistors at tt by
 ===================
 
 The model (``model/modulator_model.sv``) wraps the RTL of the loop and
-control logic in Icarus Verilog at 32 steps a clock. With vin the
+control logic in Icarus Verilog. It integrates in 32 steps a clock, which
+restart at every rising clock edge, and each step is split at any DAC edge
+that falls inside it, so every edge acts at its own time. With vin the
 differential input, vd1 the sum of the four DAC1 tap voltages and vd20,
 vd21 the DAC2 tap voltages, each taken at the driver outputs, the
 integrators are
@@ -295,7 +314,9 @@ with s1 and s2 clipped at x1_clip and x2_clip. Each DAC half moves its
 driver's rise or fall delay after the clock edge, plus its tap's rsil lag,
 so the halves of a tap can meet during an edge. The comparator samples x2
 against its offset and hysteresis on every rising edge and settles
-cmp_delay later. The parameters below come from the block benches of
+cmp_delay later. The model has no parameters of its own: every run reads
+a corner's set, and it stops if one is missing or if the comparator delay
+is not within one clock. The parameters below come from the block benches of
 ``tools/model_params.py`` (AC transfers of each integrator with its bias
 and loads, the DC operating point of the reference network, the
 flop-and-driver delay, the tap lags and the comparator's ramps).
@@ -340,13 +361,17 @@ flop-and-driver delay, the tap lags and the comparator's ramps).
      - 0.562, 0.043, 0.209
      - 0.444, 0.035, 0.165
      - 0.796, 0.060, 0.295
-   * - cmp_hysteresis (uV), cmp_delay (ns)
-     - 1.6, 0.547
-     - 2.2, 0.896
-     - 1.3, 0.426
+   * - cmp_hysteresis, cmp_delay (ns)
+     - 0, 0.547
+     - 0, 0.896
+     - 0, 0.426
 
-The comparator's offset is zero at every corner with no mismatch, and its
-hysteresis lies below the 16 uV resolution of the ramp. The integrator
+The comparator's offset is zero at every corner with no mismatch. Its
+hysteresis lies below the 15.6 uV resolution of the ramp bench (1.3 to
+2.2 uV between the flip points), so it is no figure and is taken as zero.
+The parameters are recorded in ``doc/records/model_params.csv`` by ``make
+model-params``, whose ``model`` runs gave 63.59, 63.09 and 62.50 dB at tt,
+ss_cold and ff_hot. The integrator
 gains come out 2 to 5 % below the ideal loop model's coefficients at the
 same passives, because of the opamps' finite gain-bandwidth.
 
@@ -357,17 +382,32 @@ same passives, because of the opamps' finite gain-bandwidth.
 synchroniser, and ``control_logic`` the lock detector and READY. Both are
 SystemVerilog, synthesised to sg13g2_stdcell by Yosys. In the whole-circuit
 ngspice runs the loop logic is its transistor netlist, because its timing
-sets the loop. The control logic, about 110 cells, runs there as its RTL
-through ngspice's d_cosim with Verilator, with bridges at VDD/2. As
-transistors it would double the CPU time of every whole-circuit run.
+sets the loop. The control logic, about 280 cells with 55 flops, runs there
+as its RTL through ngspice's d_cosim with Verilator, with bridges at VDD/2.
+As transistors it would more than double the CPU time of every
+whole-circuit run.
 
 The joined top ``modulator_logic`` goes through the kit's stock OpenROAD
 flow (``flow/``) at 320 MHz with the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) libraries and a 5 % derate. The stock synthesis of that flow merges
 equal flops (DOUT with the DAC2 q0 flop, for example), which the project's
 own synthesis keeps apart for the DAC pairing, so the flow's netlist is
-timed but is not the one in the whole-circuit runs. The results are given
-in Section 3.
+timed but is not the one in the whole-circuit runs. The core is 104.2 um
+by 105.8 um. The flow bench fails on a route violation, on any finding of
+the timing setup check (unconstrained endpoints, unclocked pins, missing
+delays, loops), on an unannotated driver and on a slew, capacitance or
+fanout violator, besides the slacks. The results are given in Section 3.
+
+The ``logic`` bench runs the self-checking testbench
+``model/logic_bench.sv`` around the model at each corner's recorded
+parameters, from clock 0 and 6000 clocks later, and the Icarus reset test
+of the gate netlist. The testbench covers the release at -0.45, 0 and
++0.45 V, a part's own offset of +/-1 mV and -0.3 mV, inputs held from the
+release between -0.595 and +0.595 V, the return from +/-0.45 V and
++/-0.72 V at four clock phases, forced 3/3, 5/5 and stuck patterns, a long
+run followed by the 24-clock and 16-clock mixed cycles (one re-arm each) or
+by runs of 4 (none), the comparator stuck from the release (READY never
+high), and PD in the middle of a run.
 
 8 Layout
 ========

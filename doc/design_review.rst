@@ -124,9 +124,10 @@ it.
        fixed number of clocks after the release. Wake-up is run at -0.45, 0
        and +0.45 V.
      - ``logic`` bench: release at -0.45, 0 and +0.45 V, each held 2000
-       clocks, READY 128 clocks after the release and no re-arm (model
-       around the RTL). ``make recovery``: wake-up with -0.45, 0 and +0.45 V
-       on transistors at tt, recorded in the datasheet.
+       clocks, READY 300 clocks after the release and no re-arm, and inputs
+       held from -0.595 to +0.595 V with READY up (model around the RTL, at
+       each corner's parameters). ``make recovery``: wake-up with -0.45, 0
+       and +0.45 V on transistors at tt, recorded in the datasheet.
    * - R11
      - After a large input the loop returns to zero input in the fs/6 or
        fs/10 cycle and stays there until the next PD, because only the PD
@@ -138,16 +139,14 @@ it.
      - Shown by the ideal loop model (Loop model gates, recovery table):
        after 203 clocks at +/-0.45 V, 252 of 1296 cases (81 passive cases,
        lag 0.05 to 0.40 T), and after +/-0.72 V 287 of 1296, still hold runs
-       other than 4 3000 clocks later. The model does not clip its
-       integrators, so the overload case is only approximated. With the
-       control logic, the ``logic`` bench returns to runs of 4 in 15 of its
-       16 steps from +/-0.45 V and +/-0.72 V at four clock phases (model,
-       which clips), and forced 3/3, 5/5 and stuck patterns re-arm. After
-       +0.45 V at phase 0 the loop holds a zero-mean cycle of runs 4, 4, 4,
-       3, 4, 5, which the rule cannot tell from an offset's pattern, so the
-       row stays pending (failure note on the mixed cycle after a large
-       input). ``make recovery`` runs the return from +/-0.45 V and
-       +/-0.72 V on transistors at tt, recorded in the datasheet.
+       other than 4 3000 clocks later. The zero-mean mixed cycles that
+       remain are caught by the one-shot rule of R34. ``make model-steps``
+       (model, 192 steps of +/-0.45 V and +/-0.72 V at eight phases, two
+       start times, three corners) returns to runs of 4 in every case; the
+       ``logic`` bench returns from the same steps at four phases and
+       re-arms on forced 3/3, 5/5 and stuck patterns. ``make recovery`` runs
+       the return from -0.45 V and +0.72 V on transistors at tt, recorded
+       in the datasheet.
 
 3 Review of the first cut
 =========================
@@ -213,7 +212,7 @@ are in the loop, the circuits, the benches and the layout of this version.
        the idle window at each lag.
      - Idle window in Loop model gates (100 to 200 uV up to lag 0.30 T, 400
        and 300 uV at 0.35 and 0.40 T). ``logic`` bench with the model at
-       +/-1 mV and +/-0.45 V: READY at 128 clocks and no re-arm in 2000
+       +/-1 mV and +/-0.45 V: READY at 300 clocks and no re-arm in 2000
        clocks. The plan's limits (16 clocks stuck, nine equal runs)
        re-armed every +/-0.45 V start and the +/-1 mV cases in the model,
        so the limits are 256 clocks and 33 runs (failure note on the
@@ -260,3 +259,150 @@ are in the loop, the circuits, the benches and the layout of this version.
        drawn integrator against the schematic; loop model gates; ``idle``
        at every corner; the ``model`` bench takes lag1, lag20 and lag21
        from the same method at its corner.
+
+4 Review of the model, the logic and the drawn integrator
+=========================================================
+
+The landed model, control logic, flow and drawn integrator were read as
+netlists, RTL and scripts and run, by readers who had no part in them. The
+findings below are covered in this version where the cover names a run.
+Those marked *not run yet* belong to later work, and their state stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R21
+     - The ``wake`` figure is the length of its record (0.689 us at every
+       corner), because the bias is compared with its own last sample.
+     - high
+     - Final as the mean of the last 64 clocks of a record twice the
+       wake-up, a 2 % band, a drift check, bias and cycle times apart.
+     - Not run yet.
+   * - R22
+     - Every whole-circuit and model row runs a bare first integrator about
+       1.6 times faster than the drawn one.
+     - high
+     - The generated extracted netlist in every whole-circuit and model
+       bench (R24).
+     - Not run yet.
+   * - R23
+     - The control logic runs as RTL with ideal bridges, so its pin loads,
+       supply current and drivers are missing.
+     - medium
+     - The gate netlist in d_cosim, library pin loads, real drivers for
+       REARM and READY, a header of its own.
+     - Not run yet.
+   * - R24
+     - Magic's resistor-body islands double the body capacitance and break
+       the solver's pivoting.
+     - high
+     - A generated extracted netlist, islands tied to VSS, fingers merged
+       back to the schematic's instances.
+     - Not run yet. The pending rows on it no longer blame the tool.
+   * - R25
+     - The resistor bank is interleaved A B A B, not common-centroid.
+     - low
+     - ABBA over the bank, dummy columns, Rg in the middle.
+     - Not run yet.
+   * - R26
+     - The SNDR measure takes bins bin_in +/- 4 as signal at one tone.
+     - high
+     - A four-parameter sine fit over at least five tones (R33).
+     - Not run yet. The measure is kept in this version, as R33 asks.
+   * - R27
+     - The model's grid drifts 8 fs a clock against the clock, and DAC edges
+       snap to a grid that moves.
+     - high
+     - Steps restart at every rising edge at exact multiples of T/32, and
+       each step is split at the DAC edges that fall inside it.
+     - Test of the same bits from clock 0 and 6000 clocks later
+       (``tests/test_model_run.py``); ``make model-steps`` gives the same
+       records from both start times; the ``logic`` bench runs at both.
+       The ``model`` figures before and after are in the failure note on
+       the model's time grid.
+   * - R28
+     - READY rises on a loop stuck from the release.
+     - high
+     - READY counts 300 clocks, longer than the 256-clock stuck limit, and
+       only a re-arm restarts it.
+     - ``logic`` bench: comparator stuck from the release, READY never high
+       and a re-arm every 260 clocks, at each corner's parameters; the
+       control logic's unit testbench.
+   * - R29
+     - The logic bench runs default parameters that match no corner.
+     - medium
+     - The model has no defaults and stops on a missing parameter; the
+       bench runs each corner's recorded parameters.
+     - ``logic`` bench at tt, ss_cold and ff_hot parameters, two start
+       times each; a test that the model stops without a parameter.
+   * - R30
+     - The zero-mean 24-clock cycle after a large input is real on
+       transistors.
+     - medium
+     - The one-shot rule of R34.
+     - ``logic`` bench with the cycle forced after a long run; ``make
+       recovery`` at -0.45 V on transistors at tt.
+   * - R31
+     - The flow bench reads only the figures of the timing reports.
+     - medium
+     - Every report section required; unannotated drivers, check-setup
+       findings and slew, capacitance or fanout violators fail.
+     - ``tests/test_flow_bench.py`` with garbled, incomplete and violating
+       reports; the ``flow`` bench on the real flow.
+   * - R32
+     - CI takes about 440 CPU-minutes and may not land on two cores.
+     - high
+     - KLU with looser floors at the 50 ps cap, the generated extracted
+       netlist, the idle figures from the ``dc`` bench.
+     - Not run yet.
+   * - R33
+     - The sine-fit measure landed alone turns the met SNDR row into a miss.
+     - high
+     - The measure lands with the loop point searched for it.
+     - Not run yet. The ``model`` bench at the four crossings
+       (``doc/model_crossings.md``) gives 60.25 to 64.43 dB with today's
+       measure.
+   * - R34
+     - A fixed-period re-arm misses the real cycles or fires on a part's
+       own offset for ever.
+     - high
+     - A run longer than 12 clocks arms a one-shot check of the next 1024
+       clocks: every quarter zero-mean within 16 and at least 4 runs other
+       than 4 in the last quarter re-arm once, and the check disarms.
+     - ``logic`` bench: -0.3 mV from the preset (no re-arm), the 24-clock
+       and 16-clock cycles forced after a long run (one re-arm), inputs
+       held from -0.595 to +0.595 V (at most one re-arm); ``make
+       model-steps``; ``make recovery`` at -0.45 and +0.72 V.
+   * - R35
+     - A READY count that restarts on a run over 128 clocks never rises at
+       +/-0.595 V.
+     - medium
+     - READY restarts only on a re-arm.
+     - ``logic`` bench: +/-0.595 V held from the release at each corner's
+       parameters, READY high.
+   * - R36
+     - The 200 CPU-minute budget cannot be met with today's decks.
+     - high
+     - CPU a clock measured with KLU, time limits from CPU under
+       contention, the cores CI needs stated.
+     - Not run yet.
+   * - R37
+     - Merging fingers into fewer instances changes the mismatch draws.
+     - medium
+     - Merge back to the schematic's instances only; equivalence by bits
+       and a 30-sample statistic.
+     - Not run yet.
+
+The minor findings are covered as follows. The comparator bench reports a
+hysteresis below its ramp resolution (15.6 uV) as such, and the model
+takes it as zero (``tests/test_model_params.py``). The model stops when the
+comparator delay is not within one clock (``tests/test_model_run.py``).
+The drain and source perimeters of the comparator's input pair are not
+corrected yet.

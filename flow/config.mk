@@ -27,13 +27,12 @@ export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # ---------------------------------------------------------------- floorplan ---
-# About 180 cells and 3,400 um2 after synthesis (41 flops make 60% of it),
-# so a 40 x 40 um core would not hold them. The core is 20 rows of 3.78 um by
-# 156 sites of 0.48 um (74.88 x 75.60 um, 5,661 um2, 59% filled by the
-# synthesised cells), on the die's row and site grid; the margins of about
+# About 300 cells and 5,800 um2 after synthesis (72 flops make most of it).
+# The core is 28 rows of 3.78 um by 217 sites of 0.48 um (104.16 x 105.84
+# um, 11,024 um2), on the die's row and site grid; the margins of about
 # 18 um hold the platform's supply ring.
-export DIE_AREA      = 0 0 110.40 113.40
-export CORE_AREA     = 17.76 18.90 92.64 94.50
+export DIE_AREA      = 0 0 139.68 143.64
+export CORE_AREA     = 17.76 18.90 121.92 124.74
 export PLACE_DENSITY = 0.70
 
 # The platform's tracks miss the cells' grid: 0.48 um in x, 0.42 um in y
@@ -41,9 +40,12 @@ export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # ---------------------------------------------------------------------- cts ---
-# Liberty's fanout limit of 8 binds the tree too
-export CTS_CLUSTER_SIZE  = 8
-export CTS_BUF_DISTANCE  = 100
+# Liberty's fanout limit of 8 binds the tree too. With 72 sinks the H-tree
+# has 16 leaves, and buffers every 20 um keep the root from driving all of
+# them. CTS_ARGS replaces the stock arguments, so they are restated, and it
+# drops the dummy loads, whose outputs have no net for STA to annotate.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+                  -distance_between_buffers 20 -dont_use_dummy_load
 
 # Timing repair after the tree runs in POST_CTS_TCL, with the SDC sourced
 # again so that the port budgets count from the built tree

@@ -6,9 +6,12 @@
 
 module logic_bench;
 
-    localparam real T            = 3125.0;
-    localparam int  READY_CLOCKS = 128;
-    localparam int  STUCK_CLOCKS = 256;
+    localparam real T = 3125.0;
+
+    // counts of the RTL under test
+    int ready_clocks;
+    int stuck_limit;
+    int check_clocks;
 
     logic clk     = 1'b0;
     logic pd      = 1'b1;
@@ -93,14 +96,14 @@ module logic_bench;
         rearms  = 0;
     endtask
 
-    // READY must rise exactly READY_CLOCKS after the release, with no re-arm
+    // READY must rise exactly ready_clocks after the release, with no re-arm
     task automatic expect_ready(input string when);
-        repeat (READY_CLOCKS + 8) @(negedge clk);
+        repeat (ready_clocks + 8) @(negedge clk);
         check(rearms == 0, $sformatf("%0d re-arms after the release (%s)", rearms, when));
         check(ready === 1'b1, $sformatf("READY low %0d clocks after the release (%s)",
-                                        READY_CLOCKS + 8, when));
-        check(ready_clock >= READY_CLOCKS && ready_clock <= READY_CLOCKS + 2,
-              $sformatf("READY at clock %0d, %0d expected (%s)", ready_clock, READY_CLOCKS, when));
+                                        ready_clocks + 8, when));
+        check(ready_clock >= ready_clocks && ready_clock <= ready_clocks + 2,
+              $sformatf("READY at clock %0d, %0d expected (%s)", ready_clock, ready_clocks, when));
     endtask
 
     // runs of exactly 4 again, at most `clocks` after now
@@ -118,8 +121,44 @@ module logic_bench;
         repeat (clocks) @(negedge clk);
         check(rearms == 0, $sformatf("%0d re-arms while held (%s)", rearms, when));
         check(ready === 1'b1, $sformatf("READY fell while held (%s)", when));
-        check(longest <= STUCK_CLOCKS,
+        check(longest <= stuck_limit,
               $sformatf("a run of %0d clocks while held (%s)", longest, when));
+    endtask
+
+    // a held input from the release: READY up at the end, at most one re-arm
+    task automatic hold_from_release(input real volts, input int clocks);
+        string when;
+        when = $sformatf("held at %+.3f V from the release", volts);
+        power_down(8);
+        set_input(volts);
+        release_loop();
+        repeat (clocks) @(negedge clk);
+        check(rearms <= 1, $sformatf("%0d re-arms (%s)", rearms, when));
+        check(ready === 1'b1, $sformatf("READY low after %0d clocks (%s)", clocks, when));
+        check(longest <= stuck_limit, $sformatf("a run of %0d clocks (%s)", longest, when));
+    endtask
+
+    // the comparator forced high for a long run, then through the run
+    // lengths of pattern over and over
+    int   pattern[];
+    logic forced_level;
+
+    task automatic force_runs(input int long_run, input int clocks);
+        int position, left;
+        position     = -1;
+        left         = long_run;
+        forced_level = 1'b1;
+        repeat (clocks) begin
+            force dut.cmp = forced_level;
+            @(posedge clk);
+            #(T / 2.0);
+            left--;
+            if (left == 0) begin
+                position     = (position + 1) % pattern.size();
+                left         = pattern[position];
+                forced_level = !forced_level;
+            end
+        end
     endtask
 
     // ------------------------------------------------------------------------
@@ -127,12 +166,18 @@ module logic_bench;
     // ------------------------------------------------------------------------
 
     real levels[3]  = '{-0.45, 0.0, 0.45};
-    real offsets[2] = '{-1.0e-3, 1.0e-3};
-    real big[4]   = '{-0.45, 0.45, -0.72, 0.72};
+    real offsets[3] = '{-1.0e-3, 1.0e-3, -0.3e-3};
+    real held[10]   = '{-0.595, -0.5, -0.3, -0.1, -0.02, 0.02, 0.1, 0.3, 0.5, 0.595};
+    real big[4]     = '{-0.45, 0.45, -0.72, 0.72};
     int  forced[3]  = '{3, 5, 0};
+    int  start_clocks = 0;
 
     initial begin
-        repeat (4) @(posedge clk);
+        ready_clocks = dut.logic_block.control.READY_CLOCKS;
+        stuck_limit  = dut.logic_block.control.STUCK_CLOCKS;
+        check_clocks = dut.logic_block.control.CHECK_CLOCKS;
+        void'($value$plusargs("start_clocks=%d", start_clocks));
+        repeat (4 + start_clocks) @(posedge clk);
 
         // release at each DC level, held for 2000 clocks
         foreach (levels[i]) begin
@@ -152,6 +197,9 @@ module logic_bench;
             hold(2000, $sformatf("offset %+.1f mV", offsets[i] * 1e3));
         end
 
+        // held inputs over the legal range
+        foreach (held[i]) hold_from_release(held[i], ready_clocks + check_clocks + 1200);
+
         // return from large inputs and from overload, at four clock phases
         foreach (big[i]) begin
             for (int phase = 0; phase < 4; phase++) begin
@@ -163,7 +211,10 @@ module logic_bench;
                 set_input(big[i]);
                 repeat (400) @(posedge clk);
                 set_input(0.0);
-                expect_cycle(2000, $sformatf("back from %+.2f V, phase %0d", big[i], phase));
+                rearms = 0;
+                expect_cycle(check_clocks + 1200, $sformatf("back from %+.2f V, phase %0d", big[i], phase));
+                check(rearms <= 1, $sformatf("%0d re-arms after the return from %+.2f V, phase %0d",
+                                             rearms, big[i], phase));
             end
         end
 
@@ -183,6 +234,47 @@ module logic_bench;
             rearms = 0;
             expect_cycle(2000, $sformatf("after a forced pattern of %0d", forced[i]));
         end
+
+        // a long run, then a zero-mean mixed cycle: exactly one re-arm
+        power_down(8);
+        set_input(0.0);
+        release_loop();
+        expect_ready("before the forced 24-clock cycle");
+        pattern = '{4, 4, 4, 3, 4, 5};
+        force_runs(40, check_clocks + 1200);
+        check(rearms == 1, $sformatf("%0d re-arms on a long run and the 24-clock cycle, one expected", rearms));
+        release dut.cmp;
+        expect_cycle(2000, "after the forced 24-clock cycle");
+
+        power_down(8);
+        release_loop();
+        expect_ready("before the forced 16-clock cycle");
+        pattern = '{3, 4, 5, 4};
+        force_runs(40, check_clocks + 1200);
+        check(rearms == 1, $sformatf("%0d re-arms on a long run and the 16-clock cycle, one expected", rearms));
+        release dut.cmp;
+        expect_cycle(2000, "after the forced 16-clock cycle");
+
+        // a long run, then runs of 4: no re-arm
+        power_down(8);
+        release_loop();
+        expect_ready("before the forced clean return");
+        pattern = '{4, 4};
+        force_runs(40, check_clocks + 1200);
+        check(rearms == 0, $sformatf("%0d re-arms on a long run and runs of 4", rearms));
+        release dut.cmp;
+
+        // comparator stuck from the release: READY never rises
+        power_down(8);
+        force dut.cmp = 1'b1;
+        release_loop();
+        repeat (4 * stuck_limit) begin
+            @(negedge clk);
+            check(ready !== 1'b1, "READY high with the comparator stuck from the release");
+        end
+        check(rearms >= 3, $sformatf("%0d re-arms with the comparator stuck from the release", rearms));
+        release dut.cmp;
+        expect_cycle(2000, "after the stuck comparator");
 
         // PD in the middle of a run, then a second release
         power_down(8);

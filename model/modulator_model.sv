@@ -17,43 +17,29 @@ module modulator_model (
     // Parameters
     // ------------------------------------------------------------------------
 
-    // Defaults are the loop's design values at nominal passives, so that a
-    // testbench runs without a parameter set. A characterised corner
-    // overrides every one of them by plusargs (tools/model_run.py).
+    // Every parameter comes from a characterised corner by plusargs
+    // (tools/model_run.py); a missing one stops the run.
     localparam real T     = 3125.0;
     localparam int  STEPS = 32;
 
-    real w_in1          = 2.200e7;     // 1/s per V of input
-    real w_d1           = -5.440e6;     // 1/s per V of each DAC1 tap
-    real w_g            = 3.080e6;     // 1/s per V of x2
-    real tau_leak1      = 10.0e-6;     // s
-    real tau_bw1        = 0.5e-9;      // s
-    real x1_clip        = 0.5;         // V
-    real w_x1           = 2.382e7;
-    real w_d20          = -1.170e7;
-    real w_d21          = -2.571e6;
-    real w_ff           = 1.548e7;
-    real tau_leak2      = 10.0e-6;
-    real tau_bw2        = 0.5e-9;
-    real x2_clip        = 0.5;
-    real vd1_level      = 0.6;         // V, differential
-    real vd2_level      = 0.6;
-    real t_rise         = 0.58e-9;     // s, clock edge to a rising DAC output
-    real t_fall         = 0.59e-9;
-    real lag1           = 0.56e-9;     // s, DAC1 unit chain
-    real lag20          = 0.044e-9;    // s, DAC2 T networks
-    real lag21          = 0.209e-9;
-    real cmp_offset     = 0.0;         // V
-    real cmp_hysteresis = 0.0;         // V, between the two flip points
-    real cmp_delay      = 0.5e-9;      // s
+    real w_in1, w_d1, w_g, tau_leak1, tau_bw1, x1_clip;
+    real w_x1, w_d20, w_d21, w_ff, tau_leak2, tau_bw2, x2_clip;
+    real vd1_level, vd2_level, t_rise, t_fall, lag1, lag20, lag21;
+    real cmp_offset, cmp_hysteresis, cmp_delay;
 
-    // input: vin_dc + vin_amplitude sin(2 pi vin_cycles t / (vin_clocks T))
+    // input: vin_dc + vin_amplitude sin(2 pi vin_cycles (t - input_origin) / (vin_clocks T))
     real vin_dc         = 0.0;
     real vin_amplitude  = 0.0;
     real vin_cycles     = 0.0;
     real vin_clocks     = 1.0;
+    real input_origin   = 0.0;     // s, set by the testbench
 
-    task automatic take(input string name, inout real value);
+    task automatic take(input string name, output real value);
+        if (!$value$plusargs({name, "=%f"}, value))
+            $fatal(1, "model parameter %s not given", name);
+    endtask
+
+    task automatic take_input(input string name, inout real value);
         real given;
         if ($value$plusargs({name, "=%f"}, given)) value = given;
     endtask
@@ -71,11 +57,14 @@ module modulator_model (
         take("lag20", lag20);             take("lag21", lag21);
         take("cmp_offset", cmp_offset);   take("cmp_hysteresis", cmp_hysteresis);
         take("cmp_delay", cmp_delay);
-        take("vin_dc", vin_dc);           take("vin_amplitude", vin_amplitude);
-        take("vin_cycles", vin_cycles);   take("vin_clocks", vin_clocks);
+        take_input("vin_dc", vin_dc);     take_input("vin_amplitude", vin_amplitude);
+        take_input("vin_cycles", vin_cycles);
+        take_input("vin_clocks", vin_clocks);
         if (t_rise + lag1 >= T * 1e-12 || t_fall + lag1 >= T * 1e-12
                 || t_rise + lag21 >= T * 1e-12 || t_fall + lag21 >= T * 1e-12)
             $fatal(1, "a DAC edge lags a whole clock, which the model does not hold");
+        if (cmp_delay >= T * 1e-12 || cmp_delay < 0.0)
+            $fatal(1, "comparator delay %g s is not within one clock", cmp_delay);
     end
 
     // ------------------------------------------------------------------------
@@ -113,14 +102,6 @@ module modulator_model (
     logic [1:0] dac2_p_old, dac2_n_old;
     logic [3:0] tap_p_old, tap_n_old;
 
-    always @(posedge clk) begin
-        edge_time  = $realtime * 1e-12;
-        dac2_p_old = dac2_p;
-        dac2_n_old = dac2_n;
-        tap_p_old  = tap_p;
-        tap_n_old  = tap_n;
-    end
-
     // level of a driver output, which inverts its flop
     function automatic real half(input logic level, input logic previous, input real lag,
                                  input real elapsed);
@@ -151,57 +132,94 @@ module modulator_model (
 
     // s1, s2 are the ideal integrator states and x1, x2 the opamp outputs,
     // one pole behind. Both are shorted while run is low, as the reset
-    // switches do. Steps sit half a step off the clock edges.
+    // switches do.
     real s1 = 0.0, x1 = 0.0, s2 = 0.0, x2 = 0.0;
     real x1_peak = 0.0, x2_peak = 0.0;
-    real vin, vd1, vd20, vd21, since, dt, now;
+    real reached = 0.0;
 
     function automatic real clip(input real value, input real limit);
         return value > limit ? limit : (value < -limit ? -limit : value);
     endfunction
 
-    initial begin
-        dt = T * 1e-12 / STEPS;
-        #(T / STEPS / 2.0);
-        forever begin
-            now   = $realtime * 1e-12;
-            since = now - edge_time;
-            vin   = vin_dc + vin_amplitude
-                    * $sin(2.0 * 3.141592653589793 * vin_cycles * now / (vin_clocks * T * 1e-12));
-            vd1   = dac1_sum(since);
-            vd20  = dac2_tap(0, lag20, since);
-            vd21  = dac2_tap(1, lag21, since);
-
-            if (run !== 1'b1) begin
-                s1 = 0.0;  x1 = 0.0;
-                s2 = 0.0;  x2 = 0.0;
-            end else begin
-                s1 = clip(s1 + dt * (w_in1 * vin - w_d1 * vd1 - w_g * x2 - s1 / tau_leak1), x1_clip);
-                s2 = clip(s2 + dt * (w_x1 * x1 - w_d20 * vd20 - w_d21 * vd21 + w_ff * vin
-                                     - s2 / tau_leak2), x2_clip);
-                x1 = x1 + (s1 - x1) * (1.0 - $exp(-dt / tau_bw1));
-                x2 = x2 + (s2 - x2) * (1.0 - $exp(-dt / tau_bw2));
-            end
-            if ($abs(x1) > x1_peak) x1_peak = $abs(x1);
-            if ($abs(x2) > x2_peak) x2_peak = $abs(x2);
-            #(T / STEPS);
+    // one explicit step over [from, to], every DAC level constant in it
+    task automatic step(input real from, input real to);
+        real width, middle, since, vin, vd1, vd20, vd21;
+        width  = to - from;
+        middle = (from + to) / 2.0;
+        since  = middle - edge_time;
+        vin    = vin_dc + vin_amplitude * $sin(2.0 * 3.141592653589793 * vin_cycles
+                                               * (middle - input_origin) / (vin_clocks * T * 1e-12));
+        vd1    = dac1_sum(since);
+        vd20   = dac2_tap(0, lag20, since);
+        vd21   = dac2_tap(1, lag21, since);
+        if (run !== 1'b1) begin
+            s1 = 0.0;  x1 = 0.0;
+            s2 = 0.0;  x2 = 0.0;
+        end else begin
+            s1 = clip(s1 + width * (w_in1 * vin - w_d1 * vd1 - w_g * x2 - s1 / tau_leak1), x1_clip);
+            s2 = clip(s2 + width * (w_x1 * x1 - w_d20 * vd20 - w_d21 * vd21 + w_ff * vin
+                                    - s2 / tau_leak2), x2_clip);
+            x1 = x1 + (s1 - x1) * (1.0 - $exp(-width / tau_bw1));
+            x2 = x2 + (s2 - x2) * (1.0 - $exp(-width / tau_bw2));
         end
-    end
+        if ($abs(x1) > x1_peak) x1_peak = $abs(x1);
+        if ($abs(x2) > x2_peak) x2_peak = $abs(x2);
+    endtask
+
+    function automatic real sooner(input real next, input real from, input real delay);
+        return (edge_time + delay > from && edge_time + delay < next) ? edge_time + delay : next;
+    endfunction
+
+    // Integrate up to `target`, split at every DAC edge that falls inside, so
+    // that an edge acts at its own time and not at the next grid point.
+    task automatic advance(input real target);
+        real from, next;
+        from = reached;
+        while (from < target) begin
+            next = target;
+            next = sooner(next, from, t_rise + lag1);
+            next = sooner(next, from, t_fall + lag1);
+            next = sooner(next, from, t_rise + lag20);
+            next = sooner(next, from, t_fall + lag20);
+            next = sooner(next, from, t_rise + lag21);
+            next = sooner(next, from, t_fall + lag21);
+            step(from, next);
+            from = next;
+        end
+        reached = target;
+    endtask
 
     // ------------------------------------------------------------------------
-    // Comparator
+    // Clock edge: comparator, DAC edges and the steps of one clock
     // ------------------------------------------------------------------------
 
-    // The flip point moves against the last decision by half the hysteresis.
-    // The SR latch settles cmp_delay after the edge; q0 takes it on the next
-    // edge, so a delay of a whole clock or more would lose the decision.
+    // The steps restart at every rising edge, at the edge time plus k T/32
+    // as an exact multiple, so the grid never drifts against the clock. The
+    // comparator takes x2 integrated up to the edge. Its flip point moves
+    // against the last decision by half the hysteresis, and the SR latch
+    // settles cmp_delay after the edge for q0 to take on the next edge.
     logic decision = 1'b0;
-    real  threshold;
+    real  threshold, edge_ps;
 
     always @(posedge clk) begin
+        edge_ps = $realtime;
+        if (reached == 0.0) reached = edge_ps * 1e-12;
+        advance(edge_ps * 1e-12);
+
         threshold = cmp_offset + (decision ? -0.5 : 0.5) * cmp_hysteresis;
         decision  = x2 > threshold;
         cmp <= #(cmp_delay * 1e12) decision;
+
+        edge_time  = edge_ps * 1e-12;
+        dac2_p_old = dac2_p;
+        dac2_n_old = dac2_n;
+        tap_p_old  = tap_p;
+        tap_n_old  = tap_n;
+
+        for (int k = 1; k < STEPS; k++) begin
+            #(edge_ps + k * T / STEPS - $realtime);
+            advance((edge_ps + k * T / STEPS) * 1e-12);
+        end
     end
 
 endmodule

@@ -8,6 +8,7 @@ module tb_reset;
 
     localparam int         PERIOD       = 3125;
     localparam int         RESET_CLOCKS = 4;
+    localparam int         IDLE_CLOCKS  = 400;     // longer than READY's count of 300
     localparam logic [4:0] PRESET       = 5'b01100;
 
     // every input starts unknown, and the flops with them
@@ -119,7 +120,7 @@ module tb_reset;
         clocks     = 0;
         run_rise   = 0;
         ready_rise = 0;
-        for (int n = 0; n < 200; n++) begin
+        for (int n = 0; n < IDLE_CLOCKS; n++) begin
             tick(pattern(n, 4), "4/4");
             if (run === 1'b1 && run_rise == 0) run_rise = clocks;
             if (ready === 1'b1 && ready_rise == 0) ready_rise = clocks;
@@ -144,7 +145,7 @@ module tb_reset;
         for (int n = 0; n < RESET_CLOCKS; n++) tick(1'bx, "PD again");
         check_preset("PD again");
         pd = 1'b0;
-        for (int n = 0; n < 200; n++) tick(pattern(n, 4), "4/4 again");
+        for (int n = 0; n < IDLE_CLOCKS; n++) tick(pattern(n, 4), "4/4 again");
         check(run === 1'b1 && ready === 1'b1, $sformatf("run %b READY %b after the second release", run, ready));
 
         $display("unknown_outputs = %0d", unknown);

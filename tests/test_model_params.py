@@ -227,11 +227,22 @@ def comparator_run(offset, hysteresis, steps=256, span=2e-3):
 
 @pytest.mark.parametrize("offset, hysteresis", [(50e-6, 200e-6), (-120e-6, 30e-6)])
 def test_flip_points_known_answer(offset, hysteresis):
-    up, down = m.flip_points(*comparator_run(offset, hysteresis))
-    terms = m.comparator_terms(up, down)
+    inputs, bits = comparator_run(offset, hysteresis)
+    up, down = m.flip_points(inputs, bits)
     step = 2e-3 / 256
+    assert m.ramp_resolution(inputs) == pytest.approx(step)
+    terms = m.comparator_terms(up, down, m.ramp_resolution(inputs))
     assert terms["cmp_offset"] == pytest.approx(offset, abs=step / 2)
     assert terms["cmp_hysteresis"] == pytest.approx(hysteresis, abs=step)
+
+
+def test_hysteresis_below_the_resolution_is_no_figure(capsys):
+    step = 2e-3 / 256
+    terms = m.comparator_terms(20e-6 + 0.2 * step, 20e-6, step)
+    assert terms == {"cmp_offset": pytest.approx(20e-6 + 0.1 * step), "cmp_hysteresis": 0.0}
+    assert "below the ramp resolution" in capsys.readouterr().err
+    kept = m.comparator_terms(20e-6 + 1.5 * step, 20e-6, step)
+    assert kept["cmp_hysteresis"] == pytest.approx(1.5 * step)
 
 
 def test_flip_points_fail_on_reversed_polarity_and_no_flip():

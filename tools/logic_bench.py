@@ -2,8 +2,9 @@
 # logic_bench.py : logic testbench around the model and reset test
 # ----------------------------------------------------------------------------
 """Command bench `logic`: the self-checking testbench of the loop and
-control logic around the real-number model, and the Icarus reset test of
-the synthesised logic with the kit's cell models.
+control logic around the real-number model, at each corner's recorded
+model parameters and two start times, and the Icarus reset test of the
+synthesised logic with the kit's cell models.
 
     python3 -m tools.logic_bench
 """
@@ -13,13 +14,17 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
+
+from tools import model_run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 MODEL_BENCH = ("model/logic_bench.sv", "model/modulator_model.sv", "rtl/modulator_logic.sv",
                "rtl/loop_logic.sv", "rtl/control_logic.sv")
 GATE_NETLIST = "build/logic/modulator_logic.v"
-RUN_MINUTES = 10
+RUN_MINUTES = 25
+START_CLOCKS = (0, 6000)
 
 
 class LogicError(RuntimeError):
@@ -37,22 +42,49 @@ def figures(text, names):
     return found
 
 
-def simulate(folder, name, sources, defines=()):
+def compile_bench(folder, name, sources, defines=()):
+    vvp = pathlib.Path(folder) / f"{name}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(vvp), *map(str, sources)],
+                            capture_output=True, text=True, cwd=ROOT)
+    if result.returncode != 0:
+        raise LogicError(f"iverilog failed on {name}:\n{result.stdout}{result.stderr}")
+    return vvp
+
+
+def simulate_all(folder, vvp, runs):
+    """Every run of one compiled bench side by side; {name: stdout}."""
     folder = pathlib.Path(folder)
-    vvp = folder / f"{name}.vvp"
-    compile_ = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(vvp), *map(str, sources)],
-                              capture_output=True, text=True, cwd=ROOT)
-    if compile_.returncode != 0:
-        raise LogicError(f"iverilog failed on {name}:\n{compile_.stdout}{compile_.stderr}")
+    started = {}
+    for name, plusargs in runs.items():
+        log = open(folder / f"{name}.log", "w")
+        started[name] = (subprocess.Popen(["vvp", "-n", str(vvp), *plusargs], cwd=folder,
+                                          stdout=log, stderr=subprocess.STDOUT), log)
+    deadline = time.time() + RUN_MINUTES * 60
     try:
-        run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True,
-                             cwd=folder, timeout=RUN_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{name} ran past {RUN_MINUTES} minutes") from None
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if "$finish called" not in run.stdout + run.stderr and run.returncode != 0:
-        raise LogicError(f"{name} stopped with code {run.returncode}:\n{run.stdout[-2000:]}")
-    return run.stdout
+        for name, (process, _) in started.items():
+            try:
+                process.wait(timeout=max(deadline - time.time(), 1))
+            except subprocess.TimeoutExpired:
+                raise LogicError(f"{name} ran past {RUN_MINUTES} minutes") from None
+    finally:
+        for process, log in started.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+    outputs = {}
+    for name, (process, _) in started.items():
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        if "$finish called" not in text or process.returncode != 0:
+            raise LogicError(f"{name} stopped with code {process.returncode}:\n{text[-2000:]}")
+        outputs[name] = text
+    return outputs
+
+
+def model_runs(params):
+    """Plusargs of the model bench at each corner and start time."""
+    return {f"logic_{corner}_{start}": [f"+start_clocks={start}", *model_run.plusargs(values)]
+            for corner, values in params.items() for start in START_CLOCKS}
 
 
 def main():
@@ -66,18 +98,29 @@ def main():
             if not (kit / cell_file).exists():
                 raise LogicError(f"kit cell models missing: {kit / cell_file}")
 
-        bench = figures(simulate(folder, "logic_bench", MODEL_BENCH), ("checks", "failures"))
-        reset = figures(simulate(folder, "reset_gates",
-                                 ["rtl/tb_reset.sv", GATE_NETLIST,
-                                  kit / "sg13g2_stdcell.v", kit / "sg13g2_udp.v"]),
+        runs = model_runs(model_run.recorded_params())
+        bench_vvp = compile_bench(folder, "logic_bench", MODEL_BENCH)
+        reset_vvp = compile_bench(folder, "reset_gates", ["rtl/tb_reset.sv", GATE_NETLIST,
+                                                          kit / "sg13g2_stdcell.v",
+                                                          kit / "sg13g2_udp.v"])
+        outputs = simulate_all(folder, bench_vvp, runs)
+        reset = figures(simulate_all(folder, reset_vvp, {"reset_gates": []})["reset_gates"],
                         ("unknown_outputs",))
-        if bench["checks"] == 0:
-            raise LogicError("the logic testbench made no checks")
-    except (LogicError, OSError) as error:
+        checks = failures = 0
+        for name, text in outputs.items():
+            found = figures(text, ("checks", "failures"))
+            if found["checks"] == 0:
+                raise LogicError(f"{name} made no checks")
+            checks += found["checks"]
+            failures += found["failures"]
+            for line in text.splitlines():
+                if line.startswith("FAIL"):
+                    print(f"{name}: {line}", file=sys.stderr)
+    except (LogicError, model_run.ModelError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"checks = {bench['checks']}")
-    print(f"failures = {bench['failures']}")
+    print(f"checks = {checks}")
+    print(f"failures = {failures}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     return 0
 

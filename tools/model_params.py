@@ -394,8 +394,20 @@ def flip_points(inputs, bits):
     return _flip(inputs, bits, up, False), _flip(inputs, bits, down, True)
 
 
-def comparator_terms(up, down):
-    return {"cmp_offset": (up + down) / 2, "cmp_hysteresis": up - down}
+def ramp_resolution(inputs):
+    """Largest input step between two decisions of the ramp."""
+    return float(np.max(np.abs(np.diff(inputs))))
+
+
+def comparator_terms(up, down, resolution):
+    """Offset and hysteresis. A hysteresis below the ramp's resolution is
+    no figure, so it is taken as zero and said so."""
+    hysteresis = up - down
+    if abs(hysteresis) < resolution:
+        print(f"comparator hysteresis {hysteresis * 1e6:.2f} uV is below the ramp resolution "
+              f"of {resolution * 1e6:.2f} uV: taken as zero", file=sys.stderr)
+        hysteresis = 0.0
+    return {"cmp_offset": (up + down) / 2, "cmp_hysteresis": hysteresis}
 
 
 def decision_delay(time, clk, outp, outn, vdd, period=PERIOD, edges=DECISION_EDGES):
@@ -461,7 +473,7 @@ def results(folder, vdd):
 
     time_axis, traces = _wrdata(folder / "ramp.txt", ["clk", "outp", "vin"])
     inputs, bits = decisions(time_axis, traces["clk"], traces["outp"], traces["vin"], vdd)
-    params.update(comparator_terms(*flip_points(inputs, bits)))
+    params.update(comparator_terms(*flip_points(inputs, bits), ramp_resolution(inputs)))
     time_axis, traces = _wrdata(folder / "decision.txt", ["clk", "outp", "outn"])
     params["cmp_delay"] = decision_delay(time_axis, traces["clk"], traces["outp"],
                                          traces["outn"], vdd)

@@ -5,9 +5,11 @@
 
     python3 -m tools.model_run model [--params FILE]   SNDR at -6 dBFS (command bench)
     python3 -m tools.model_run sweep --params FILE --out FILE   SNDR against input level
+    python3 -m tools.model_run steps --out FILE        return from large inputs, every corner
 """
 
 import argparse
+import csv
 import json
 import os
 import pathlib
@@ -20,6 +22,8 @@ import numpy as np
 from tools import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+RECORDED = ROOT / "doc" / "records" / "model_params.csv"
+CORNERS = ("tt", "ss_cold", "ff_hot")
 SOURCES = ("model/model_bench.sv", "model/modulator_model.sv", "rtl/modulator_logic.sv",
            "rtl/loop_logic.sv", "rtl/control_logic.sv")
 PARAMETERS = ("w_in1", "w_d1", "w_g", "tau_leak1", "tau_bw1", "x1_clip",
@@ -34,6 +38,14 @@ SNDR_LEVEL_DBFS = -6.0
 SETTLE_CLOCKS = 256
 DC_SETTLE_CLOCKS = 64
 RUN_MINUTES = 10
+
+STEP_LEVELS = (-0.45, 0.45, -0.72, 0.72)
+STEP_PHASES = 8
+STEP_STARTS = (0, 6000)
+STEP_AT = 400
+STEP_CLOCKS = 400
+STEP_AFTER = 2048
+TAIL_CLOCKS = 256
 
 
 class ModelError(RuntimeError):
@@ -67,18 +79,32 @@ def check_parameters(params):
 
 
 class Run:
-    """One model run: input, record length and its own output file."""
+    """One model run: input, record length and its own output file.
 
-    def __init__(self, name, clocks, dc=0.0, amplitude=0.0, cycles=0, period_clocks=1):
+    start_clocks holds PD that much longer before the release, and a step
+    (volts, at, clocks) moves the input for a while, counted in clocks of
+    the record.
+    """
+
+    def __init__(self, name, clocks, dc=0.0, amplitude=0.0, cycles=0, period_clocks=1,
+                 start_clocks=0, step=None):
         self.name = name
         self.clocks = clocks
         self.arguments = {"vin_dc": dc, "vin_amplitude": amplitude,
                           "vin_cycles": cycles, "vin_clocks": period_clocks}
+        self.bench = {"clocks": clocks, "start_clocks": start_clocks}
+        if step:
+            volts, at, length = step
+            self.bench.update(step_volts=volts, step_at=at, step_clocks=length)
 
     def command(self, vvp, folder, params):
-        plusargs = [f"+{name}={value:.9g}" for name, value in {**params, **self.arguments}.items()]
-        return (["vvp", "-n", str(vvp), f"+clocks={self.clocks}",
-                 f"+out={pathlib.Path(folder) / (self.name + '.txt')}"] + plusargs)
+        bench = [f"+{name}={value}" for name, value in self.bench.items()]
+        return (["vvp", "-n", str(vvp), *bench, f"+out={pathlib.Path(folder) / (self.name + '.txt')}"]
+                + plusargs({**params, **self.arguments}))
+
+
+def plusargs(values):
+    return [f"+{name}={value:.9g}" for name, value in values.items()]
 
 
 def run_all(vvp, folder, params, runs, minutes=RUN_MINUTES):
@@ -173,6 +199,23 @@ def read_params(path):
         raise ModelError(f"cannot read model parameters from {path}: {error}") from None
 
 
+def recorded_params(path=RECORDED, corners=CORNERS):
+    """{corner: parameters} from the record of the model bench at each corner."""
+    try:
+        lines = [line for line in pathlib.Path(path).read_text().splitlines()
+                 if not line.startswith("#")]
+        rows = list(csv.DictReader(lines))
+        params = {}
+        for row in rows:
+            params.setdefault(row["corner"], {})[row["name"]] = float(row["value"])
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"cannot read recorded parameters from {path}: {error}") from None
+    missing = [corner for corner in corners if corner not in params]
+    if missing:
+        raise ModelError(f"{path} holds no parameters for {', '.join(missing)}")
+    return {corner: check_parameters(params[corner]) for corner in corners}
+
+
 def corner_params(folder, given=None):
     """Parameters from a file, or from the block benches at this corner."""
     if given:
@@ -182,6 +225,35 @@ def corner_params(folder, given=None):
     params = model_params.derive(folder)
     (pathlib.Path(folder) / "params.json").write_text(json.dumps(params, indent=1))
     return params
+
+
+def step_run(corner, start, volts, phase):
+    name = f"step_{corner}_{start}_{volts:+.2f}_{phase}".replace(".", "p")
+    return Run(name, STEP_AT + STEP_CLOCKS + STEP_AFTER, start_clocks=start,
+               step=(volts, STEP_AT + phase, STEP_CLOCKS))
+
+
+def step_figures(bits, step_at, step_clocks, tail=TAIL_CLOCKS):
+    """Return from a held step, from a record of DOUT and RUN a clock.
+
+    longest_run is the longest run from the step on, rearms the falls of
+    RUN, return_clocks the clocks from the end of the step until the last
+    run that is not 4 long has ended, and tail_bad_runs the runs that are
+    not 4 long in the last `tail` clocks.
+    """
+    bits = np.asarray(bits)
+    back = step_at + step_clocks
+    if bits.ndim != 2 or bits.shape[1] < 2 or not 0 <= step_at < back < len(bits) - tail:
+        raise ModelError(f"a record of {bits.shape} does not hold the step and its tail")
+    dout = measure.check_bits(bits[:, 0])
+    running = measure.check_bits(bits[:, 1]).astype(bool)
+    runs = measure.run_lengths(dout[step_at:])
+    after = measure.run_lengths(dout[back:])
+    bad = np.flatnonzero(after[:-1] != measure.IDLE_RUN)
+    return {"longest_run": int(runs[:-1].max()) if len(runs) > 1 else int(runs[0]),
+            "rearms": int(np.count_nonzero(running[step_at:-1] & ~running[step_at + 1:])),
+            "return_clocks": int(after[:bad[-1] + 1].sum()) if len(bad) else 0,
+            "tail_bad_runs": measure.bad_runs(dout[-tail:])}
 
 
 # ---------------------------------------------------------------- commands
@@ -218,6 +290,36 @@ def command_sweep(args):
         print(f"{level:6.1f} dBFS  {sndr:6.2f} dB")
 
 
+def command_steps(args):
+    folder = pathlib.Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    params = recorded_params()
+    vvp = build(folder)
+    rows = []
+    for corner in CORNERS:
+        runs = [step_run(corner, start, volts, phase) for start in STEP_STARTS
+                for volts in STEP_LEVELS for phase in range(STEP_PHASES)]
+        for first in range(0, len(runs), args.processes):
+            batch = runs[first:first + args.processes]
+            records = run_all(vvp, folder, params[corner], batch, minutes=args.minutes)
+            for item in batch:
+                step = item.bench
+                found = step_figures(records[item.name][0], step["step_at"], step["step_clocks"])
+                rows.append([corner, step["start_clocks"], f"{step['step_volts']:+.2f}",
+                             step["step_at"] - STEP_AT, *found.values()])
+    with open(args.out, "w", newline="") as handle:
+        handle.write(f"# written by tools/model_run.py steps from the real-number model with "
+                     f"{RECORDED.relative_to(ROOT)}; each step held {STEP_CLOCKS} clocks\n")
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "start_clocks", "step_v", "phase", "longest_run", "rearms",
+                         "return_clocks", "tail_bad_runs"])
+        writer.writerows(rows)
+    survivors = [row for row in rows if row[-1] > 0]
+    print(f"cases = {len(rows)}")
+    print(f"cases_not_back_to_runs_of_4 = {len(survivors)}")
+    print(f"longest_return_clocks = {max(row[-2] for row in rows)}")
+
+
 def main(argv=None):
     top = argparse.ArgumentParser(prog="python3 -m tools.model_run", description=__doc__,
                                   formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -232,9 +334,14 @@ def main(argv=None):
     sweep.add_argument("--levels", type=float, nargs="+",
                        default=[-60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2])
     sweep.add_argument("--minutes", type=int, default=20)
+    steps = modes.add_parser("steps")
+    steps.add_argument("--out", required=True)
+    steps.add_argument("--folder", default="build/model/steps")
+    steps.add_argument("--processes", type=int, default=4)
+    steps.add_argument("--minutes", type=int, default=10)
     args = top.parse_args(argv)
     try:
-        {"model": command_model, "sweep": command_sweep}[args.mode](args)
+        {"model": command_model, "sweep": command_sweep, "steps": command_steps}[args.mode](args)
     except (ModelError, measure.MeasureError, OSError) as error:
         print(f"{args.mode} failed: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,12 @@ The cycle has twelve ones and twelve zeros, so its mean is zero, and its tones s
 
 The lock detector does not act on it. A part with about 1 mV of its own offset runs 4, 4, 3, 4, 5, 4 and similar patterns (model), so a rule that re-armed on mixed runs of 3, 4 and 5 would also re-arm such a part for ever (the failure note on the lock-detector thresholds).
 
-## 3 Status
+## 3 Sizing
 
-Not fixed. The case stays in the bench and the `logic_bench` row stays in the pending list as not met. A fix must tell this zero-mean cycle from an offset's pattern, and was not attempted in this version. One candidate is the period: the cycle repeats exactly every 24 clocks with twelve ones, while an input of a few millivolts cannot hold an exactly periodic pattern of zero mean, because integrator 1 integrates the difference and moves the pattern within a few hundred clocks. A rule that re-arms when DOUT equals itself 24 clocks earlier for more than 1024 clocks, with twelve ones in the 24 and a run other than 4 among them, would not act on such an input, nor on an input of exactly k/24 of full scale, whose pattern has a non-zero mean. `make recovery` ran the same return on transistors at tt: after -0.45 V the loop held a zero-mean cycle of runs 3, 4 and 5 to the end of the record (416 clocks) with no re-arm, after +0.72 V pairs of runs of 3 remained, and after +0.45 V and -0.72 V it returned to runs of 4 (datasheet, Section 9).
+The one-shot rule of the plan was sized with the model (`make model-steps`: steps of +/-0.45 V and +/-0.72 V held for 400 clocks at eight clock phases and two start times, each corner's recorded parameters, 2048 clocks recorded after the return). Without the rule, 4 of the 192 cases stayed off runs of 4 to the end, all after -0.45 V at ss_cold, and the slowest return that did settle took 1243 clocks (ff_hot, +0.72 V).
+
+The arming run had to be shorter than expected. Held at -0.45 V the loop runs 14 to 16 clocks at tt but 17 to 25 at ss_cold, and the last run above 24 clocks could end hundreds of clocks before the return, so a window opened there was not zero-mean and did not fire. Every input beyond about 0.3 V gives runs longer than 12, so a run longer than 12 arms the check and each one restarts its window, which then opens within a few clocks of the return (within 160 clocks after an overload). Over the 1024 clocks that follow, every case was zero-mean within 10 in its first 256 clocks and within 4 in each later 256, while the runs other than 4 in the last 256 clocks numbered 0 for the cases that had settled, 20 and 30 for the four that never did, and 2 to 34 for those still settling. A large slow sine that passes through zero is zero-mean over a window but not over its quarters.
+
+## 4 Fix
+
+A run longer than 12 clocks arms the check and restarts its window. The preset is re-armed once if each 256-clock quarter of the next 1024 clocks is zero-mean within 16 and the last quarter holds at least 4 runs other than 4; either way the check then disarms. With the rule and the recorded parameters of `make model-params`, all 192 cases of `make model-steps` return to runs of 4 (record in `doc/records/model_steps.csv`), the longest after 1190 clocks, with the same result from both start times. The `logic` bench passes at every corner's parameters and both start times, including the +0.45 V step at phase 0 of the first miss, a long run forced before the 24-clock and 16-clock cycles (one re-arm each), -0.3 mV from the preset (no re-arm) and inputs held from -0.595 to +0.595 V (at most one re-arm). No re-arm followed a -0.4 dBFS sine from 20 to 200 kHz at any corner (model, 24000 clocks each).
