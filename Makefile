@@ -60,7 +60,7 @@ model-crossings: all
 # -------------------------------------------------------------- recovery ---
 
 # Wake-up with an input and the return from large inputs, at tt outside CI
-# (about an hour on seven cores). A missed row makes signoff sim exit
+# (about two hours on seven cores). A missed row makes signoff sim exit
 # non-zero; the logs are kept all the same.
 recovery: all
 	@mkdir -p build/recovery

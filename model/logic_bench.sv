@@ -161,6 +161,20 @@ module logic_bench;
         end
     endtask
 
+    // From a fresh release, a forced long run, then pattern over the check
+    // window and beyond; the loop must come back to runs of 4 afterwards.
+    task automatic forced_after_long_run(input string what, input int expected);
+        power_down(8);
+        set_input(0.0);
+        release_loop();
+        expect_ready({"before a long run and ", what});
+        force_runs(40, check_clocks + 1200);
+        check(rearms == expected, $sformatf("%0d re-arms on a long run and %s, %0d expected",
+                                            rearms, what, expected));
+        release dut.cmp;
+        expect_cycle(2000, {"after a long run and ", what});
+    endtask
+
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
@@ -235,34 +249,13 @@ module logic_bench;
             expect_cycle(2000, $sformatf("after a forced pattern of %0d", forced[i]));
         end
 
-        // a long run, then a zero-mean mixed cycle: exactly one re-arm
-        power_down(8);
-        set_input(0.0);
-        release_loop();
-        expect_ready("before the forced 24-clock cycle");
+        // a long run, then a zero-mean mixed cycle (one re-arm) or runs of 4
         pattern = '{4, 4, 4, 3, 4, 5};
-        force_runs(40, check_clocks + 1200);
-        check(rearms == 1, $sformatf("%0d re-arms on a long run and the 24-clock cycle, one expected", rearms));
-        release dut.cmp;
-        expect_cycle(2000, "after the forced 24-clock cycle");
-
-        power_down(8);
-        release_loop();
-        expect_ready("before the forced 16-clock cycle");
+        forced_after_long_run("the 24-clock cycle", 1);
         pattern = '{3, 4, 5, 4};
-        force_runs(40, check_clocks + 1200);
-        check(rearms == 1, $sformatf("%0d re-arms on a long run and the 16-clock cycle, one expected", rearms));
-        release dut.cmp;
-        expect_cycle(2000, "after the forced 16-clock cycle");
-
-        // a long run, then runs of 4: no re-arm
-        power_down(8);
-        release_loop();
-        expect_ready("before the forced clean return");
+        forced_after_long_run("the 16-clock cycle", 1);
         pattern = '{4, 4};
-        force_runs(40, check_clocks + 1200);
-        check(rearms == 0, $sformatf("%0d re-arms on a long run and runs of 4", rearms));
-        release dut.cmp;
+        forced_after_long_run("runs of 4", 0);
 
         // comparator stuck from the release: READY never rises
         power_down(8);

@@ -14,7 +14,6 @@ import pathlib
 import re
 import subprocess
 import sys
-import time
 
 from tools import model_run
 
@@ -52,31 +51,15 @@ def compile_bench(folder, name, sources, defines=()):
 
 
 def simulate_all(folder, vvp, runs):
-    """Every run of one compiled bench side by side; {name: stdout}."""
+    """Every run of one compiled bench side by side; {name: its log}."""
     folder = pathlib.Path(folder)
-    started = {}
-    for name, plusargs in runs.items():
-        log = open(folder / f"{name}.log", "w")
-        started[name] = (subprocess.Popen(["vvp", "-n", str(vvp), *plusargs], cwd=folder,
-                                          stdout=log, stderr=subprocess.STDOUT), log)
-    deadline = time.time() + RUN_MINUTES * 60
-    try:
-        for name, (process, _) in started.items():
-            try:
-                process.wait(timeout=max(deadline - time.time(), 1))
-            except subprocess.TimeoutExpired:
-                raise LogicError(f"{name} ran past {RUN_MINUTES} minutes") from None
-    finally:
-        for process, log in started.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
+    codes = model_run.run_processes({name: ["vvp", "-n", str(vvp), *plusargs]
+                                     for name, plusargs in runs.items()}, folder, RUN_MINUTES)
     outputs = {}
-    for name, (process, _) in started.items():
+    for name, code in codes.items():
         text = (folder / f"{name}.log").read_text(errors="replace")
-        if "$finish called" not in text or process.returncode != 0:
-            raise LogicError(f"{name} stopped with code {process.returncode}:\n{text[-2000:]}")
+        if "$finish called" not in text or code != 0:
+            raise LogicError(f"{name} stopped with code {code}:\n{text[-2000:]}")
         outputs[name] = text
     return outputs
 

@@ -107,6 +107,31 @@ def plusargs(values):
     return [f"+{name}={value:.9g}" for name, value in values.items()]
 
 
+def run_processes(commands, folder, minutes):
+    """Commands side by side, one process each, in folder, each writing
+    NAME.log there, all within `minutes`. Returns {name: exit code}."""
+    folder = pathlib.Path(folder)
+    started = {}
+    try:
+        for name, argv in commands.items():
+            log = open(folder / f"{name}.log", "w")
+            started[name] = (subprocess.Popen(argv, cwd=folder, stdout=log,
+                                              stderr=subprocess.STDOUT), log)
+        deadline = time.time() + minutes * 60
+        for name, (process, _) in started.items():
+            try:
+                process.wait(timeout=max(deadline - time.time(), 1))
+            except subprocess.TimeoutExpired:
+                raise ModelError(f"run {name} passed {minutes} minutes") from None
+    finally:
+        for process, log in started.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+    return {name: process.returncode for name, (process, _) in started.items()}
+
+
 def run_all(vvp, folder, params, runs, minutes=RUN_MINUTES):
     """Every run side by side, one process each.
 
@@ -114,25 +139,8 @@ def run_all(vvp, folder, params, runs, minutes=RUN_MINUTES):
     """
     params = check_parameters(params)
     folder = pathlib.Path(folder)
-    started = {}
-    for item in runs:
-        log = open(folder / f"{item.name}.log", "w")
-        started[item.name] = (item, subprocess.Popen(item.command(vvp, folder, params),
-                                                     stdout=log, stderr=subprocess.STDOUT), log)
-    deadline = time.time() + minutes * 60
-    try:
-        for name, (item, process, log) in started.items():
-            try:
-                process.wait(timeout=max(deadline - time.time(), 1))
-            except subprocess.TimeoutExpired:
-                raise ModelError(f"model run {name} passed {minutes} minutes") from None
-    finally:
-        for _, process, log in started.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
-    return {name: read_record(folder, item) for name, (item, _, _) in started.items()}
+    run_processes({item.name: item.command(vvp, folder, params) for item in runs}, folder, minutes)
+    return {item.name: read_record(folder, item) for item in runs}
 
 
 def read_record(folder, item):

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-`modulator` is a hard macro on IHP SG13G2 (sg13_lv devices, sg13g2_stdcell logic) that digitises a processor's divided core-rail sense node over a 2 MHz band. It is a second-order continuous-time sigma-delta modulator clocked at 320 MHz and held in a limit cycle at fs/8 (40 MHz). One clock of register delay in the loop makes it oscillate, so at zero input DOUT is four ones and four zeros, and the only idle tone lies twenty times above the band. The input pulse-width modulates that cycle, and a 4-tap FIR feedback DAC returns the delayed bits to the first integrator. A lock detector raises READY after the release and presets the loop again if it ever falls into the fs/6 or fs/10 cycle or stops.
+`modulator` is a hard macro on IHP SG13G2 (sg13_lv devices, sg13g2_stdcell logic) that digitises a processor's divided core-rail sense node over a 2 MHz band. It is a second-order continuous-time sigma-delta modulator clocked at 320 MHz and held in a limit cycle at fs/8 (40 MHz). One clock of register delay in the loop makes it oscillate, so at zero input DOUT is four ones and four zeros, and the only idle tone lies twenty times above the band. The input pulse-width modulates that cycle, and a 4-tap FIR feedback DAC returns the delayed bits to the first integrator. A lock detector raises READY 300 clocks after the release and presets the loop again if it falls into the fs/6 or fs/10 cycle or stops, and once if a large input leaves it in a mixed cycle of runs 3, 4 and 5.
 
 ```
  INP,INN --Rin------+--[OPAMP1, C1]--R2--+--[OPAMP2, C2]--> COMPARATOR --> q0 --> q1 --> q2 --> q3 --> q4
@@ -59,6 +59,8 @@ The longer runs are make targets whose results are committed with the run that m
 | `make crossings` | block benches and `idle` at the four crossings | `doc/crossings.md` |
 | `make model-params` | `model` bench at each corner | `doc/records/model_params.csv` |
 | `make model-records` | SNDR against level and DC transfer, model | `doc/records/*.csv` |
+| `make model-steps` | return from +/-0.45 V and +/-0.72 V at eight clock phases, two start times and three corners, model | `doc/records/model_steps.csv` |
+| `make model-crossings` | `model` bench at the four crossings | `doc/model_crossings.md` |
 | `make datasheet-plots` | the datasheet's plots (WAKE=run folder of a `wake` run) | `doc/plots/*.png` |
 | `make recovery` | wake-up with an input and return from large inputs, tt | datasheet, Section 9 |
 | `make flow` | the logic through the stock OpenROAD flow | `build/flow/flow_report.txt` |
@@ -84,7 +86,7 @@ The project is organised as follows.
 | `recovery/` | configuration of the wake-up and recovery runs (`make recovery`, outside CI) |
 | `benches/` | ngspice decks of the specification's rows and the block benches |
 | `tools/` | measurement code and command benches (sinc2 code, run lengths, power, SNDR, model runs and parameters, logic and flow benches, bench times) |
-| `crossings/` | configuration and report of the crossing runs (`make crossings`, outside CI) |
+| `crossings/` | configuration and report of the crossing runs (`make crossings` and `make model-crossings`, outside CI) |
 | `tests/` | pytest tests of the measurement code, with their cases, and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/` | datasheet with its plots, records and their script, design review, loop model gates, crossing runs and the design failure notes |

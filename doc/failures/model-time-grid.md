@@ -12,7 +12,7 @@ The grid was an accumulated delay, not a time derived from the clock, and each D
 
 The steps restart at every rising clock edge, at the edge time plus k T/32 computed as one product, so no rounding accumulates. The comparator takes x2 integrated up to the edge itself. Each step is split at every DAC half's edge time (driver delay plus tap lag) that falls inside it, so an edge acts at its own time. The model also stops when a parameter is missing, since it has no defaults of its own any more, and when the comparator delay is not within one clock.
 
-A test runs a +0.45 V step from clock 0 and from 6000 clocks later and requires the same bits. The `model-steps` sweep gives identical records for both start times at every corner and phase.
+A test runs a +0.45 V step from clock 0 and from 6000 clocks later and requires the same bits. Run on the earlier model, with only the input's time origin added, the same case gave records that differ from clock 340 on. The `model-steps` sweep gives identical records for both start times at every corner and phase.
 
 The SNDR at -6 dBFS with the recorded parameters of each corner (measure of the `model` bench unchanged, 16384 clocks) moved as follows.
 
