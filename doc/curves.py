@@ -87,18 +87,8 @@ def command_codes(args):
               "the dc bench of a CI run")
 
 
-def corner_params():
-    params = {}
-    for row in read_csv(RECORDS / "model_params.csv"):
-        params.setdefault(row["corner"], {})[row["name"]] = float(row["value"])
-    missing = [corner for corner in CORNERS if corner not in params]
-    if missing:
-        raise CurveError(f"no model parameters for {', '.join(missing)}")
-    return params
-
-
 def command_records(args):
-    params = corner_params()
+    params = model_run.recorded_params(RECORDS / "model_params.csv", CORNERS)
     sweep_rows, transfer_rows = [], []
     for corner in CORNERS:
         folder = WORK / corner

@@ -131,28 +131,29 @@ in Section 9.
      - ``offset``, extracted integrator 1 with the comparator's schematic
    * - SNDR over 2 MHz at -6 dBFS (dB)
      - >= 58
-     - 64.60
-     - 62.26
-     - 63.66
+     - 63.59
+     - 63.09
+     - 62.50
      - ``model``, model
    * - SNDR stretch (dB)
      - >= 64
-     - 64.60
-     - 62.26
-     - 63.66
+     - 63.59
+     - 63.09
+     - 62.50
      - ``model``, model, gates nothing
    * - model against transistors at -0.45, 0, +0.45 V (% FS)
      - <= 0.5
-     - 0.027
-     - 0.164
-     - 0.021
+     - 0.046
+     - 0.106
+     - 0.006
      - ``dc``, model and schematic
    * - wake-up to biases within 2 % and runs of 4 (us)
      - <= 2
      - 0.689
      - 0.689
      - 0.689
-     - ``wake``, schematic
+     - ``wake``, schematic; the figure is the length of the record
+       (Section 9)
    * - PD current, clock stopped, 1.32 V, 105 C (uA)
      - <= 2
      - 0.291
@@ -185,13 +186,14 @@ in Section 9.
      - ``startup``, schematic
    * - logic testbench failures and unknown outputs after reset
      - 0
-     - 1 failure (not met), 0 unknown
+     - 0 of 7482 checks, 0 unknown
      -
      -
-     - ``logic``, RTL around the model and the cell netlist
+     - ``logic``, RTL around the model at each corner's parameters, and
+       the cell netlist
    * - route violations, setup and hold slack at slow and fast (ns)
      - 0, >= 0
-     - 0; 0.637, 0.215 slow; 0.938, 0.061 fast
+     - 0; 0.417, 0.236 slow; 0.892, 0.072 fast
      -
      -
      - ``flow``, stock OpenROAD flow
@@ -220,8 +222,10 @@ of Section 9 (``doc/curves.py codes`` and ``plots --wake``).
 
 .. figure:: plots/sndr_sweep.png
 
-   SNDR over 2 MHz against the input level, model. The noise floor is
-   about -70 dBFS, so the SNDR falls dB for dB below -6 dBFS.
+   SNDR over 2 MHz against the input level, model. From -50 to -6 dBFS
+   the in-band error stays near -67 dBFS, so the SNDR falls dB for dB
+   below -6 dBFS. At -60 dBFS it reads -11.7 to 0.5 dB, which was not
+   studied.
 
 .. figure:: plots/dc_error.png
 
@@ -233,8 +237,9 @@ of Section 9 (``doc/curves.py codes`` and ``plots --wake``).
 .. figure:: plots/wake.png
 
    Wake-up from PD release at tt, schematic with the co-simulated control
-   logic: RUN releases the loop once the bias-ready flag is up, and READY
-   follows 128 clocks later.
+   logic (``wake`` run of the CI run of Section 9): RUN releases the loop
+   once the bias-ready flag is up. READY rises 300 clocks after RUN, at
+   1.18 us, beyond this record (``wake_input`` runs of Section 9).
 
 5 Power-down and wake-up
 ========================
@@ -426,12 +431,12 @@ extraction in its own configuration. The cell is 330.6 um by 391.7 um.
 =====================
 
 The figures of Section 3 come from one CI run (``.ci/run`` on a clean
-clone of the version that added the model, the control logic and the flow,
-eight shared cores). ``signoff run`` took 45 minutes on the modulator and
-10 on integrator 1. The modulator's verdict in that run was SIGNOFF FAIL
-on two items, the ``logic_bench`` row and the fault that needs it, which
-are now on the pending list, so the same figures give SIGNOFF OPEN. The
-rows and parts that are not met are listed below with their state.
+clone of the version that locked the model to the clock and added the
+one-shot re-arm, eight cores shared with four transistor runs of ``make
+recovery``). ``signoff run`` took 53 minutes on the modulator, whose
+verdict was SIGNOFF PASS with its three planted faults caught, and 12 on
+integrator 1, whose verdict was SIGNOFF OPEN. The rows and parts that are
+not met or not built are listed below with their state.
 
 .. list-table::
    :header-rows: 1
@@ -439,27 +444,39 @@ rows and parts that are not met are listed below with their state.
 
    * - item
      - state
-   * - ``logic_bench``
-     - Not met: 1 of 139 checks fails. After +0.45 V at phase 0 the model
-       holds a zero-mean 24-clock cycle of runs 4, 4, 4, 3, 4, 5 (failure
-       note on the mixed cycle after a large input).
-   * - fault on the lock detector
-     - Caught by hand on a patched copy (4 failures against 1), but not
-       judged by ``signoff`` while ``logic_bench`` fails without it.
    * - ``offset`` of integrator 1
      - Met on the extracted integrator (4.30 mV), open because the
-       comparator in its bench has no layout (a limit of the tool's check).
+       comparator in its bench has no layout yet, which a configuration of
+       kind analog requires.
    * - extracted integrator 1 in the loop
-     - The whole-circuit rows run the schematic, which holds the drawn unit
-       chain, because the kit's extraction floats every resistor body and
-       more than doubles the CPU time.
+     - The whole-circuit rows and the model's block benches run the
+       schematic, which holds the drawn unit chain but not the drawn loads.
+       The generated extracted netlist is not built yet.
+   * - wake-up measure
+     - The ``wake`` bench compares each bias with its own last sample, so
+       its figure (0.689 us) is the length of its record. The measure
+       against a final value with a drift check is not built yet.
+   * - SNDR measure
+     - The row is judged on a measure that takes the tone's bin +/- 4 as
+       signal at one tone. The sine fit over five tones is not built yet.
+   * - control logic loads
+     - The control logic runs as RTL with ideal bridges in the
+       whole-circuit runs, so its loads and supply current are missing.
+   * - common-centroid resistor bank
+     - Integrator 1's resistor bank is interleaved A B A B, not drawn
+       common-centroid yet.
    * - ideal loop model gates
      - Not met (57.8 dB against the model's own 60 dB gate, 0.87 % DC error
        against 0.25 %); the specification's rows are met by the
        real-number model and the transistors.
    * - SNDR stretch (64 dB)
-     - Met at tt only (62.3 dB at ss_cold, 63.7 dB at ff_hot); it gates
+     - Not met at any corner (63.59, 63.09 and 62.50 dB); it gates
        nothing.
+
+The ``model`` bench was also run at the four crossings by ``make
+model-crossings`` (``doc/model_crossings.md``): 62.50, 64.43, 64.09 and
+60.25 dB at ss_cold_wcs, ff_hot_low, ff_cold_bcs and ss_hot_wcs, with no
+bad idle run.
 
 Wake-up with a steady input was run on transistors at tt by ``make
 recovery`` (``benches/wake_input.sp``, schematic with the co-simulated
@@ -468,14 +485,14 @@ control logic, 1.5 us from PD release). The results are given below.
 =========  ============  ==========  =======  ===========  =====================
 input (V)  release (us)  READY (us)  re-arms  longest run  code, last 256 clocks
 =========  ============  ==========  =======  ===========  =====================
--0.45      0.239         0.642       0        42           -0.7527
-0          0.239         0.642       0        4            0.0000
-+0.45      0.239         0.642       0        32           +0.7524
+-0.45      0.239         1.179       0        42           -0.7527
+0          0.239         1.179       0        4            0.0000
++0.45      0.239         1.179       0        32           +0.7524
 =========  ============  ==========  =======  ===========  =====================
 
-READY rises 129 clock edges after RUN at every input, and the first run
-after the preset at +/-0.45 V (42 and 32 clocks) stays well inside the
-256-clock stuck limit.
+READY rises 301 clock edges after RUN at every input. The first run after
+the preset at +/-0.45 V (42 and 32 clocks) arms the one-shot check, whose
+window is far from zero-mean there, so it does not fire.
 
 The return to zero input after a large input was run on transistors at tt
 by ``make recovery`` (``benches/recovery.sp``, schematic with the

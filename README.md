@@ -15,7 +15,7 @@ The datasheet, `doc/datasheet.rst`, gives the components, pins, electrical chara
 
 ## 2 Results
 
-The table below gives every row of the specification with the figure of the CI run of the version that added the model, the control logic and the flow (`.ci/run` on a clean clone, eight shared cores). Transistor figures come from ngspice on the schematic, whose integrator 1 holds the drawn unit chain. The offset of the drawn integrator runs its extracted netlist. Model figures come from the real-number model with the parameters of the same corner's block benches.
+The table below gives every row of the specification with the figure of the CI run of the version that locked the model to the clock and added the one-shot re-arm (`.ci/run` on a clean clone, eight cores shared with four transistor runs of `make recovery`). Its verdict was SIGNOFF PASS on the modulator and SIGNOFF OPEN on integrator 1. Transistor figures come from ngspice on the schematic, whose integrator 1 holds the drawn unit chain. The offset of the drawn integrator runs its extracted netlist. Model figures come from the real-number model with the parameters of the same corner's block benches.
 
 | row | limit | tt | ss_cold | ff_hot | bench, source | status |
 |---|---|---|---|---|---|---|
@@ -23,20 +23,22 @@ The table below gives every row of the specification with the figure of the CI r
 | convert_typical, convert: worst code error at -0.45, 0, +0.45 V | <= 1 % FS | 0.261 | 0.532 | 0.392 | `dc`, schematic | met |
 | gain_error | -1 to 1 % | 0.349 | -0.687 | 0.511 | `dc`, schematic | met |
 | offset (modulator): &#124;mean&#124; + 3 sigma, 30 samples | <= 6 mV | 3.56 | | | `offset`, schematic | met |
-| offset (integrator1): the same bench | <= 6 mV | 4.30 | | | `offset`, extracted integrator 1, comparator schematic | met on that netlist, open because the comparator has no layout (pending, tool) |
-| sndr at -6 dBFS | >= 58 dB | 64.60 | 62.26 | 63.66 | `model`, model | met |
-| sndr_stretch | >= 64 dB | 64.60 | 62.26 | 63.66 | `model`, model | stretch, met at tt only |
-| agreement: model against transistors at -0.45, 0, +0.45 V | <= 0.5 % FS | 0.027 | 0.164 | 0.021 | `dc`, model and schematic | met |
+| offset (integrator1): the same bench | <= 6 mV | 4.30 | | | `offset`, extracted integrator 1, comparator schematic | met on that netlist, open because the comparator has no layout (pending) |
+| sndr at -6 dBFS | >= 58 dB | 63.59 | 63.09 | 62.50 | `model`, model | met |
+| sndr_stretch | >= 64 dB | 63.59 | 63.09 | 62.50 | `model`, model | stretch, not met |
+| agreement: model against transistors at -0.45, 0, +0.45 V | <= 0.5 % FS | 0.046 | 0.106 | 0.006 | `dc`, model and schematic | met |
 | power, zero input | <= 6 mW | 4.28 | (3.45) | (5.92) | `idle`, schematic | met |
-| wake_up | <= 2 us | 0.689 | 0.689 | 0.689 | `wake`, schematic | met |
+| wake_up | <= 2 us | 0.689 | 0.689 | 0.689 | `wake`, schematic | met, but the figure is the length of the record (pending) |
 | pd_current at 1.32 V, 105 C | <= 2 uA | 0.291 | 0.129 | 0.939 | `pd`, schematic | met |
 | stability_int1, stability_int1_cm | >= 45 deg | 59.9, 73.5 | 58.4, 69.2 | 62.0, 76.6 | `stab1`, schematic | met |
 | stability_int2, stability_int2_cm | >= 45 deg | 67.1, 74.3 | 69.6, 69.9 | 67.6, 77.3 | `stab2`, schematic | met |
 | startup | <= 2 us | 0.220 | 0.271 | 0.204 | `startup`, schematic | met |
-| logic_bench: failures | 0 | 1 | | | `logic`, RTL around the model | not met (pending) |
+| logic_bench: failures | 0 | 0 of 7482 | | | `logic`, RTL around the model at each corner's parameters | met |
 | logic_reset: unknown outputs | 0 | 0 | | | `logic`, cell netlist in Icarus | met |
 | flow_route: route violations | 0 | 0 | | | `flow`, stock OpenROAD flow | met |
-| flow setup and hold slack, slow and fast, 5 % derate | >= 0 ns | 0.637, 0.215 (slow); 0.938, 0.061 (fast) | | | `flow` | met |
+| flow setup and hold slack, slow and fast, 5 % derate | >= 0 ns | 0.417, 0.236 (slow); 0.892, 0.072 (fast) | | | `flow` | met |
+
+The three planted faults were caught in the same run: the opamp without its nulling resistor by stability_int1 (6.3 deg at tt), the lock detector that takes runs of 4 for runs of 5 by logic_bench (502 failures), and R2 at twice its length by sndr (53.0 dB at tt).
 
 The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, wcs passives). The power row is held at tt alone, and every process corner of `pd` runs at 1.32 V and 105 C. The rows that are not met, and the parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -67,7 +69,7 @@ The longer runs are make targets whose results are committed with the run that m
 
 ## 4 Run time
 
-A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.7 to 2.2 s of CPU a clock in one ngspice thread on a shared eight-core machine, against a budget of about 1.1 s. KLU with looser node and charge floors and a 60 ps step cap brought a clock to 1.1 s, but one ff_hot run stopped with "timestep too small" under them, so the decks keep the 50 ps cap and default floors (see the failure notes on whole-circuit CPU time and time steps). In the CI run of this version the fifteen whole-circuit runs shared eight cores: each `idle` run took 41 to 43 minutes of wall time, `wake` 12 to 13, and each corner's three `dc` points 41 to 43 minutes (4242 to 4500 s of CPU together at a corner, the most at ff_hot), followed by about a minute of block benches and model runs for the agreement row. The `model` bench took about 2 minutes a corner, `flow` 2.3 minutes and `logic` 1 minute. `signoff run` took 10 minutes on integrator 1 and 45 on the modulator, and the whole CI run 56 minutes against the 30 that it aims at. A second CI run of the same circuits, with the datasheet added and four transistor runs of `make recovery` sharing the machine, gave the same figures in 70 minutes (`idle` 48 to 49 minutes, `dc` 49 to 50). The time limits of `idle` (110 minutes), `dc` (145) and `wake` (40) are about twice those times.
+A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.7 to 2.2 s of CPU a clock in one ngspice thread on a shared eight-core machine, against a budget of about 1.1 s. KLU with looser node and charge floors and a 60 ps step cap brought a clock to 1.1 s, but one ff_hot run stopped with "timestep too small" under them, so the decks keep the 50 ps cap and default floors (see the failure notes on whole-circuit CPU time and time steps). In the CI run of this version the fifteen whole-circuit runs shared eight cores with four transistor runs of `make recovery`. Each `idle` run took 47 to 48 minutes of wall time, `wake` 15 to 17, and each corner's three `dc` points 48 to 49 minutes (3617 to 3850 s of CPU together at a corner, the most at ff_hot), followed by block benches and model runs for the agreement row. The `model` bench took under 3 minutes a corner, `flow` 4 minutes and `logic` 5.6 minutes (six model runs of about 2 CPU-minutes each, and the reset test). `signoff run` took 12 minutes on integrator 1 and 53 on the modulator, the faults included, and the whole CI run 66 minutes against the 30 that it aims at. The time limits of `idle` (110 minutes), `dc` (145) and `wake` (40) are about twice the times of an earlier CI run with four recovery runs sharing the machine. The nine `dc` points alone took 187 CPU-minutes, so two cores cannot finish CI inside its 120 minutes.
 
 The dc bench runs its three points as three single-thread ngspice runs side by side. It stops them five minutes before the time limit of its bench in `signoff/modulator.toml` (`minutes` times `patience`), so that a stuck point is named. CI prints the wall and CPU time of every run, and a run that signoff stopped at its time limit is shown as stopped, with no time.
 
