@@ -497,23 +497,26 @@ window is far from zero-mean there, so it does not fire.
 The return to zero input after a large input was run on transistors at tt
 by ``make recovery`` (``benches/recovery.sp``, schematic with the
 co-simulated control logic). The input steps to the level below 1.25 us
-after PD release, once READY is up, holds it for 1.25 us (400 clocks) and
-returns to 0 V. The record ends 1.3 us (416 clocks) after the return.
+after PD release, holds it for 1.25 us (400 clocks) and returns to 0 V. The
+record ends 5 us (1600 clocks) after the return, so that the one-shot check
+and any re-arm it makes fall inside.
 
 ==========  =======  =====================  ===============================
 step (V)    re-arms  bad runs, last 256     clocks after the return until
                      clocks                 the last run that is not 4
 ==========  =======  =====================  ===============================
--0.45       0        32                     407 (not settled)
-+0.45       0        0                      12
--0.72       1        2                      187
-+0.72       1        14                     311 (not settled)
+-0.45       0        0                      739
++0.45       0        0                      16
+-0.72       1        0                      187
++0.72       1        0                      311
 ==========  =======  =====================  ===============================
 
-After -0.45 V the loop holds a mixed cycle of runs 3, 4 and 5 with zero
-mean to the end of the record, the same kind of cycle as the model's miss
-in the ``logic`` bench, and the lock detector does not act on it. After
-+0.72 V pairs of runs of 3 still appear near the end. The one re-arm
-after each overload comes from the stuck rule while the input is beyond
-full scale. The return from a large input is therefore not met on
-transistors either, and stays on the pending list.
+Every step returns to runs of 4. The one re-arm after each overload comes
+from the stuck rule while the input is beyond full scale. After -0.45 V the
+loop passes through a mixed pattern of runs 3, 4 and 5 for 739 clocks, which
+a shorter record of the earlier version (416 clocks after the return) had
+taken for a lasting cycle. It settles before the last quarter of the
+one-shot check's window, so the check does not fire. In the model the
+same steps at eight clock phases and every corner all return to runs of 4
+(``make model-steps``, ``doc/records/model_steps.csv``), the longest after
+1190 clocks, and the one-shot check fires in 32 of the 192 cases.

@@ -145,8 +145,8 @@ it.
        start times, three corners) returns to runs of 4 in every case; the
        ``logic`` bench returns from the same steps at four phases and
        re-arms on forced 3/3, 5/5 and stuck patterns. ``make recovery`` runs
-       the return from -0.45 V and +0.72 V on transistors at tt, recorded
-       in the datasheet.
+       the return from +/-0.45 V and +/-0.72 V on transistors at tt, all
+       back to runs of 4 within 739 clocks (datasheet).
 
 3 Review of the first cut
 =========================
@@ -348,7 +348,8 @@ Those marked *not run yet* belong to later work, and their state stands in
      - medium
      - The one-shot rule of R34.
      - ``logic`` bench with the cycle forced after a long run; ``make
-       recovery`` at -0.45 V on transistors at tt.
+       recovery`` on transistors at tt: back to runs of 4 739 clocks after
+       -0.45 V, with no re-arm.
    * - R31
      - The flow bench reads only the figures of the timing reports.
      - medium
@@ -379,7 +380,9 @@ Those marked *not run yet* belong to later work, and their state stands in
      - ``logic`` bench: -0.3 mV from the preset (no re-arm), the 24-clock
        and 16-clock cycles forced after a long run (one re-arm), inputs
        held from -0.595 to +0.595 V (at most one re-arm); ``make
-       model-steps``; ``make recovery`` at -0.45 and +0.72 V.
+       model-steps`` (192 of 192 back to runs of 4, the check firing in
+       32); ``make recovery`` at +/-0.45 and +/-0.72 V on transistors at
+       tt (all back to runs of 4 within 739 clocks).
    * - R35
      - A READY count that restarts on a run over 128 clocks never rises at
        +/-0.595 V.

@@ -18,4 +18,4 @@ The arming run had to be shorter than expected. Held at -0.45 V the loop runs 14
 
 ## 4 Fix
 
-A run longer than 12 clocks arms the check and restarts its window. The preset is re-armed once if each 256-clock quarter of the next 1024 clocks is zero-mean within 16 and the last quarter holds at least 4 runs other than 4; either way the check then disarms. With the rule and the recorded parameters of `make model-params`, all 192 cases of `make model-steps` return to runs of 4 (record in `doc/records/model_steps.csv`), the longest after 1190 clocks, with the same result from both start times. The `logic` bench passes at every corner's parameters and both start times, including the +0.45 V step at phase 0 of the first miss, a long run forced before the 24-clock and 16-clock cycles (one re-arm each), -0.3 mV from the preset (no re-arm) and inputs held from -0.595 to +0.595 V (at most one re-arm). No re-arm followed a -0.4 dBFS sine from 20 to 200 kHz at any corner (model, 24000 clocks each).
+A run longer than 12 clocks arms the check and restarts its window. The preset is re-armed once if each 256-clock quarter of the next 1024 clocks is zero-mean within 16 and the last quarter holds at least 4 runs other than 4; either way the check then disarms. With the rule and the recorded parameters of `make model-params`, all 192 cases of `make model-steps` return to runs of 4 (record in `doc/records/model_steps.csv`), the longest after 1190 clocks, with the same result from both start times. The `logic` bench passes at every corner's parameters and both start times, including the +0.45 V step at phase 0 of the first miss, a long run forced before the 24-clock and 16-clock cycles (one re-arm each), -0.3 mV from the preset (no re-arm) and inputs held from -0.595 to +0.595 V (at most one re-arm). No re-arm followed a -0.4 dBFS sine from 20 to 200 kHz at any corner (model, 24000 clocks each). `make recovery` on transistors at tt, with a record of 1600 clocks after the return, returned to runs of 4 after every step without the check firing: after 739 clocks from -0.45 V, 16 from +0.45 V, 187 from -0.72 V and 311 from +0.72 V (one stuck re-arm during each overload). The mixed pattern after -0.45 V, which the earlier 416-clock record had ended inside, decays on transistors before the last quarter of the window.
