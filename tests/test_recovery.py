@@ -31,18 +31,18 @@ def cycle(runs, first=0):
 
 
 def test_settled_after_the_last_bad_run():
-    assert recovery.settled_clocks(cycle([5, 3, 4, 4, 4, 4])) == 8
+    assert measure.settled_clocks(cycle([5, 3, 4, 4, 4, 4])) == 8
 
 
 def test_settled_bad_runs_in_both_orders():
-    assert recovery.settled_clocks(cycle([3, 5, 4, 4, 4])) == 8
-    assert recovery.settled_clocks(cycle([4, 4, 6, 4, 4])) == 14
+    assert measure.settled_clocks(cycle([3, 5, 4, 4, 4])) == 8
+    assert measure.settled_clocks(cycle([4, 4, 6, 4, 4])) == 14
 
 
 def test_settled_at_once_and_last_run_cut():
-    assert recovery.settled_clocks(cycle([4, 4, 4, 2])) == 0
+    assert measure.settled_clocks(cycle([4, 4, 4, 2])) == 0
 
 
 def test_settled_garbled():
     with pytest.raises(measure.MeasureError):
-        recovery.settled_clocks(np.array([0, 1, 2]))
+        measure.settled_clocks(np.array([0, 1, 2]))

@@ -158,6 +158,14 @@ def bad_runs(bits, expected=IDLE_RUN):
     return int(np.count_nonzero(runs[1:-1] != expected))
 
 
+def settled_clocks(bits, expected=IDLE_RUN):
+    """Clocks until the last run that is not `expected` long has ended, the
+    last (cut) run left out."""
+    runs = run_lengths(bits)
+    bad = np.flatnonzero(runs[:-1] != expected)
+    return int(np.sum(runs[:bad[-1] + 1])) if len(bad) else 0
+
+
 # ---------------------------------------------------------- power, swings ---
 
 def window_mean(time, values, t_start, t_stop):

@@ -256,11 +256,9 @@ def step_figures(bits, step_at, step_clocks, tail=TAIL_CLOCKS):
     dout = measure.check_bits(bits[:, 0])
     running = measure.check_bits(bits[:, 1]).astype(bool)
     runs = measure.run_lengths(dout[step_at:])
-    after = measure.run_lengths(dout[back:])
-    bad = np.flatnonzero(after[:-1] != measure.IDLE_RUN)
     return {"longest_run": int(runs[:-1].max()) if len(runs) > 1 else int(runs[0]),
             "rearms": int(np.count_nonzero(running[step_at:-1] & ~running[step_at + 1:])),
-            "return_clocks": int(after[:bad[-1] + 1].sum()) if len(bad) else 0,
+            "return_clocks": measure.settled_clocks(dout[back:]),
             "tail_bad_runs": measure.bad_runs(dout[-tail:])}
 
 

@@ -36,13 +36,6 @@ def rising_edges(values, threshold):
     return int(np.count_nonzero(high[1:] & ~high[:-1]))
 
 
-def settled_clocks(bits):
-    """Clocks until the last run that is not 4 long has ended."""
-    runs = measure.run_lengths(bits)
-    bad = np.flatnonzero(runs[:-1] != 4)
-    return int(np.sum(runs[:bad[-1] + 1])) if len(bad) else 0
-
-
 def wake_input():
     columns, bits, instants, vdd = _record("wake_input")
     release = benches._release_time(columns["time"], columns["run"], vdd)
@@ -65,7 +58,7 @@ def recovery():
     columns, bits, instants, vdd = _record("recovery")
     back = STEP_TIME + HOLD_TIME
     tail = bits[-TAIL_CLOCKS:]
-    settled = settled_clocks(bits[np.searchsorted(instants, back):])
+    settled = measure.settled_clocks(bits[np.searchsorted(instants, back):])
     print(f"rearms = {rising_edges(columns['rearm'], vdd / 2)}")
     print(f"tail_bad_runs = {measure.bad_runs(tail)}")
     print(f"cycle_after_return_clocks = {settled}")
