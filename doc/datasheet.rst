@@ -283,10 +283,11 @@ lock-detector thresholds). With a 256-clock limit the longest run up to
 free.
 
 The last rule catches the zero-mean cycles of runs 3, 4 and 5 that a large
-input can leave behind (16, 24 and 26 clocks long in the model). Every input
-beyond about 0.3 V gives runs longer than 12 clocks, and each such run
-restarts the 1024-clock window, so the check only decides once the input has
-come back near zero. It looks at one window and disarms, so it fires at most
+input can leave behind (16, 24 and 26 clocks long in the model). Held
+inputs within +/-0.3 V give no run longer than 11 clocks, and +/-0.45 V gives
+runs of up to 15 to 24 clocks (model, every corner). Each run longer than 12
+clocks restarts the 1024-clock window, so the check only decides once the
+input has come back near zero. It looks at one window and disarms, so it fires at most
 once a large input. A part's own offset never arms it, and an input held
 anywhere from -0.595 to +0.595 V gives one re-arm at the most. Each quarter
 of the window must be zero-mean on its own, so that a large slow sine through

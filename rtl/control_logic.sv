@@ -92,8 +92,8 @@ module control_logic #(
     // One-shot check after a large input
     // ------------------------------------------------------------------------
 
-    // A run longer than LONG_RUN, which only an input beyond about 0.3 V
-    // gives, arms the check and restarts its window. The window fires on
+    // A run longer than LONG_RUN, which no input within +/-0.3 V gives,
+    // arms the check and restarts its window. The window fires on
     // the mixed cycle that a large input can leave behind: every quarter of
     // it zero-mean within MEAN_LIMIT, and at least MIXED_RUNS runs other
     // than 4 ending in its last quarter. Quarters rather than the whole

@@ -111,6 +111,13 @@ def test_model_idle_and_dc_codes(tmp_path):
     assert minus == pytest.approx(-0.5, abs=0.01)
 
 
+def test_model_runs_in_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    vvp = model_run.build("runs")
+    records = model_run.run_all(vvp, "runs", NOMINAL, [model_run.Run("zero", 200)])
+    assert records["zero"][0].shape == (200, 3)
+
+
 def test_model_stops_without_a_parameter(tmp_path):
     vvp = model_run.build(tmp_path)
     item = model_run.Run("bare", 10)

@@ -138,7 +138,8 @@ def run_all(vvp, folder, params, runs, minutes=RUN_MINUTES):
     Returns {name: (bits, peaks)}, bits holding DOUT, RUN and READY a clock.
     """
     params = check_parameters(params)
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
+    vvp = pathlib.Path(vvp).resolve()
     run_processes({item.name: item.command(vvp, folder, params) for item in runs}, folder, minutes)
     return {item.name: read_record(folder, item) for item in runs}
 

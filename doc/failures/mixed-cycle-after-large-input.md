@@ -14,7 +14,7 @@ The lock detector does not act on it. A part with about 1 mV of its own offset r
 
 The one-shot rule of the plan was sized with the model (`make model-steps`: steps of +/-0.45 V and +/-0.72 V held for 400 clocks at eight clock phases and two start times, each corner's recorded parameters, 2048 clocks recorded after the return). Without the rule, 4 of the 192 cases stayed off runs of 4 to the end, all after -0.45 V at ss_cold, and the slowest return that did settle took 1243 clocks (ff_hot, +0.72 V).
 
-The arming run had to be shorter than expected. Held at -0.45 V the loop runs 14 to 16 clocks at tt but 17 to 25 at ss_cold, and the last run above 24 clocks could end hundreds of clocks before the return, so a window opened there was not zero-mean and did not fire. Every input beyond about 0.3 V gives runs longer than 12, so a run longer than 12 arms the check and each one restarts its window, which then opens within a few clocks of the return (within 160 clocks after an overload). Over the 1024 clocks that follow, every case was zero-mean within 10 in its first 256 clocks and within 4 in each later 256, while the runs other than 4 in the last 256 clocks numbered 0 for the cases that had settled, 20 and 30 for the four that never did, and 2 to 34 for those still settling. A large slow sine that passes through zero is zero-mean over a window but not over its quarters.
+The arming run had to be shorter than expected. Held at -0.45 V the loop runs 14 to 16 clocks at tt but 17 to 25 at ss_cold, and the last run above 24 clocks could end hundreds of clocks before the return, so a window opened there was not zero-mean and did not fire. Held inputs within +/-0.3 V give no run longer than 11 clocks at any corner, so a run longer than 12 arms the check and each one restarts its window, which then opens within a few clocks of the return (within 160 clocks after an overload). Over the 1024 clocks that follow, every case was zero-mean within 10 in its first 256 clocks and within 4 in each later 256, while the runs other than 4 in the last 256 clocks numbered 0 for the cases that had settled, 20 and 30 for the four that never did, and 2 to 34 for those still settling. A large slow sine that passes through zero is zero-mean over a window but not over its quarters.
 
 ## 4 Fix
 
