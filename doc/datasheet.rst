@@ -279,21 +279,23 @@ larger than the plan's 16 clocks and nine equal runs. After the preset a
 at the input the loop passes through stretches of up to ten runs of 3. Both
 would have re-armed the loop for ever (see the failure note on the
 lock-detector thresholds). With a 256-clock limit the longest run up to
-+/-0.595 V is 136 clocks at ff_hot passives, so the whole input range runs
-free.
++/-0.595 V is 136 clocks at ff_hot passives (ideal loop model), so the
+whole input range runs free.
 
 The last rule catches the zero-mean cycles of runs 3, 4 and 5 that a large
 input can leave behind (16, 24 and 26 clocks long in the model). Held
-inputs within +/-0.3 V give no run longer than 11 clocks, and +/-0.45 V gives
-runs of up to 15 to 24 clocks (model, every corner). Each run longer than 12
-clocks restarts the 1024-clock window, so the check only decides once the
-input has come back near zero. It looks at one window and disarms, so it fires at most
-once a large input. A part's own offset never arms it, and an input held
-anywhere from -0.595 to +0.595 V gives one re-arm at the most. Each quarter
-of the window must be zero-mean on its own, so that a large slow sine through
-zero does not fire it (a -0.4 dBFS sine from 20 to 200 kHz gave no re-arm
-at any corner in the model). The thresholds were sized with the model by
-the ``model-steps`` sweep of Section 6.
+inputs within +/-0.3 V give no run longer than 11 clocks, and +/-0.45 V
+gives runs of up to 15 to 24 clocks (model, every corner). Each run longer
+than 12 clocks restarts the 1024-clock window, so the check only decides
+once the input has come back near zero. It looks at one window and
+disarms, so it fires at most once a large input. A part's own offset gave
+no re-arm (``logic`` bench at +/-1 mV and -0.3 mV, 2000 clocks each), and
+inputs held from -0.595 to +0.595 V gave one re-arm at the most (ten
+levels). Each quarter of the window must be zero-mean on its own, so that
+a large slow sine through zero does not fire it (a -0.4 dBFS sine from 20
+to 200 kHz gave no re-arm at any corner in the model). The thresholds were
+sized with the model by ``make model-steps`` (``doc/records/model_steps.csv``
+and the failure note on the mixed cycle after a large input).
 
 The wake-up row counts from PD release until every bias is within 2 % of
 final and the runs are 4 long again. Wake-up with a steady input and the
