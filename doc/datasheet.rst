@@ -435,10 +435,9 @@ extraction in its own configuration. The cell is 330.6 um by 391.7 um.
 
 The figures of Section 3 come from one CI run (``.ci/run`` on a clean
 clone of the version that locked the model to the clock and added the
-one-shot re-arm, eight cores shared with four transistor runs of ``make
-recovery``). ``signoff run`` took 53 minutes on the modulator, whose
-verdict was SIGNOFF PASS with its three planted faults caught, and 12 on
-integrator 1, whose verdict was SIGNOFF OPEN. The rows and parts that are
+one-shot re-arm, eight cores). ``signoff run`` took 43 minutes on the
+modulator, whose verdict was SIGNOFF PASS with its three planted faults
+caught, and 8 on integrator 1, whose verdict was SIGNOFF OPEN. The rows and parts that are
 not met or not built are listed below with their state.
 
 .. list-table::

@@ -15,7 +15,7 @@ The datasheet, `doc/datasheet.rst`, gives the components, pins, electrical chara
 
 ## 2 Results
 
-The table below gives every row of the specification with the figure of the CI run of the version that locked the model to the clock and added the one-shot re-arm (`.ci/run` on a clean clone, eight cores shared with four transistor runs of `make recovery`). Its verdict was SIGNOFF PASS on the modulator and SIGNOFF OPEN on integrator 1. Transistor figures come from ngspice on the schematic, whose integrator 1 holds the drawn unit chain. The offset of the drawn integrator runs its extracted netlist. Model figures come from the real-number model with the parameters of the same corner's block benches.
+The table below gives every row of the specification with the figure of the CI run of the version that locked the model to the clock and added the one-shot re-arm (`.ci/run` on a clean clone, eight cores). Its verdict was SIGNOFF PASS on the modulator and SIGNOFF OPEN on integrator 1. An earlier run of the same circuits and logic, with four transistor runs of `make recovery` sharing the machine, gave the same figures. Transistor figures come from ngspice on the schematic, whose integrator 1 holds the drawn unit chain. The offset of the drawn integrator runs its extracted netlist. Model figures come from the real-number model with the parameters of the same corner's block benches.
 
 | row | limit | tt | ss_cold | ff_hot | bench, source | status |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The longer runs are make targets whose results are committed with the run that m
 
 ## 4 Run time
 
-A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.7 to 2.2 s of CPU a clock in one ngspice thread on a shared eight-core machine, against a budget of about 1.1 s. KLU with looser node and charge floors and a 60 ps step cap brought a clock to 1.1 s, but one ff_hot run stopped with "timestep too small" under them, so the decks keep the 50 ps cap and default floors (see the failure notes on whole-circuit CPU time and time steps). In the CI run of this version the fifteen whole-circuit runs shared eight cores with four transistor runs of `make recovery`. Each `idle` run took 47 to 48 minutes of wall time, `wake` 15 to 17, and each corner's three `dc` points 48 to 49 minutes (3617 to 3850 s of CPU together at a corner, the most at ff_hot), followed by block benches and model runs for the agreement row. The `model` bench took under 3 minutes a corner, `flow` 4 minutes and `logic` 5.6 minutes (six model runs of about 2 CPU-minutes each, and the reset test). `signoff run` took 12 minutes on integrator 1 and 53 on the modulator, the faults included, and the whole CI run 66 minutes against the 30 that it aims at. The time limits of `idle` (110 minutes), `dc` (145) and `wake` (40) are about twice the times of an earlier CI run with four recovery runs sharing the machine. The nine `dc` points alone took 187 CPU-minutes, so two cores cannot finish CI inside its 120 minutes.
+A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.7 to 2.2 s of CPU a clock in one ngspice thread on a shared eight-core machine, against a budget of about 1.1 s. KLU with looser node and charge floors and a 60 ps step cap brought a clock to 1.1 s, but one ff_hot run stopped with "timestep too small" under them, so the decks keep the 50 ps cap and default floors (see the failure notes on whole-circuit CPU time and time steps). In the CI run of this version the fifteen whole-circuit runs shared eight cores with nothing else. Each `idle` run took 39 to 40 minutes of wall time, `wake` 12 to 15, and each corner's three `dc` points 40 minutes (3861 to 4104 s of CPU together at a corner, the most at ff_hot), followed by block benches and model runs for the agreement row. The `model` bench took just over 2 minutes a corner, `flow` 3.5 minutes and `logic` 5.2 minutes (six model runs of about 2 CPU-minutes each, and the reset test). `signoff run` took 8 minutes on integrator 1 and 43 on the modulator, the faults included, and the whole CI run 54 minutes against the 30 that it aims at. With four transistor runs of `make recovery` sharing the machine the same run took 66 minutes (`idle` 47 to 48 minutes, `dc` 48 to 49). The time limits of `idle` (110 minutes), `dc` (145) and `wake` (40) are about twice the times of such shared runs. The nine `dc` points alone took 200 CPU-minutes, so two cores cannot finish CI inside its 120 minutes.
 
 The dc bench runs its three points as three single-thread ngspice runs side by side. It stops them five minutes before the time limit of its bench in `signoff/modulator.toml` (`minutes` times `patience`), so that a stuck point is named. CI prints the wall and CPU time of every run, and a run that signoff stopped at its time limit is shown as stopped, with no time.
 
