@@ -11,13 +11,10 @@ idle: whole modulator from the PD preset at zero input
 * lock detector in d_cosim, with a flop's clock to Q as its output delay
 .model control_logic_cosim d_cosim simulation="$ROOT/build/logic/control_logic.so" delay=300p
 
-.option reltol=1e-3
-* The 50 ps step cap (the clock's edge time) keeps the trapezoidal steps
-* from straddling a clock edge; 200 ps gave "timestep too small" at the
-* edges. KLU with looser node and charge floors and a 60 ps cap saved a
-* third of the CPU, but one ff_hot run stopped with "timestep too small"
-* under them, so they are not used (see the failure note on whole-circuit
-* CPU time).
+* KLU with 0.1 mV and 0.1 pC floors saves about a fifth of the CPU with the
+* same bits. The 50 ps step cap (the clock's edge time) stays, because 60 ps
+* moved the bits at +0.45 V and 200 ps stopped at the clock edges.
+.option reltol=1e-3 klu vntol=1e-4 chgtol=1e-13
 .param vin=0
 
 * The lock detector is an XSPICE A-device, and ngspice drops trtol to 1 in

@@ -10,7 +10,7 @@ recovery: whole modulator back to zero input after a large input
 
 .model control_logic_cosim d_cosim simulation="$ROOT/build/logic/control_logic.so" delay=300p
 
-.option reltol=1e-3
+.option reltol=1e-3 klu vntol=1e-4 chgtol=1e-13
 .param vin=0
 
 * The input steps to vbig for 400 clocks once READY is up, then back to 0.

@@ -10,7 +10,7 @@ wake_input: whole modulator from PD release with a steady input
 
 .model control_logic_cosim d_cosim simulation="$ROOT/build/logic/control_logic.so" delay=300p
 
-.option reltol=1e-3
+.option reltol=1e-3 klu vntol=1e-4 chgtol=1e-13
 .param vin=0
 
 .control

@@ -137,7 +137,7 @@ def wake():
 
 # ---------------------------------------------------------------- dc
 
-# 50 ps step cap: the clock edge time, as in benches/idle.sp
+# solver options and the 50 ps step cap as in benches/idle.sp
 DC_DECK = """dc point {vin} V
 .include {header}
 .include {netlist}
@@ -146,7 +146,7 @@ DC_DECK = """dc point {vin} V
 .param vin={vin}
 .include {root}/benches/pins.inc
 .model control_logic_cosim d_cosim simulation="{root}/build/logic/control_logic.so" delay=300p
-.option reltol=1e-3
+.option reltol=1e-3 klu vntol=1e-4 chgtol=1e-13
 .control
 set num_threads=1
 set xtrtol=7
