@@ -17,6 +17,11 @@ wake: whole modulator from PD release
 .option reltol=1e-3 klu vntol=1e-4 chgtol=1e-13
 .param vin=0
 
+* Gear integration is used here because with trapezoidal steps the tt run
+* stopped with "timestep too small" at 648 ns, on the same step whether the
+* bias currents were saved or not. Gear gave the same bits up to that point.
+.option method=gear
+
 * The lock detector is an XSPICE A-device, and ngspice drops trtol to 1 in
 * any deck that holds one, which cost 57 % more CPU time in a tt wake run.
 * xtrtol keeps the default of 7, as before the co-simulation.
@@ -24,10 +29,15 @@ wake: whole modulator from PD release
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk) v(dout) v(xdut.run) v(xdut.ibop1) v(xdut.ibop2) v(xdut.vcmref) v(ready) v(xdut.rearm)
+* IBOP1 and IBOP2 are current outputs, so the bias is read as the drain
+* current of each output mirror device (XOUT1, XOUT2 in the bias block).
+save v(clk) v(dout) v(xdut.run) v(ready) v(xdut.rearm) v(xdut.vcmref)
++ @n.xdut.xbias.xout1.nsg13_lv_pmos[ids] @n.xdut.xbias.xout2.nsg13_lv_pmos[ids]
+* The post script needs a record of twice the wake-up from PD release.
 tran 50p 0.7u
 wrdata wake.txt v(clk) v(dout) v(xdut.run)
-wrdata bias.txt v(xdut.ibop1) v(xdut.ibop2) v(xdut.vcmref)
+wrdata bias.txt @n.xdut.xbias.xout1.nsg13_lv_pmos[ids] @n.xdut.xbias.xout2.nsg13_lv_pmos[ids]
++ v(xdut.vcmref)
 wrdata ready.txt v(clk) v(xdut.run) v(ready) v(xdut.rearm)
 .endc
 .end

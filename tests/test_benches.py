@@ -2,6 +2,8 @@
 # test_benches.py : known answers and bad input for tools.benches
 # ----------------------------------------------------------------------------
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -106,44 +108,189 @@ def test_idle_garbled_record_fails(folder):
 
 # ------------------------------------------------------------------- wake ---
 
-def wake_records(folder, bits, bias_settle):
+WAKE_CLOCKS = 400
+RELEASE = benches.PD_RELEASE
+LN_50 = np.log(50)
+
+
+def settling(time, final, start, tau):
+    """First-order rise from zero at start, 2% band reached at start + tau ln 50."""
+    return final * np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+
+
+def cycle_bits(runs, clocks=WAKE_CLOCKS, preset=52):
+    """Held low until the release, the given runs, then runs of 4 to the end."""
+    bits = [0] * preset + pattern(runs)
+    level = 1 - bits[-1]
+    while len(bits) < clocks:
+        bits += [level] * 4
+        level = 1 - level
+    return bits[:clocks]
+
+
+def wake_records(folder, bits, ibop1=None, ibop2=None, vcmref=None):
     time = grid(len(bits))
     run = np.where(time > 20 * T, VDD, 0.0)
     write(folder / "wake.txt", time, clock(time), bit_wave(time, bits), run)
-    ramp = np.clip(time / bias_settle, 0, 1)
-    write(folder / "bias.txt", time, 0.5 * ramp, 0.5 * ramp, 0.6 * ramp)
+    fast = settling(time, 50e-6, RELEASE, T)
+    biases = [fast if wave is None else wave(time) for wave in (ibop1, ibop2, vcmref)]
+    write(folder / "bias.txt", time, *biases)
 
 
-def wake_time(capsys):
-    benches.wake()
+def wake_figures(capsys):
+    assert benches.main(["benches", "wake"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(out) == {"bias_us", "cycle_us", "time_us", "record_us"}
     return {key: float(value) for key, value in out.items()}
+
+
+def test_wake_bias_settles_at_its_2_percent_time(folder, capsys):
+    tau = 20 * T
+    wake_records(folder, cycle_bits([3, 5]),
+                 ibop2=lambda time: settling(time, 50e-6, RELEASE, tau))
+    figures = wake_figures(capsys)
+    assert figures["bias_us"] == pytest.approx(tau * LN_50 * 1e6, abs=STEP * 1e6)
+    assert figures["record_us"] == pytest.approx(((WAKE_CLOCKS - 0.125) * T - RELEASE) * 1e6,
+                                                 abs=1e-4)
+
+
+def test_wake_bias_falling_to_its_final_value(folder, capsys):
+    # VCMREF comes down from its PD level to 0.6 V
+    tau = 15 * T
+    wake_records(folder, cycle_bits([3, 5]),
+                 vcmref=lambda time: 0.6 + 0.25 * np.exp(-np.clip(time - RELEASE, 0, None) / tau))
+    figures = wake_figures(capsys)
+    # 0.25 V decays into a 12 mV band after tau ln(0.25 / 0.012)
+    assert figures["bias_us"] == pytest.approx(tau * np.log(0.25 / 0.012) * 1e6, abs=STEP * 1e6)
+
+
+@pytest.mark.parametrize("slow", ["ibop1", "ibop2"])
+def test_wake_takes_the_latest_bias(folder, capsys, slow):
+    waves = {"ibop1": lambda time: settling(time, 50e-6, RELEASE, 10 * T),
+             "ibop2": lambda time: settling(time, 48e-6, RELEASE, 10 * T)}
+    waves[slow] = lambda time: settling(time, 50e-6, RELEASE + 8 * T, 25 * T)
+    wake_records(folder, cycle_bits([3, 5]), **waves)
+    figures = wake_figures(capsys)
+    assert figures["bias_us"] == pytest.approx((8 + 25 * LN_50) * T * 1e6, abs=STEP * 1e6)
 
 
 def test_wake_takes_the_later_of_cycle_and_bias(folder, capsys):
     # the cycle holds from the rising edge of clock 60 on
-    bits = [0] * 52 + pattern([3, 5] + [4] * 40)
-    cycle = 60 * T
+    bits = cycle_bits([3, 5])
+    cycle_us = (60 * T - RELEASE) * 1e6
 
-    wake_records(folder, bits, bias_settle=30 * T)
-    figures = wake_time(capsys)
+    wake_records(folder, bits)
+    figures = wake_figures(capsys)
     # the synthetic clock is a step, so its edge is read half a sample early
-    assert figures["cycle_us"] == pytest.approx((cycle - benches.PD_RELEASE) * 1e6, abs=STEP * 1e6)
-    assert figures["time_us"] == pytest.approx(figures["cycle_us"])
+    assert figures["cycle_us"] == pytest.approx(cycle_us, abs=STEP * 1e6)
+    assert figures["bias_us"] < figures["cycle_us"]
+    assert figures["time_us"] == figures["cycle_us"]
 
-    # the bias ramp reaches 98% of its final value last, after the cycle
-    wake_records(folder, bits, bias_settle=100 * T)
-    figures = wake_time(capsys)
+    wake_records(folder, bits, ibop1=lambda time: settling(time, 50e-6, RELEASE, 30 * T))
+    figures = wake_figures(capsys)
+    assert figures["cycle_us"] == pytest.approx(cycle_us, abs=STEP * 1e6)
     assert figures["bias_us"] > figures["cycle_us"]
-    assert figures["time_us"] == pytest.approx(figures["bias_us"])
-    assert figures["time_us"] == pytest.approx((100 * T - benches.PD_RELEASE) * 1e6, rel=0.03)
+    assert figures["time_us"] == figures["bias_us"]
 
 
-def test_wake_without_a_settled_cycle_fails(folder):
-    bits = [0] * 30 + pattern([3, 5] * 20)
-    wake_records(folder, bits, bias_settle=10 * T)
-    with pytest.raises(benches.BenchError):
+def test_wake_cycle_restarts_after_a_late_bad_run(folder, capsys):
+    wake_records(folder, cycle_bits([3, 5] + [4] * 10 + [5]))
+    figures = wake_figures(capsys)
+    assert figures["cycle_us"] == pytest.approx((105 * T - RELEASE) * 1e6, abs=STEP * 1e6)
+
+    wake_records(folder, cycle_bits([3, 5] + [4] * 10 + [3]))
+    figures = wake_figures(capsys)
+    assert figures["cycle_us"] == pytest.approx((103 * T - RELEASE) * 1e6, abs=STEP * 1e6)
+
+
+@pytest.mark.parametrize("clocks", [WAKE_CLOCKS - 3, WAKE_CLOCKS - 2, WAKE_CLOCKS - 1])
+def test_wake_leaves_out_the_run_cut_by_the_end(folder, capsys, clocks):
+    wake_records(folder, cycle_bits([3, 5], clocks=clocks))
+    assert wake_figures(capsys)["cycle_us"] == pytest.approx((60 * T - RELEASE) * 1e6,
+                                                             abs=STEP * 1e6)
+
+
+@pytest.mark.parametrize("runs, held", [(17, True), (16, False)])
+def test_wake_needs_16_runs_of_4_at_the_end(folder, capsys, runs, held):
+    # the last of the runs after the bad pair is taken as cut by the end
+    wake_records(folder, cycle_bits([3, 5, 5, 3], clocks=68 + 4 * runs))
+    if held:
+        cycle_us = (68 * T - RELEASE) * 1e6
+        assert wake_figures(capsys)["cycle_us"] == pytest.approx(cycle_us, abs=STEP * 1e6)
+    else:
+        with pytest.raises(benches.BenchError, match="fs/8 cycle held for 15 runs"):
+            benches.wake()
+
+
+def test_wake_without_a_cycle_fails(folder):
+    wake_records(folder, ([0] * 30 + pattern([3, 5] * 60))[:WAKE_CLOCKS])
+    with pytest.raises(benches.BenchError, match="fs/8 cycle"):
         benches.wake()
+
+
+@pytest.mark.parametrize("name", benches.BIASES)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wake_late_drift_fails(folder, name, sign):
+    # a step of 0.6% of final 64 clocks before the end
+    def drifting(time):
+        level = 50e-6 if name != "vcmref" else 0.6
+        step = np.where(time > (WAKE_CLOCKS - 64) * T, 0.006 * sign * level, 0.0)
+        return settling(time, level, RELEASE, 5 * T) + step
+
+    wake_records(folder, cycle_bits([3, 5]), **{name: drifting})
+    with pytest.raises(benches.BenchError, match=f"{name} still drifts"):
+        benches.wake()
+
+
+def test_wake_drift_inside_the_limit_passes(folder, capsys):
+    def drifting(time):
+        step = np.where(time > (WAKE_CLOCKS - 64) * T, 0.004 * 50e-6, 0.0)
+        return settling(time, 50e-6, RELEASE, 5 * T) + step
+
+    wake_records(folder, cycle_bits([3, 5]), ibop1=drifting)
+    wake_figures(capsys)
+
+
+@pytest.mark.parametrize("share, passes", [(0.48, True), (0.52, False)])
+def test_wake_record_shorter_than_twice_the_wake_up_fails(folder, capsys, share, passes):
+    # a 2% time just under and just over half of the record
+    bits = cycle_bits([3, 5], preset=8)
+    record = (WAKE_CLOCKS - 0.125) * T - RELEASE
+    start = RELEASE + share * record - 10 * T * LN_50
+    wake_records(folder, bits, ibop1=lambda time: settling(time, 50e-6, start, 10 * T))
+    if passes:
+        figures = wake_figures(capsys)
+        assert figures["time_us"] == pytest.approx(share * record * 1e6, abs=STEP * 1e6)
+    else:
+        with pytest.raises(benches.BenchError, match="less than twice"):
+            benches.wake()
+
+
+def test_wake_bias_that_never_starts_fails(folder):
+    wake_records(folder, cycle_bits([3, 5]), ibop2=lambda time: np.zeros_like(time))
+    with pytest.raises(benches.BenchError, match="ibop2 ends at zero"):
+        benches.wake()
+
+
+def test_wake_missing_record_fails(folder):
+    wake_records(folder, cycle_bits([3, 5]))
+    (folder / "bias.txt").unlink()
+    assert benches.main(["benches", "wake"]) == 1
+
+
+def test_wake_garbled_record_fails(folder):
+    wake_records(folder, cycle_bits([3, 5]))
+    lines = (folder / "bias.txt").read_text().splitlines()
+    lines[200] = lines[200].replace("e-05", "e-0S", 1)
+    (folder / "bias.txt").write_text("\n".join(lines) + "\n")
+    assert benches.main(["benches", "wake"]) == 1
+
+
+def test_wake_short_row_fails(folder):
+    wake_records(folder, cycle_bits([3, 5]))
+    with open(folder / "wake.txt", "a") as handle:
+        handle.write(" 2.0e-6 0.0 2.0e-6\n")
+    assert benches.main(["benches", "wake"]) == 1
 
 
 def test_usage_is_refused():
@@ -246,3 +393,91 @@ def test_dc_limit_missing_config_fails(tmp_path):
 def test_dc_needs_its_configuration(folder):
     assert benches.main(["benches", "dc"]) == 2
     assert benches.main(["benches", "dc", str(folder / "missing.toml")]) == 1
+
+
+# ------------------------------------------------------------ dc at 0 V ---
+
+def dc_idle_records(folder, bits, release_clock):
+    idle_records(folder, bits, release_clock)
+    name = benches._dc_name(benches.IDLE_POINT)
+    for record, suffix in (("idle", ""), ("supply", "_supply"), ("swing", "_swing")):
+        (folder / f"{record}.txt").rename(folder / f"{name}{suffix}.txt")
+    (folder / f"{name}.log").write_text("No. of Data Rows : 1\n")
+
+
+def test_dc_zero_point_gives_the_idle_figures(folder):
+    bits = [0] * 30 + pattern([3, 5] + [4] * 60 + [5] + [4] * 120)
+    dc_idle_records(folder, bits, release_clock=30)
+    figures = benches.dc_idle_figures(folder)
+    assert figures["bad_runs"] == 1
+    assert figures["power_mw"] == pytest.approx(2.4 + 0.09 - 0.03, rel=1e-6)
+    assert figures["int1_peak_v"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["int2_peak_v"] == pytest.approx(0.03, rel=1e-6)
+
+
+def test_dc_zero_point_matches_the_idle_bench(folder, capsys):
+    bits = [0] * 30 + pattern([3, 3] + [4] * 70 + [6, 2] + [4] * 110)
+    idle_records(folder, bits, release_clock=30)
+    benches.idle()
+    idle_out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    dc_idle_records(folder, bits, release_clock=30)
+    benches._print_figures(benches.dc_idle_figures(folder),
+                           ("bad_runs", "power_mw", "int1_peak_v", "int2_peak_v"))
+    dc_out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert dc_out["bad_runs"] == "2"
+    assert dc_out == {name: idle_out[name] for name in dc_out}
+
+
+@pytest.mark.parametrize("record", ["_supply", "_swing", ""])
+def test_dc_zero_point_missing_record_fails(folder, record):
+    dc_idle_records(folder, [0] * 30 + pattern([4] * 160), release_clock=30)
+    (folder / f"{benches._dc_name(0.0)}{record}.txt").unlink()
+    with pytest.raises(OSError):
+        benches.dc_idle_figures(folder)
+
+
+@pytest.mark.parametrize("record", ["_supply", "_swing"])
+def test_dc_zero_point_garbled_record_fails(folder, record):
+    dc_idle_records(folder, [0] * 30 + pattern([4] * 160), release_clock=30)
+    with open(folder / f"{benches._dc_name(0.0)}{record}.txt", "a") as handle:
+        handle.write(" 1.0e-6 nonsense\n")
+    with pytest.raises(benches.measure.MeasureError):
+        benches.dc_idle_figures(folder)
+
+
+def test_dc_zero_point_alone_records_supplies_and_integrators(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    decks = {vin: benches._dc_deck(vin, folder, folder, "2.2u").read_text()
+             for vin in benches.DC_POINTS}
+    idle_deck = (pathlib.Path(__file__).parent.parent / "benches" / "idle.sp").read_text()
+    extra = ["i(vdd)", "i(vrefp_src)", "i(vrefn_src)", "v(xdut.x1p)", "v(xdut.x2n)"]
+    for vin, text in decks.items():
+        for probe in extra:
+            assert (probe in text) == (vin == 0.0)
+            assert probe in idle_deck
+    zero = decks[0.0]
+    assert f"wrdata {folder}/vin_p0p00_supply.txt i(vdd) i(vrefp_src) i(vrefn_src)" in zero
+    assert (f"wrdata {folder}/vin_p0p00_swing.txt "
+            "v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)") in zero
+    assert "tran 50p 2.2u" in zero and "tran 50p 2.2u" in idle_deck
+
+
+def test_dc_prints_the_zero_point_idle_figures(folder, monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    monkeypatch.setattr(benches, "_run_parallel", lambda decks, folder, minutes: None)
+    monkeypatch.setattr(benches.model_run, "corner_params", lambda folder: {})
+    monkeypatch.setattr(benches.model_run, "model_codes",
+                        lambda folder, params, points: [-0.75, 0.0, 0.75])
+    dc_records(folder, -0.45, [0] * 20 + ([0] * 7 + [1]) * 80)
+    dc_records(folder, 0.45, [0] * 20 + ([1] * 7 + [0]) * 80)
+    dc_idle_records(folder, [0] * 30 + pattern([3, 5] + [4] * 60 + [5] + [4] * 120),
+                    release_clock=30)
+    assert benches.main(["benches", "dc", str(config(tmp_path, DC_CONFIG))]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert out["bad_runs"] == "1"
+    assert float(out["power_mw"]) == pytest.approx(2.46, rel=1e-6)
+    assert float(out["int1_peak_v"]) == pytest.approx(0.1, rel=1e-3)
+    assert float(out["int2_peak_v"]) == pytest.approx(0.03, rel=1e-6)
+    assert {"code_m0p45", "code_p0p00", "code_p0p45", "agreement_pct_fs"} <= set(out)

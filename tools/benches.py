@@ -31,6 +31,14 @@ DC_POINTS = (-0.45, 0.0, 0.45)
 DC_BENCH = "dc"
 DC_MARGIN_MINUTES = 5
 DC_STOP = "2.2u"
+IDLE_POINT = 0.0
+
+# wake-up
+BIASES = ("ibop1", "ibop2", "vcmref")
+FINAL_CLOCKS = 64
+BIAS_BAND = 0.02
+DRIFT_LIMIT = 0.005
+CYCLE_RUNS = 16
 
 
 class BenchError(RuntimeError):
@@ -81,58 +89,127 @@ def _vdd():
 
 # ---------------------------------------------------------------- idle
 
-def idle():
-    folder = _run_dir()
+def idle_figures(bits_path, supply_path, swing_path):
+    """Run lengths, code, power and integrator peaks of a zero-input run."""
     vdd = _vdd()
-    columns, bits, edges = _bits_and_edges(folder / "idle.txt", vdd)
+    columns, bits, edges = _bits_and_edges(bits_path, vdd)
     release = _release_time(columns["time"], columns["run"], vdd)
     window, start, stop = _window(bits, edges, release)
-    print(f"bad_runs = {measure.bad_runs(window)}")
-    print(f"code = {measure.sinc2_code(window):.6f}")
+    figures = {"bad_runs": measure.bad_runs(window), "code": measure.sinc2_code(window)}
 
-    supply = _read(folder / "supply.txt", ["vdd", "vrefp", "vrefn"])
+    supply = _read(supply_path, ["vdd", "vrefp", "vrefn"])
     volts = [vdd, float(os.environ.get("SIGNOFF_VREFP", "0.9")),
              float(os.environ.get("SIGNOFF_VREFN", "0.3"))]
     currents = [supply["vdd"], supply["vrefp"], supply["vrefn"]]
-    print(f"power_mw = {measure.power_mw(supply['time'], currents, volts, start, stop):.4f}")
+    figures["power_mw"] = measure.power_mw(supply["time"], currents, volts, start, stop)
 
-    swing = _read(folder / "swing.txt", ["x1p", "x1n", "x2p", "x2n"])
+    swing = _read(swing_path, ["x1p", "x1n", "x2p", "x2n"])
     for name in ("1", "2"):
         differential = (swing[f"x{name}p"] - swing[f"x{name}n"]) / 2
-        print(f"int{name}_peak_v = {measure.peak(swing['time'], differential, start):.4f}")
+        figures[f"int{name}_peak_v"] = measure.peak(swing["time"], differential, start)
+    return figures
+
+
+IDLE_FORMATS = {"bad_runs": "d", "code": ".6f", "power_mw": ".4f",
+                "int1_peak_v": ".4f", "int2_peak_v": ".4f"}
+
+
+def _print_figures(figures, names):
+    for name in names:
+        print(f"{name} = {figures[name]:{IDLE_FORMATS[name]}}")
+
+
+def idle():
+    folder = _run_dir()
+    figures = idle_figures(folder / "idle.txt", folder / "supply.txt", folder / "swing.txt")
+    _print_figures(figures, IDLE_FORMATS)
 
 
 # ---------------------------------------------------------------- wake
 
+def clock_mean(time, values, stop, clocks):
+    """Time average over the `clocks` clock periods that end at stop."""
+    return measure.window_mean(time, values, stop - clocks * PERIOD, stop)
+
+
+def settling_time(time, values, final, band=BIAS_BAND):
+    """First time after which values stay within band * |final| of final.
+
+    The band edge is interpolated between the last sample outside and the
+    first inside.
+    """
+    limit = band * abs(final)
+    excess = np.abs(values - final) - limit
+    outside = np.flatnonzero(excess > 0)
+    if len(outside) == 0:
+        return time[0]
+    last = outside[-1]
+    if last == len(values) - 1:
+        raise BenchError(f"still outside its {band:.0%} band at the end of the record")
+    share = excess[last] / (excess[last] - excess[last + 1])
+    return time[last] + share * (time[last + 1] - time[last])
+
+
+def bias_settling(time, values, name):
+    """Settling time of one bias against the mean of its last clocks, with a drift check."""
+    stop = time[-1]
+    final = clock_mean(time, values, stop, FINAL_CLOCKS)
+    before = clock_mean(time, values, stop - FINAL_CLOCKS * PERIOD, FINAL_CLOCKS)
+    if final == 0:
+        raise BenchError(f"{name} ends at zero: the bias never started")
+    drift = abs(final - before) / abs(final)
+    if drift > DRIFT_LIMIT:
+        raise BenchError(
+            f"{name} still drifts at the end of the record: the means of the last two "
+            f"stretches of {FINAL_CLOCKS} clocks differ by {drift:.2%} of final, "
+            f"{DRIFT_LIMIT:.1%} allowed")
+    try:
+        return settling_time(time, values, final)
+    except BenchError as error:
+        raise BenchError(f"{name} {error}") from None
+
+
+def cycle_start(bits, edges, runs_needed=CYCLE_RUNS):
+    """Start of the last stretch of runs of exactly 4 that lasts to the end.
+
+    The last run is cut by the end of the record, and the first by its
+    start, so neither counts.
+    """
+    runs = measure.run_lengths(bits)
+    first = measure.settled_clocks(bits) or int(runs[0])
+    boundaries = np.concatenate([[0], np.cumsum(runs)])
+    stretch = len(runs) - 1 - int(np.searchsorted(boundaries, first))
+    if stretch < runs_needed:
+        raise BenchError(f"the fs/8 cycle held for {max(stretch, 0)} runs at the end "
+                         f"of the record, {runs_needed} needed")
+    return edges[first]
+
+
+def wake_figures(bits, edges, bias_time, biases):
+    cycle = cycle_start(bits, edges)
+    settled = {name: bias_settling(bias_time, values, name) for name, values in biases.items()}
+    latest = max(max(settled.values()), PD_RELEASE)
+    figures = {"bias_us": (latest - PD_RELEASE) * 1e6,
+               "cycle_us": (cycle - PD_RELEASE) * 1e6,
+               "record_us": (bias_time[-1] - PD_RELEASE) * 1e6}
+    figures["time_us"] = max(figures["bias_us"], figures["cycle_us"])
+    if figures["record_us"] < 2 * figures["time_us"]:
+        raise BenchError(
+            f"the record runs {figures['record_us']:.4f} us from PD release, less than twice "
+            f"the wake-up of {figures['time_us']:.4f} us, so its final values are not "
+            f"final: lengthen benches/wake.sp")
+    return figures
+
+
 def wake():
-    """PD release to biases within 2% and runs of exactly 4 again."""
     folder = _run_dir()
     vdd = _vdd()
-    columns, bits, edges = _bits_and_edges(folder / "wake.txt", vdd)
-    release_pd = PD_RELEASE
-    runs = measure.run_lengths(bits)
-    if len(runs) < 20:
-        raise BenchError("fewer than 20 runs after PD release")
-    # last run of the record is cut by its end, so it is left out
-    bad = np.flatnonzero(runs[:-1] != 4)
-    boundaries = np.concatenate([[0], np.cumsum(runs)])
-    settled_clock = boundaries[bad[-1] + 1] if len(bad) else 0
-    if len(runs) - (bad[-1] + 1 if len(bad) else 0) < 16:
-        raise BenchError("the fs/8 cycle held for fewer than 16 runs at the end")
-    cycle_time = edges[min(settled_clock, len(edges) - 1)]
-
-    bias = _read(folder / "bias.txt", ["ibop1", "ibop2", "vcmref"])
-    settle_times = []
-    for name, tolerance in (("ibop1", 1e-3), ("ibop2", 1e-3), ("vcmref", None)):
-        trace = bias[name]
-        final = trace[-1]
-        band = tolerance if tolerance else 0.02 * abs(final)
-        outside = np.flatnonzero(np.abs(trace - final) > band)
-        settle_times.append(bias["time"][outside[-1] + 1] if len(outside) else bias["time"][0])
-    done = max([cycle_time] + settle_times)
-    print(f"cycle_us = {(cycle_time - release_pd) * 1e6:.4f}")
-    print(f"bias_us = {(max(settle_times) - release_pd) * 1e6:.4f}")
-    print(f"time_us = {(done - release_pd) * 1e6:.4f}")
+    _, bits, edges = _bits_and_edges(folder / "wake.txt", vdd)
+    bias = _read(folder / "bias.txt", list(BIASES))
+    figures = wake_figures(bits, edges, bias["time"],
+                           {name: bias[name] for name in BIASES})
+    for name in ("bias_us", "cycle_us", "time_us", "record_us"):
+        print(f"{name} = {figures[name]:.4f}")
 
 
 # ---------------------------------------------------------------- dc
@@ -150,11 +227,18 @@ DC_DECK = """dc point {vin} V
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk) v(dout) v(xdut.run)
+save v(clk) v(dout) v(xdut.run){idle_save}
 tran 50p {stop}
 wrdata {out} v(clk) v(dout) v(xdut.run)
-.endc
+{idle_wrdata}.endc
 .end
+"""
+
+# the zero-input point also keeps what benches/idle.sp records
+IDLE_SAVE = """
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd) i(vrefp_src) i(vrefn_src)"""
+IDLE_WRDATA = """wrdata {swing} v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+wrdata {supply} i(vdd) i(vrefp_src) i(vrefn_src)
 """
 
 
@@ -166,13 +250,28 @@ def _dc_name(vin):
     return f"vin_{_label(vin)}"
 
 
-def _dc_deck(vin, folder, root, stop):
+def _dc_records(vin, folder):
     name = _dc_name(vin)
-    deck = folder / f"{name}.sp"
+    return {"bits": folder / f"{name}.txt", "swing": folder / f"{name}_swing.txt",
+            "supply": folder / f"{name}_supply.txt"}
+
+
+def _dc_deck(vin, folder, root, stop):
+    records = _dc_records(vin, folder)
+    idle_point = vin == IDLE_POINT
+    deck = folder / f"{_dc_name(vin)}.sp"
     deck.write_text(DC_DECK.format(
         vin=vin, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=root, stop=stop, out=folder / f"{name}.txt"))
+        root=root, stop=stop, out=records["bits"],
+        idle_save=IDLE_SAVE if idle_point else "",
+        idle_wrdata=IDLE_WRDATA.format(**records) if idle_point else ""))
     return deck
+
+
+def dc_idle_figures(folder):
+    """Idle figures of the zero-input point, measured as the idle bench does."""
+    records = _dc_records(IDLE_POINT, folder)
+    return idle_figures(records["bits"], records["supply"], records["swing"])
 
 
 def _dc_code(vin, folder):
@@ -263,6 +362,7 @@ def dc(config):
     print(f"error_pct_fs = {measure.error_pct_fs(list(codes.values()), list(codes.keys())):.4f}")
     print(f"gain_error_pct = "
           f"{measure.gain_error_pct(codes[-0.45], codes[0.45], -0.45, 0.45):.4f}")
+    _print_figures(dc_idle_figures(folder), ("bad_runs", "power_mw", "int1_peak_v", "int2_peak_v"))
 
     # the model at the same points, parameters from this corner's block benches
     params = model_run.corner_params(folder / "model")
