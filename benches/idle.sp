@@ -30,5 +30,6 @@ tran 50p 2.2u
 wrdata idle.txt v(clk) v(dout) v(xdut.run)
 wrdata swing.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 wrdata supply.txt i(vdd) i(vrefp_src) i(vrefn_src)
+rusage time
 .endc
 .end

@@ -139,5 +139,6 @@ end
 echo "comparator_mv = $&comparator_mv"
 echo "integrator_mv = $&integrator_mv"
 echo "input_mv = $&input_mv"
+rusage time
 .endc
 .end

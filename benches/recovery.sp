@@ -25,5 +25,6 @@ set xtrtol=7
 save v(clk) v(dout) v(xdut.run) v(ready) v(xdut.rearm)
 tran 50p 7.5u
 wrdata recovery.txt v(clk) v(dout) v(xdut.run) v(ready) v(xdut.rearm)
+rusage time
 .endc
 .end

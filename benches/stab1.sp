@@ -162,5 +162,6 @@ echo "gbw_mhz = $&gbw_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "cm_gbw_mhz = $&cm_gbw_mhz"
 echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
+rusage time
 .endc
 .end

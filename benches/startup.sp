@@ -137,5 +137,6 @@ let vcmref_v = final_13
 echo "ibop1_ua = $&ibop1_ua"
 echo "ibop2_ua = $&ibop2_ua"
 echo "vcmref_v = $&vcmref_v"
+rusage time
 .endc
 .end

@@ -39,5 +39,6 @@ wrdata wake.txt v(clk) v(dout) v(xdut.run)
 wrdata bias.txt @n.xdut.xbias.xout1.nsg13_lv_pmos[ids] @n.xdut.xbias.xout2.nsg13_lv_pmos[ids]
 + v(xdut.vcmref)
 wrdata ready.txt v(clk) v(xdut.run) v(ready) v(xdut.rearm)
+rusage time
 .endc
 .end

@@ -19,5 +19,6 @@ set xtrtol=7
 save v(clk) v(dout) v(xdut.run) v(ready) v(xdut.rearm)
 tran 50p 1.5u
 wrdata wake_input.txt v(clk) v(dout) v(xdut.run) v(ready) v(xdut.rearm)
+rusage time
 .endc
 .end

@@ -63,6 +63,33 @@ def test_command_without_cpu_line_shows_none(tmp_path):
     assert rows == [("dc", "ss_cold", pytest.approx(10.0), None, "")]
 
 
+def test_deck_cpu_is_the_last_analysis_time(tmp_path):
+    run_folder(tmp_path, "offset", "tt_sample_1", "run.log", 0.0, 10.0,
+               "Total analysis time (seconds) = 1.5\ninput_mv = 1\n"
+               "Total analysis time (seconds) = 4.25E+00\n")
+    run_folder(tmp_path, "idle", "tt", "run.log", 0.0, 10.0, "bad_runs = 0\n")
+    rows = {row.run: row for row in bench_times.bench_times(write_report(tmp_path))}
+    assert rows["tt_sample_1"].cpu == pytest.approx(4.25)
+    assert rows["tt"].cpu is None
+
+
+def test_bench_totals_count_the_runs_with_cpu(tmp_path, capsys):
+    run_folder(tmp_path, "idle", "tt", "run.log", 0.0, 10.0,
+               "Total analysis time (seconds) = 600\n")
+    run_folder(tmp_path, "idle", "ss_cold", "run.log", 0.0, 10.0,
+               "Total analysis time (seconds) = 1200\n")
+    run_folder(tmp_path, "idle", "ff_hot", "run.log", 0.0, 10.0, "stopped\n")
+    run_folder(tmp_path, "dc", "tt", "command.log", 0.0, 10.0, "cpu_s = 300\n")
+    report = write_report(tmp_path)
+    totals, whole = bench_times.bench_totals(bench_times.bench_times(report))
+    assert totals["idle"] == (pytest.approx(1800.0), 2, 3)
+    assert totals["dc"] == (pytest.approx(300.0), 1, 1)
+    assert whole == (pytest.approx(2100.0), 3, 4)
+    assert bench_times.main(["bench_times.py", str(report)]) == 0
+    out = capsys.readouterr().out
+    assert "30.0  2 of 3 runs" in out and "35.0  3 of 4 runs" in out
+
+
 def test_two_cpu_lines_fail(tmp_path):
     run_folder(tmp_path, "dc", "tt", "command.log", 0.0, 10.0, "cpu_s = 1\ncpu_s = 2\n")
     with pytest.raises(ValueError):

@@ -2,13 +2,14 @@
 # bench_times.py : run time of every bench of a sign-off run
 # ----------------------------------------------------------------------------
 """Prints the wall time of each bench run under a sign-off output folder,
-and the CPU time where the run reports it.
+the CPU time where the run reports it, and the CPU time of each bench.
 
 A deck run is one single-thread ngspice process, so its wall time is its CPU
-time only while no more runs than cores share the machine. The dc command
-prints the CPU time of its three ngspice runs (cpu_s), which is read from
-its log. A command that stopped early prints none, and its CPU time is shown
-as a dash.
+time only while no more runs than cores share the machine. A deck reports
+its CPU time through `rusage time` (ngspice's total analysis time, netlist
+loading left out). A command bench prints the CPU time of its children
+(cpu_s). A run that stopped early prints neither, and its CPU time is shown
+as a dash and left out of the totals, which say how many runs they hold.
 
 A run that signoff stopped at its time limit leaves no mark in its folder
 and its log just ends early, so such runs are taken from the time-out errors
@@ -22,6 +23,8 @@ import sys
 from typing import NamedTuple, Optional
 
 CPU_LINE = re.compile(r"^cpu_s = ([0-9.]+)\s*$", re.MULTILINE)
+ANALYSIS_LINE = re.compile(r"^Total analysis time \(seconds\) = ([0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$",
+                           re.MULTILINE)
 FIGURE_LINE = re.compile(r"^\s*[A-Za-z_]\w* = [-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?\s*$",
                          re.MULTILINE)
 TIME_OUT = re.compile(r"had not finished after ([0-9.]+) minutes")
@@ -108,6 +111,10 @@ def bench_times(report):
             if len(found) > 1:
                 raise ValueError(f"{log} holds {len(found)} cpu_s lines, one expected")
             cpu = float(found[0]) if found else None
+        else:
+            # the count is cumulative over the analyses of one deck
+            found = ANALYSIS_LINE.findall(text)
+            cpu = float(found[-1]) if found else None
 
         # signoff names one stopped run a row, so the others of a bench with
         # more runs without a value are told by their logs holding no figure
@@ -133,6 +140,19 @@ def bench_times(report):
     return rows
 
 
+def bench_totals(rows):
+    """{bench: (CPU seconds, runs with a CPU time, runs)} and the sums over benches."""
+    totals = {}
+    for row in rows:
+        cpu, counted, runs = totals.get(row.bench, (0.0, 0, 0))
+        if row.cpu is not None:
+            cpu, counted = cpu + row.cpu, counted + 1
+        totals[row.bench] = (cpu, counted, runs + 1)
+    whole = (sum(v[0] for v in totals.values()), sum(v[1] for v in totals.values()),
+             sum(v[2] for v in totals.values()))
+    return totals, whole
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: bench_times.py build/signoff/NAME/report.json", file=sys.stderr)
@@ -149,6 +169,12 @@ def main(argv):
         wall = f"{row.wall:8.1f}" if row.wall is not None else "       -"
         cpu = f"{row.cpu:8.1f}" if row.cpu is not None else "       -"
         print(f"  {row.bench:<12} {row.run:<24} {wall} {cpu}  {row.status}".rstrip())
+
+    totals, whole = bench_totals(rows)
+    print("bench CPU (min), over the runs that report it:")
+    for bench, (cpu, counted, runs) in totals.items():
+        print(f"  {bench:<12} {cpu / 60:8.1f}  {counted} of {runs} runs")
+    print(f"  {'total':<12} {whole[0] / 60:8.1f}  {whole[1]} of {whole[2]} runs")
     return 0
 
 

@@ -105,6 +105,7 @@ def main():
     print(f"checks = {checks}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
+    print(f"cpu_s = {model_run.cpu_seconds():.1f}")
     return 0
 
 

@@ -13,6 +13,7 @@ import csv
 import json
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 import time
@@ -265,6 +266,12 @@ def step_figures(bits, step_at, step_clocks, tail=TAIL_CLOCKS):
 
 # ---------------------------------------------------------------- commands
 
+def cpu_seconds():
+    """CPU time of the finished child processes, for the bench-time report."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
 def command_model(args):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or args.folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -279,6 +286,7 @@ def command_model(args):
     print(f"x2_peak_v = {peaks['x2_peak_v']:.4f}")
     idle_bits = records[idle.name][0][SETTLE_CLOCKS:, 0]
     print(f"idle_bad_runs = {measure.bad_runs(idle_bits)}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 def command_sweep(args):
