@@ -17,11 +17,6 @@ wake: whole modulator from PD release
 .option reltol=1e-3 klu vntol=1e-4 chgtol=1e-13
 .param vin=0
 
-* Gear integration is used here because with trapezoidal steps the tt run
-* stopped with "timestep too small" at 648 ns, on the same step whether the
-* bias currents were saved or not. Gear gave the same bits up to that point.
-.option method=gear
-
 * The lock detector is an XSPICE A-device, and ngspice drops trtol to 1 in
 * any deck that holds one, which cost 57 % more CPU time in a tt wake run.
 * xtrtol keeps the default of 7, as before the co-simulation.

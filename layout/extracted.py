@@ -4,16 +4,18 @@
 # ----------------------------------------------------------------------------
 """Writes the extracted netlist that the benches simulate.
 
-    python3 layout/extracted.py --magic build/extracted/integrator1.spice \\
+    python3 layout/extracted.py --magic build/layout/integrator1_magic.spice \\
         --schematic circuits/integrator1.sp circuits/opamp.sp \\
-        --cell integrator1 --out build/layout/integrator1_sim.spice
+        --cell integrator1 --out build/layout/integrator1_sim.spice \\
+        --part Xnet --part-out build/layout/integrator1_network_sim.spice
 
 Magic leaves every rsil and rppd body as a node of its own that carries
 only capacitance, tied off by 1e15 ohm. The kit's resistor model already
 puts that body capacitance on its body pin, so these nodes are tied to VSS
 here. Every drawn finger is then merged back into the schematic instance
 that it belongs to, found by connectivity from the named nets, because the
-kit draws its mismatch once per instance.
+kit draws its mismatch once per instance. One instance of the cell (the
+passive network, for the DAC lag benches) can be written alone as well.
 """
 
 import argparse
@@ -132,6 +134,18 @@ def flatten(subcircuits, cell):
     ports = subcircuits[cell][0]
     walk(cell, {port: port for port in ports}, "")
     return ports, devices
+
+
+def part_of(subcircuits, cell, instance):
+    """Model, ports and flat port nets of one instance of the top cell."""
+    for card in subcircuits[cell][1]:
+        name, nets, _ = split_card(card)
+        if name == instance:
+            model, nets = nets[-1], nets[:-1]
+            top_ports = subcircuits[cell][0]
+            flat = [net if net in top_ports else net.lower() for net in nets]
+            return model, subcircuits[model][0], flat
+    raise ExtractionError(f"{cell} has no instance {instance}")
 
 
 def read_magic(path):
@@ -384,9 +398,46 @@ def write(cell, ports, schematic_devices, matcher, capacitors, floating, out):
     return kept, dropped
 
 
-def generate(magic, schematic_files, cell, out):
+def write_part(part, schematic_devices, matcher, capacitors, floating, out):
+    """One instance of the top cell as a subcircuit of its own.
+
+    Capacitors from its nets to nets outside it are put to VSS, so that its
+    nets keep their whole load.
+    """
+    model, ports, port_nets, instance = part
+    local = dict(zip(port_nets, ports))
+    members = [d for d in schematic_devices if d.name.startswith(instance + "_")]
+    inside = set(port_nets) | {n for d in members for n in d.nets}
+    names = {drawn: schematic for schematic, drawn in matcher.nets.items()}
+    ground = local.get("VSS", "VSS")
+    lines = [f"* {model}: the drawn {instance} of the layout alone, written by",
+             "* layout/extracted.py; its coupling to the rest of the cell goes to VSS",
+             f".subckt {model} {' '.join(ports)}"]
+    for device in members:
+        params = merged_params(device, matcher.groups[device.name], matcher.nets)
+        text = " ".join(f"{k}={v}" for k, v in params.items())
+        nets = " ".join(local.get(n, n) for n in device.nets)
+        lines.append(f"{instance_name(device.name)} {nets} {device.model} {text}")
+    merged = collections.defaultdict(float)
+    for first, second, value in capacitors:
+        a = "VSS" if first in floating else names[first]
+        b = "VSS" if second in floating else names[second]
+        if a not in inside and b not in inside:
+            continue
+        a = local.get(a, a) if a in inside else ground
+        b = local.get(b, b) if b in inside else ground
+        if a != b:
+            merged[tuple(sorted((a, b)))] += value
+    for count, ((a, b), value) in enumerate(sorted(merged.items())):
+        lines.append(f"Cx{count} {a} {b} {value:.6g}")
+    lines.append(f".ends {model}")
+    pathlib.Path(out).write_text("\n".join(lines) + "\n")
+
+
+def generate(magic, schematic_files, cell, out, part=None, part_out=None):
     ports, drawn, capacitors, floating = read_magic(magic)
-    schematic_ports, schematic = flatten(read_subcircuits(schematic_files), cell)
+    subcircuits = read_subcircuits(schematic_files)
+    schematic_ports, schematic = flatten(subcircuits, cell)
     if [p.lower() for p in ports] != [p.lower() for p in schematic_ports]:
         raise ExtractionError(f"ports differ: {ports} drawn, {schematic_ports} in the schematic")
     on_devices = {net for device in drawn for net in device.nets}
@@ -396,6 +447,9 @@ def generate(magic, schematic_files, cell, out):
     matcher = Matcher(schematic, drawn, {n for n in on_devices if n in named})
     matcher.run()
     kept, dropped = write(cell, schematic_ports, schematic, matcher, capacitors, floating, out)
+    if part:
+        found = part_of(subcircuits, cell, part)
+        write_part(found + (part,), schematic, matcher, capacitors, floating, part_out)
     return {"drawn devices": len(matcher.drawn), "shorted dummies": len(matcher.dummies),
             "instances": len(schematic), "floating nodes": len(floating),
             "capacitance kept fF": kept * 1e15, "capacitance dropped fF": dropped * 1e15}
@@ -407,12 +461,19 @@ def main(argv=None):
     parser.add_argument("--schematic", required=True, nargs="+")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--part", help="an instance of the cell to write alone as well")
+    parser.add_argument("--part-out", help="file of that instance's subcircuit")
     args = parser.parse_args(argv)
+    if bool(args.part) != bool(args.part_out):
+        parser.error("--part and --part-out go together")
     try:
-        summary = generate(args.magic, args.schematic, args.cell, args.out)
+        summary = generate(args.magic, args.schematic, args.cell, args.out,
+                           args.part, args.part_out)
     except (ExtractionError, OSError, KeyError) as error:
         print(f"extracted.py: {error}", file=sys.stderr)
         pathlib.Path(args.out).unlink(missing_ok=True)
+        if args.part_out:
+            pathlib.Path(args.part_out).unlink(missing_ok=True)
         return 1
     print(", ".join(f"{k} {v:.1f}" if isinstance(v, float) else f"{k} {v}"
                     for k, v in summary.items()))

@@ -6,7 +6,8 @@ LAYOUT_OUT = build/layout
 
 .PHONY: layout
 
-layout: $(LAYOUT_OUT)/integrator1.gds $(LAYOUT_OUT)/integrator1_sim.spice
+layout: $(LAYOUT_OUT)/integrator1.gds $(LAYOUT_OUT)/integrator1_sim.spice \
+        $(LAYOUT_OUT)/integrator1_network_sim.spice
 
 # The device sizes are read from the schematics, so they are prerequisites.
 $(LAYOUT_OUT)/integrator1.gds: layout/integrator1.py circuits/integrator1.sp circuits/opamp.sp
@@ -19,10 +20,13 @@ $(LAYOUT_OUT)/integrator1_magic.spice: $(LAYOUT_OUT)/integrator1.gds layout/magi
 	    || { tail -20 $(LAYOUT_OUT)/extract.log; exit 1; }
 	cp build/extracted/integrator1.spice $@
 
-$(LAYOUT_OUT)/integrator1_sim.spice: $(LAYOUT_OUT)/integrator1_magic.spice layout/extracted.py \
-                                     circuits/integrator1.sp circuits/opamp.sp
+$(LAYOUT_OUT)/integrator1_sim.spice $(LAYOUT_OUT)/integrator1_network_sim.spice &: \
+        $(LAYOUT_OUT)/integrator1_magic.spice layout/extracted.py \
+        circuits/integrator1.sp circuits/opamp.sp
 	$(PYTHON) layout/extracted.py --magic $< \
-	    --schematic circuits/integrator1.sp circuits/opamp.sp --cell integrator1 --out $@
+	    --schematic circuits/integrator1.sp circuits/opamp.sp --cell integrator1 \
+	    --out $(LAYOUT_OUT)/integrator1_sim.spice \
+	    --part Xnet --part-out $(LAYOUT_OUT)/integrator1_network_sim.spice
 
 # The picture is committed; it is redrawn by hand after a layout change.
 .PHONY: layout-picture

@@ -15,6 +15,9 @@ dac_timing: clock pin to DAC1 tap edge through one flop and driver
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
+* the drawn network, generated from the layout by make
+.include $ROOT/build/layout/integrator1_network_sim.spice
+
 .param tclk=3.125n
 
 VDD     vdd     0       {vdd}

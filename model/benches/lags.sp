@@ -12,6 +12,9 @@ lags: step lag of the DAC1 tap chain and the DAC2 T networks
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+
+* the drawn network, generated from the layout by make
+.include $ROOT/build/layout/integrator1_network_sim.spice
 .include $ROOT/circuits/integrator2.sp
 
 VDD     vdd     0       {vdd}

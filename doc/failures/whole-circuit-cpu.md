@@ -74,3 +74,7 @@ The peaks are the largest value over 512 clocks of a cycle that is not exactly p
 A longer step cap saves the most points, but 100 ps together with the charge floor changed the first runs after the PD release (4 and 5 clocks in place of 3, 3 and 3) and left integrator 1 in a cycle of twice the swing. The release of the loop is the marginal event of idle, so any change to the time steps must be checked on the DOUT bits of a whole run. A clock written as a behavioural source has no breakpoints and saves 14 % of the iterations, but the int2 peak moved by 1.5 mV, far more than with any solver option. Gear integration needs more points than the trapezoidal rule.
 
 The remaining large saving lies in the design and is not made here. Five of the thirteen flops of the loop logic hold copies of two bits (DOUT, DAC2P and tap 0 hold q0, DAC2N and tap 0 of the other side its inverse), kept on purpose by the synthesis script. Merging them would remove 96 of the 779 PSP instances, about 8 % of the CPU time by the profile above. A behavioural model of the register chain would remove all 472 logic instances, about 40 %.
+
+## 5 KLU with the drawn integrator
+
+Once the drawn integrator entered the loop, the whole-circuit decks took `.option klu vntol=1e-4 chgtol=1e-13` at the 50 ps cap, without the 60 ps cap of Section 3. With the schematic integrator 1 the tt `wake` run stopped with "timestep too small" at 648 ns under these options, on the same step whether or not the bias currents were saved, and Gear integration ran through with the same bits up to that point. With the generated netlist of the drawn integrator the trapezoidal runs went through: `wake` at tt, ss_cold and ff_hot (0.250, 0.307 and 0.216 us, 257 to 264 s of CPU for 0.69 us) and `idle` at tt, ss_cold and ff_hot. The decks keep the trapezoidal rule, so a stop under these options is a failure of the run, and no bench retries it with other options.
