@@ -26,7 +26,8 @@ set num_threads=1
 set xtrtol=7
 save v(clk) v(dout) v(xdut.run) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + i(vdd) i(vrefp_src) i(vrefn_src)
-tran 50p 2.2u
+* released by clock 92 at ss_cold, then 64 + 512 clocks and some margin
+tran 50p 2.15u
 wrdata idle.txt v(clk) v(dout) v(xdut.run)
 wrdata swing.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 wrdata supply.txt i(vdd) i(vrefp_src) i(vrefn_src)

@@ -33,9 +33,9 @@ $(LAYOUT_OUT)/integrator1_sim.spice $(LAYOUT_OUT)/integrator1_network_sim.spice 
 layout-picture: $(LAYOUT_OUT)/integrator1.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/integrator1_layout.png
 
-# Generated against Magic's netlist at tt, about 25 minutes on four cores,
+# Generated against Magic's netlist at tt, about 30 minutes on three cores,
 # outside CI; the record is committed.
 .PHONY: extracted-equivalence
 extracted-equivalence: layout logic
-	$(PYTHON) layout/equivalence.py --out build/equivalence --jobs 4 \
+	$(PYTHON) layout/equivalence.py --out build/equivalence --jobs 3 \
 	    --record doc/records/extracted_equivalence.md

@@ -448,7 +448,7 @@ def test_dc_zero_point_garbled_record_fails(folder, record):
 def test_dc_zero_point_alone_records_supplies_and_integrators(folder, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
-    decks = {vin: benches._dc_deck(vin, folder, folder, "2.2u").read_text()
+    decks = {vin: benches._dc_deck(vin, folder, folder, benches.DC_STOP).read_text()
              for vin in benches.DC_POINTS}
     idle_deck = (pathlib.Path(__file__).parent.parent / "benches" / "idle.sp").read_text()
     extra = ["i(vdd)", "i(vrefp_src)", "i(vrefn_src)", "v(xdut.x1p)", "v(xdut.x2n)"]
@@ -460,7 +460,9 @@ def test_dc_zero_point_alone_records_supplies_and_integrators(folder, monkeypatc
     assert f"wrdata {folder}/vin_p0p00_supply.txt i(vdd) i(vrefp_src) i(vrefn_src)" in zero
     assert (f"wrdata {folder}/vin_p0p00_swing.txt "
             "v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)") in zero
-    assert "tran 50p 2.2u" in zero and "tran 50p 2.2u" in idle_deck
+    # the 0 V point is the idle run, to the same stop
+    stop = f"tran 50p {benches.DC_STOP}\n"
+    assert stop in zero and stop in idle_deck
 
 
 def test_dc_prints_the_zero_point_idle_figures(folder, monkeypatch, capsys, tmp_path):

@@ -30,7 +30,8 @@ FULL_SCALE = 0.6
 DC_POINTS = (-0.45, 0.0, 0.45)
 DC_BENCH = "dc"
 DC_MARGIN_MINUTES = 5
-DC_STOP = "2.2u"
+# release by clock 92 at ss_cold, then 64 + 512 clocks and some margin
+DC_STOP = "2.15u"
 IDLE_POINT = 0.0
 
 # wake-up
