@@ -169,7 +169,7 @@ def record(offsets, wholes):
              "Written by `make extracted-equivalence` (layout/equivalence.py) at tt. Both",
              "netlists come from the same drawn layout. The offset bench runs once with",
              "mismatch off and then with the 30 mismatch samples of the offset row. The",
-             f"whole-modulator run lasts {WHOLE_STOP}s from the PD preset with mismatch off.", "",
+             f"whole-modulator run lasts {WHOLE_STOP[:-1]} us from the PD preset with mismatch off.", "",
              "## 1 Offset bench, mismatch off", "",
              "The figures below are printed by the offset bench on each netlist.", "",
              "| figure | Magic | generated |", "|---|---|---|"]
@@ -178,7 +178,7 @@ def record(offsets, wholes):
                      f"{offsets['generated']['nominal'].get(key, float('nan')):.6g} |")
     lines += ["", "## 2 Offset row, 30 mismatch samples", "",
               "The table below gives the input-referred offset over the samples (mV).", "",
-              "| netlist | mean | sigma | mean + 3 sigma | lowest | highest |",
+              "| netlist | mean | sigma | &#124;mean&#124; + 3 sigma | lowest | highest |",
               "|---|---|---|---|---|---|"]
     for name in CONFIGS:
         values = offsets[name]["samples"]
