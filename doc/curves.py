@@ -193,11 +193,11 @@ def plot_wake(folder):
     axis.plot(columns["time"] * 1e6, columns["run"] + 1.5, linewidth=0.8, label="RUN + 1.5 V")
     axis.plot(ready["time"] * 1e6, ready["ready"] + 3.0, linewidth=0.8, label="READY + 3 V")
     axis.plot(bias["time"] * 1e6, bias["ibop1"] / max(abs(bias["ibop1"][-1]), 1e-12) + 4.5,
-              linewidth=0.8, label="opamp 1 bias / final + 4.5")
+              linewidth=0.8, label="opamp 1 bias current / final + 4.5")
     axis.set_xlabel("time (us), PD released at 0.01 us")
-    axis.set_ylabel("V")
+    axis.set_ylabel("V, or the current's ratio to final")
     axis.legend(fontsize=7, loc="upper left")
-    axis.set_title("Wake-up from PD release, schematic at tt", fontsize=9)
+    axis.set_title("Wake-up from PD release at tt, drawn integrator 1", fontsize=9)
     save(plt, fig, "wake.png")
 
 

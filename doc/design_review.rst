@@ -284,14 +284,22 @@ Those marked *not run yet* belong to later work, and their state stands in
      - high
      - Final as the mean of the last 64 clocks of a record twice the
        wake-up, a 2 % band, a drift check, bias and cycle times apart.
-     - Not run yet.
+     - ``wake`` at tt, ss_cold and ff_hot on the drawn integrator
+       (``signoff sim``): 0.250, 0.307 and 0.216 us, the cycle later than
+       the bias currents (0.224, 0.276 and 0.207 us), drift 0.12 % at tt;
+       ``tests/test_benches.py`` with a known settling, a late drift, a
+       short record and missing or garbled records.
    * - R22
      - Every whole-circuit and model row runs a bare first integrator about
        1.6 times faster than the drawn one.
      - high
      - The generated extracted netlist in every whole-circuit and model
        bench (R24).
-     - Not run yet.
+     - ``idle``, ``wake`` and ``model`` at tt, ss_cold and ff_hot on the
+       drawn integrator (``signoff sim``): 0 bad runs at every corner,
+       4.28 mW at tt, SNDR 63.56, 64.88 and 60.99 dB; every row of the CI
+       run of this version. ``stab1`` keeps the schematic network, because
+       it breaks the loop at the opamp pins, which the flat netlist has not.
    * - R23
      - The control logic runs as RTL with ideal bridges, so its pin loads,
        supply current and drivers are missing.
@@ -305,7 +313,12 @@ Those marked *not run yet* belong to later work, and their state stands in
      - high
      - A generated extracted netlist, islands tied to VSS, fingers merged
        back to the schematic's instances.
-     - Not run yet. The pending rows on it no longer blame the tool.
+     - ``layout/extracted.py`` (``tests/test_extracted.py``), 223 instances
+       from 369 drawn devices, 66 % of Magic's capacitance; ``make
+       extracted-equivalence`` (``doc/records/extracted_equivalence.md``):
+       with mismatch off the same offset threshold and the same 192 bits
+       of a 0.6 us whole-modulator run, int1 peak within 0.04 mV, 223 s of
+       CPU against 283 s on Magic's netlist and 221 s on the schematic.
    * - R25
      - The resistor bank is interleaved A B A B, not common-centroid.
      - low
@@ -362,7 +375,15 @@ Those marked *not run yet* belong to later work, and their state stands in
      - high
      - KLU with looser floors at the 50 ps cap, the generated extracted
        netlist, the idle figures from the ``dc`` bench.
-     - Not run yet.
+     - Every whole-circuit deck runs KLU with vntol = 1e-4 and chgtol =
+       1e-13 at the 50 ps cap. ``idle`` at all three corners and ``wake``
+       at all three ran through on the drawn integrator at 1.17 to 1.19 s
+       of CPU a clock; on the schematic integrator a tt ``wake`` stopped
+       at 648 ns (failure note on whole-circuit CPU time). The offset row
+       takes 3.8 CPU-minutes on the generated netlist against 58 on
+       Magic's. The ``dc`` 0 V point prints ``bad_runs``, ``power_mw`` and
+       the integrator peaks; ``idle`` stays in CI until the locked rows
+       name them. Idle and dc records end at 2.15 us.
    * - R33
      - The sine-fit measure landed alone turns the met SNDR row into a miss.
      - high
@@ -395,13 +416,21 @@ Those marked *not run yet* belong to later work, and their state stands in
      - high
      - CPU a clock measured with KLU, time limits from CPU under
        contention, the cores CI needs stated.
-     - Not run yet.
+     - CPU a clock from the runs of R32; time limits four times the CPU
+       time of the slowest corner; every deck reports its CPU time and
+       the bench-time report of CI sums it by bench; the README gives the
+       totals of the CI run and the cores CI needs. The bias start-up
+       stays in the records, because a loop released from an operating
+       point would start from flops and latches that no clock has set.
    * - R37
      - Merging fingers into fewer instances changes the mismatch draws.
      - medium
      - Merge back to the schematic's instances only; equivalence by bits
        and a 30-sample statistic.
-     - Not run yet.
+     - ``make extracted-equivalence``: 30 samples give 3.56 mV (sigma 1.17
+       mV) on the generated netlist and 4.30 mV (sigma 1.43 mV) on Magic's,
+       a variance ratio of 1.49 against 2.10 for a 5 % F test. Magic's
+       netlist draws once per finger, which widens its scatter.
 
 The minor findings are covered as follows. The comparator bench reports a
 hysteresis below its ramp resolution (15.6 uV) as such, and the model
