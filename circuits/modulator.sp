@@ -2,6 +2,11 @@
 * modulator.sp : limit-cycle sigma-delta modulator, top level
 * ----------------------------------------------------------------------------
 
+* rail of the control logic, and the input pin loads of its gate netlist,
+* which make writes
+.include control_rail.sp
+.include ../build/logic/control_loads.sp
+
 .subckt modulator VDD VSS INP INN VREFP VREFN CLK PD DOUT READY
 
 * ------------------------------------------------------------------- bias ---
@@ -41,23 +46,32 @@ Xrst RST RUN VDD VSS sg13g2_inv_4
 
 * ---------------------------------------------------------- lock detector ---
 
-* control_logic runs as its RTL in d_cosim, from the library that make
-* builds, and each deck gives the model control_logic_cosim its path. As
-* about 110 cells it would double the CPU time of every whole-circuit run.
-* The bridges switch at VDD/2 and drive 0 and VDD, close to VDDL while it is
-* on. Any A-device drops the trtol of ngspice to 1, so each deck sets
-* xtrtol=7. The model draws no supply current, so the pd bench leaves out
-* the leakage of these cells.
-Acontrol_in [CLKB BIAS_OK PD RUN_L DOUT_L] [CLK_D BIAS_OK_D PD_D RUN_D DOUT_D] control_in
-Apd_b       PD_D PD_B_D control_inv
-Aalive      [BIAS_OK_D PD_B_D] ALIVE_D control_and
-Acontrol    [CLK_D ALIVE_D RUN_D DOUT_D] [REARM_D READY_D] control_logic_cosim
-Acontrol_out [REARM_D READY_D] [REARM READY_L] control_out
+* control_logic runs as its synthesised gate netlist in d_cosim, from the
+* library that make builds, and each deck gives the model control_logic_cosim
+* its path. As 275 cells of transistors it would more than double the CPU
+* time of every whole-circuit run. The bridges switch at VDD/2 and drive 0 and
+* VDD. Any A-device drops the trtol of ngspice to 1, so each deck sets xtrtol=7.
+
+Xcontrol_rail VDD VSS PD BIAS_OK VDDC ALIVE REARM_C REARM READY_C READY_L control_rail
+Xcontrol_loads CLKB ALIVE RUN_L DOUT_L VSS control_logic_loads
+
+Acontrol_in  [CLKB ALIVE RUN_L DOUT_L] [CLK_D ALIVE_D RUN_D DOUT_D] control_in
+Acontrol     [CLK_D ALIVE_D RUN_D DOUT_D] [REARM_D READY_D] control_logic_cosim
+Acontrol_out [REARM_D READY_D] [REARM_C READY_C] control_out
 
 .model control_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model control_inv d_inverter rise_delay=10p fall_delay=10p
-.model control_and d_and      rise_delay=10p fall_delay=10p
 .model control_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+
+* The model draws no current, so two stand-ins load VDDC as the cells would.
+* The transistor netlist draws 0.39 mA at tt from a 4/4 input, which a buf_8
+* charging 1 pF on every rising clock edge matches. It leaks 0.65, 0.09 and
+* 3.5 uA at tt, ss and ff (1.32 V, 105 C), and an off NMOS of 800 um leaks
+* 0.79, 0.09 and 3.4 uA there. The buf_8 takes CLKB itself, which adds 8.6 fF
+* to its load, because a bridge there cost 8 % more time points.
+Xswitch CLK_SW CLKB VDDC VSS sg13g2_buf_8
+Cswitch CLK_SW VSS 1p
+Xleak   VDDC VSS VSS VSS sg13_lv_nmos w=800u l=0.13u ng=400
++ ad=152p as=152.6p pd=952u ps=956.6u
 
 * ------------------------------------------------------------ DAC drivers ---
 

@@ -424,7 +424,9 @@ module tb_control_logic;
     initial begin
         reference_clear();
 
-        // the rules below are checked at the RTL's own counts
+        // the rules below are checked at the RTL's own counts; a gate
+        // netlist has no parameters left, so it is built with the defaults
+`ifndef GATE
         check(dut.READY_CLOCKS == READY_CLOCKS && dut.STUCK_CLOCKS == STUCK_CLOCKS
               && dut.PURE_RUNS == PURE_RUNS,
               $sformatf("control_logic has READY, stuck and pure counts %0d, %0d, %0d, the testbench %0d, %0d, %0d",
@@ -435,6 +437,7 @@ module tb_control_logic;
               $sformatf("control_logic has check counts %0d, %0d, %0d, %0d, the testbench %0d, %0d, %0d, %0d",
                         dut.LONG_RUN, dut.CHECK_CLOCKS, dut.MEAN_LIMIT, dut.MIXED_RUNS,
                         LONG_RUN, CHECK_CLOCKS, MEAN_LIMIT, MIXED_RUNS));
+`endif
 
         // power-up with every input unknown
         #(PERIOD / 8) alive = 1'b0;

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 
 # Called from the project root by synth/logic.mk, which sets LOGIC_OUT,
-# LOGIC_TOP, LOGIC_RTL and LOGIC_PARAMS. Only loop_logic gets a SPICE
-# netlist, because the whole-circuit runs co-simulate the control logic.
+# LOGIC_TOP, LOGIC_RTL and LOGIC_PARAMS. The joined modulator_logic gets no
+# SPICE netlist, because it serves the gate-level reset test only.
 
 set stdcell  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set liberty  $stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -60,14 +60,14 @@ yosys tee -o $out/$top.stat stat -liberty $liberty
 
 yosys write_verilog -noattr -noexpr $out/$top.v
 
-if {$top ne "loop_logic"} { return }
+if {$top eq "modulator_logic"} { return }
 
 # ---------------------------------------------------------- SPICE netlist ---
 
 # write_spice takes each cell's pin order from the module it knows. The
 # Liberty cells lack the supply pins, so they are swapped for blackboxes
 # with the kit's SPICE pin order and the supplies are wired as constants.
-set netlist [open $out/loop_logic.v r]
+set netlist [open $out/$top.v r]
 set used [lsort -unique [regexp -all -inline -line {^\s*sg13g2_\w+} [read $netlist]]]
 close $netlist
 set used [lmap m $used { string trim $m }]
@@ -81,7 +81,7 @@ while {[gets $kit line] >= 0} {
 }
 close $kit
 
-set bb [open $out/cells_blackbox.v w]
+set bb [open $out/${top}_blackbox.v w]
 foreach cell $used {
     if {![dict exists $ports $cell]} { error "no kit subcircuit for $cell" }
     set pins [dict get $ports $cell]
@@ -92,7 +92,7 @@ foreach cell $used {
 }
 close $bb
 
-yosys read_verilog -lib -overwrite $out/cells_blackbox.v
+yosys read_verilog -lib -overwrite $out/${top}_blackbox.v
 
 yosys add -inout VDD 1
 yosys add -inout VSS 1
@@ -103,5 +103,5 @@ foreach inst [split [string trim [yosys tee -q -s result.string select -list {t:
 }
 
 # write_spice leaves the top module flat unless it loses its top mark
-yosys setattr -mod -unset top loop_logic
-yosys write_spice -pos VDD -neg VSS $out/loop_logic.sp
+yosys setattr -mod -unset top $top
+yosys write_spice -pos VDD -neg VSS $out/$top.sp
