@@ -53,5 +53,6 @@ echo "vdd_ua = $&vdd_ua"
 echo "vrefp_ua = $&vrefp_ua"
 echo "vrefn_ua = $&vrefn_ua"
 echo "current_ua = $&current_ua"
+rusage time
 .endc
 .end

@@ -2,9 +2,7 @@
 * modulator.sp : limit-cycle sigma-delta modulator, top level
 * ----------------------------------------------------------------------------
 
-* rail of the control logic, and the input pin loads of its gate netlist,
-* which make writes
-.include control_rail.sp
+* input pin loads of the control logic's gate netlist, which make writes
 .include ../build/logic/control_loads.sp
 
 .subckt modulator VDD VSS INP INN VREFP VREFN CLK PD DOUT READY

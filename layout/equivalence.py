@@ -92,7 +92,7 @@ def offset(out, jobs):
 # ---------------------------------------------------------------- whole circuit
 
 def whole_deck(netlist, header):
-    cells = ["bias", "comparator", "dac_driver", "logic_rail", "opamp"]
+    cells = ["bias", "comparator", "control_rail", "dac_driver", "logic_rail", "opamp"]
     lines = [f"equivalence: whole modulator, integrator 1 from {netlist}", header,
              f'.include "{PDK}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"']
     lines += [f".include {ROOT}/circuits/{cell}.sp" for cell in cells]
