@@ -200,10 +200,17 @@ in Section 9.
 
 The power row is held at tt alone; the figures in parentheses are printed
 by the same bench at the other corners. Every process corner of ``pd`` runs
-at 1.32 V and 105 C. The co-simulated control logic draws no current in the
-whole-circuit runs, so its leakage in PD and its switching power are not in
-the ``pd`` and ``power`` figures. Its cells sit behind the logic rail's
-header, whose off-current is counted.
+at 1.32 V and 105 C. The control logic sits on a rail of its own (VDDC)
+behind a PD-gated header, which the ``pd`` figure holds. Its cells run in
+d_cosim and draw no current themselves, so two stand-ins on VDDC take their
+place in the transistor figures. A buf_8 that charges 1 pF on every clock
+edge draws the 0.39 mA of the cells' transistor netlist at tt, and an off
+800 um NMOS leaks as the cells do (3.4 uA at ff, 1.32 V, 105 C). The flow's
+power report (``6_finish.rpt`` of ``make flow``, vectorless default
+activity) gives 0.284 mW of switching power for the whole of
+``modulator_logic`` at the slow corner and 0.425 mW at the fast corner,
+1.81 and 2.77 mW in all. That report is not part of the transistor
+figures.
 
 4 Typical performance curves
 ============================
@@ -390,10 +397,15 @@ same passives, because of the opamps' finite gain-bandwidth.
 synchroniser, and ``control_logic`` the lock detector and READY. Both are
 SystemVerilog, synthesised to sg13g2_stdcell by Yosys. In the whole-circuit
 ngspice runs the loop logic is its transistor netlist, because its timing
-sets the loop. The control logic, about 280 cells with 55 flops, runs there
-as its RTL through ngspice's d_cosim with Verilator, with bridges at VDD/2.
-As transistors it would more than double the CPU time of every
-whole-circuit run.
+sets the loop. The control logic, 275 cells with 55 flops, runs there as
+its synthesised gate netlist through ngspice's d_cosim with Verilator, from
+cell models that ``synth/cell_models.py`` writes from the Liberty's
+functions. Its input pin capacitance from the typical Liberty loads each
+input net (152 fF on CLKB), a kit nor2b_2 forms ALIVE, and kit buf_1 cells
+drive REARM and READY from its own rail. As transistors it would more than
+double the CPU time of every whole-circuit run. The control logic's
+testbench passes on the RTL and on the gate netlist, with the kit's cell
+models and with the generated ones.
 
 The joined top ``modulator_logic`` goes through the kit's stock OpenROAD
 flow (``flow/``) at 320 MHz with the slow (1.08 V, 125 C) and fast (1.32 V,
@@ -426,6 +438,21 @@ and DAC1 units of both sides interleaved, C1 as an ABBAAB array and
 mirrored routing. It passes the kit's DRC, LVS (223 devices, 20 ports) and
 extraction in its own configuration. The cell is 330.6 um by 391.7 um.
 
+Magic's extraction gives every rsil and rppd body a node of its own that
+carries only capacitance, which the kit's resistor model already holds.
+``layout/extracted.py`` therefore writes the netlist that both
+configurations simulate from Magic's: those nodes are tied to VSS (3767 of
+5727 fF kept), shorted dummies are dropped, and the 369 drawn devices are
+merged back into the schematic's 223 instances, so the kit draws its
+mismatch as often as in the schematic. Every whole-circuit row, the model's
+block benches and the offset row run this netlist. ``make
+extracted-equivalence`` compared it with Magic's at tt: with mismatch off
+the offset bench gave the same threshold, and a 0.6 us whole-modulator run
+gave the same 192 bits with the int1 peak within 0.04 mV at 223 s of CPU
+against 283 s. The 30 offset samples gave 3.56 mV against 4.30 mV on
+Magic's netlist, whose fingers draw their mismatch one by one
+(``doc/records/extracted_equivalence.md``).
+
 .. figure:: integrator1_layout.png
 
    Integrator 1 as drawn.
@@ -450,20 +477,9 @@ not met or not built are listed below with their state.
      - Met on the extracted integrator (4.30 mV), open because the
        comparator in its bench has no layout yet, which a configuration of
        kind analog requires.
-   * - extracted integrator 1 in the loop
-     - The whole-circuit rows and the model's block benches run the
-       schematic, which holds the drawn unit chain but not the drawn loads.
-       The generated extracted netlist is not built yet.
-   * - wake-up measure
-     - The ``wake`` bench compares each bias with its own last sample, so
-       its figure (0.689 us) is the length of its record. The measure
-       against a final value with a drift check is not built yet.
    * - SNDR measure
      - The row is judged on a measure that takes the tone's bin +/- 4 as
        signal at one tone. The sine fit over five tones is not built yet.
-   * - control logic loads
-     - The control logic runs as RTL with ideal bridges in the
-       whole-circuit runs, so its loads and supply current are missing.
    * - common-centroid resistor bank
      - Integrator 1's resistor bank is interleaved A B A B, not drawn
        common-centroid yet.

@@ -306,7 +306,12 @@ Those marked *not run yet* belong to later work, and their state stands in
      - medium
      - The gate netlist in d_cosim, library pin loads, real drivers for
        REARM and READY, a header of its own.
-     - Not run yet.
+     - The control logic's testbench on the gate netlist (477123 checks,
+       with the kit's cell models and with the generated ones); ``pd`` at
+       ff_hot 1.23 uA with the new header and the leakage stand-in; the
+       ``wake`` and ``idle`` rows of the CI run of this version with the
+       pin loads (152 fF on CLKB) and the supply stand-in; the flow's
+       power report beside the power row in the datasheet.
    * - R24
      - Magic's resistor-body islands double the body capacitance and break
        the solver's pivoting.

@@ -66,6 +66,7 @@ The longer runs are make targets whose results are committed with the run that m
 | `make datasheet-plots` | the datasheet's plots (WAKE=run folder of a `wake` run) | `doc/plots/*.png` |
 | `make recovery` | wake-up with an input and return from large inputs, tt | datasheet, Section 9 |
 | `make flow` | the logic through the stock OpenROAD flow | `build/flow/flow_report.txt` |
+| `make extracted-equivalence` | the generated netlist of integrator 1 against Magic's, tt | `doc/records/extracted_equivalence.md` |
 
 ## 4 Run time
 
