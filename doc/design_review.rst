@@ -421,10 +421,12 @@ Those marked *not run yet* belong to later work, and their state stands in
      - high
      - CPU a clock measured with KLU, time limits from CPU under
        contention, the cores CI needs stated.
-     - CPU a clock from the runs of R32; time limits four times the CPU
-       time of the slowest corner; every deck reports its CPU time and
-       the bench-time report of CI sums it by bench; the README gives the
-       totals of the CI run and the cores CI needs. The bias start-up
+     - CPU a clock from the runs of R32, made alone; time limits four
+       times the CPU time of the slowest corner; the command benches print
+       their CPU time and CI's bench-time report sums it. ngspice's
+       ``rusage time`` follows the wall clock on this build, so the decks'
+       figure is printed apart as analysis time. The README gives the
+       figures of the CI run and the cores CI needs. The bias start-up
        stays in the records, because a loop released from an operating
        point would start from flops and latches that no clock has set.
    * - R37

@@ -60,34 +60,36 @@ def test_wall_time_is_log_end_minus_deck(report):
 def test_command_without_cpu_line_shows_none(tmp_path):
     run_folder(tmp_path, "dc", "ss_cold", "command.log", 0.0, 10.0, "dc bench failed\n")
     rows = bench_times.bench_times(write_report(tmp_path))
-    assert rows == [("dc", "ss_cold", pytest.approx(10.0), None, "")]
+    assert rows == [("dc", "ss_cold", pytest.approx(10.0), None, "", None)]
 
 
-def test_deck_cpu_is_the_last_analysis_time(tmp_path):
+def test_deck_analysis_time_is_the_last_and_not_cpu(tmp_path):
     run_folder(tmp_path, "offset", "tt_sample_1", "run.log", 0.0, 10.0,
                "Total analysis time (seconds) = 1.5\ninput_mv = 1\n"
                "Total analysis time (seconds) = 4.25E+00\n")
     run_folder(tmp_path, "idle", "tt", "run.log", 0.0, 10.0, "bad_runs = 0\n")
     rows = {row.run: row for row in bench_times.bench_times(write_report(tmp_path))}
-    assert rows["tt_sample_1"].cpu == pytest.approx(4.25)
-    assert rows["tt"].cpu is None
+    assert rows["tt_sample_1"].analysis == pytest.approx(4.25)
+    assert rows["tt_sample_1"].cpu is None
+    assert rows["tt"].analysis is None
 
 
 def test_bench_totals_count_the_runs_with_cpu(tmp_path, capsys):
+    run_folder(tmp_path, "dc", "tt", "command.log", 0.0, 10.0, "cpu_s = 600\n")
+    run_folder(tmp_path, "dc", "ss_cold", "command.log", 0.0, 10.0, "cpu_s = 1200\n")
+    run_folder(tmp_path, "dc", "ff_hot", "command.log", 0.0, 10.0, "dc bench failed\n")
     run_folder(tmp_path, "idle", "tt", "run.log", 0.0, 10.0,
-               "Total analysis time (seconds) = 600\n")
-    run_folder(tmp_path, "idle", "ss_cold", "run.log", 0.0, 10.0,
-               "Total analysis time (seconds) = 1200\n")
-    run_folder(tmp_path, "idle", "ff_hot", "run.log", 0.0, 10.0, "stopped\n")
-    run_folder(tmp_path, "dc", "tt", "command.log", 0.0, 10.0, "cpu_s = 300\n")
+               "Total analysis time (seconds) = 300\n")
+    run_folder(tmp_path, "model", "tt", "command.log", 0.0, 10.0, "cpu_s = 300\n")
     report = write_report(tmp_path)
     totals, whole = bench_times.bench_totals(bench_times.bench_times(report))
-    assert totals["idle"] == (pytest.approx(1800.0), 2, 3)
-    assert totals["dc"] == (pytest.approx(300.0), 1, 1)
-    assert whole == (pytest.approx(2100.0), 3, 4)
+    assert totals["dc"] == (pytest.approx(1800.0), 2, 3)
+    assert totals["model"] == (pytest.approx(300.0), 1, 1)
+    assert totals["idle"] == (pytest.approx(0.0), 0, 1)
+    assert whole == (pytest.approx(2100.0), 3, 5)
     assert bench_times.main(["bench_times.py", str(report)]) == 0
     out = capsys.readouterr().out
-    assert "30.0  2 of 3 runs" in out and "35.0  3 of 4 runs" in out
+    assert "30.0  2 of 3 runs" in out and "35.0  3 of 5 runs" in out
 
 
 def test_two_cpu_lines_fail(tmp_path):
@@ -124,7 +126,7 @@ def test_stopped_command_run(tmp_path):
     text = time_out(tmp_path, "dc", "tt", minutes=60, log="command.log").replace(
         "ngspice", "the command of bench dc")
     rows = bench_times.bench_times(write_report(tmp_path, text))
-    assert rows == [("dc", "tt", None, None, "stopped at its 60 minute limit")]
+    assert rows == [("dc", "tt", None, None, "stopped at its 60 minute limit", None)]
 
 
 def test_unnamed_runs_without_a_figure_are_not_timed(tmp_path):

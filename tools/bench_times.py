@@ -5,11 +5,13 @@
 the CPU time where the run reports it, and the CPU time of each bench.
 
 A deck run is one single-thread ngspice process, so its wall time is its CPU
-time only while no more runs than cores share the machine. A deck reports
-its CPU time through `rusage time` (ngspice's total analysis time, netlist
-loading left out). A command bench prints the CPU time of its children
-(cpu_s). A run that stopped early prints neither, and its CPU time is shown
-as a dash and left out of the totals, which say how many runs they hold.
+time only while no more runs than cores share the machine. A deck prints
+ngspice's total analysis time through `rusage time`, which this ngspice
+build takes from the wall clock (it equalled the wall time of runs that
+shared the machine), so it is shown apart and never counted as CPU. A
+command bench prints the CPU time of its children (cpu_s). A run that
+stopped early prints neither, and its figure is shown as a dash and left
+out of the totals, which say how many runs they hold.
 
 A run that signoff stopped at its time limit leaves no mark in its folder
 and its log just ends early, so such runs are taken from the time-out errors
@@ -39,6 +41,7 @@ class Run(NamedTuple):
     wall: Optional[float]
     cpu: Optional[float]
     status: str = ""
+    analysis: Optional[float] = None
 
 
 # ---------------------------------------------------------------- report
@@ -105,7 +108,7 @@ def bench_times(report):
             continue
         bench, run = log.parent.parent.name, log.parent.name
         text = log.read_text(errors="replace")
-        cpu = None
+        cpu = analysis = None
         if log.name == "command.log":
             found = CPU_LINE.findall(text)
             if len(found) > 1:
@@ -114,23 +117,23 @@ def bench_times(report):
         else:
             # the count is cumulative over the analyses of one deck
             found = ANALYSIS_LINE.findall(text)
-            cpu = float(found[-1]) if found else None
+            analysis = float(found[-1]) if found else None
 
         # signoff names one stopped run a row, so the others of a bench with
         # more runs without a value are told by their logs holding no figure
         if (bench, run) in stopped:
             rows.append(Run(bench, run, None, cpu,
-                            f"stopped at its {stopped[(bench, run)]:g} minute limit"))
+                            f"stopped at its {stopped[(bench, run)]:g} minute limit", analysis))
             continue
         figures = any(FIGURE_LINE.search(other.read_text(errors="replace"))
                       for other in log.parent.glob("*.log"))
         if no_value.get(bench, 0) > named.get(bench, 0) and not figures:
-            rows.append(Run(bench, run, None, cpu, "no value, stopped or failed"))
+            rows.append(Run(bench, run, None, cpu, "no value, stopped or failed", analysis))
             continue
 
         first = min(p.stat().st_mtime for p in log.parent.iterdir()
                     if p.name.endswith((".sp", ".spice", ".cmd")))
-        rows.append(Run(bench, run, log.stat().st_mtime - first, cpu))
+        rows.append(Run(bench, run, log.stat().st_mtime - first, cpu, "", analysis))
 
     if not rows:
         raise FileNotFoundError(f"no bench runs under {spec}")
@@ -164,14 +167,15 @@ def main(argv):
         return 1
 
     print("bench run times (s):")
-    print(f"  {'bench':<12} {'run':<24} {'wall':>8} {'cpu':>8}")
+    print(f"  {'bench':<12} {'run':<24} {'wall':>8} {'cpu':>8} {'analysis':>9}")
     for row in rows:
         wall = f"{row.wall:8.1f}" if row.wall is not None else "       -"
         cpu = f"{row.cpu:8.1f}" if row.cpu is not None else "       -"
-        print(f"  {row.bench:<12} {row.run:<24} {wall} {cpu}  {row.status}".rstrip())
+        analysis = f"{row.analysis:9.1f}" if row.analysis is not None else "        -"
+        print(f"  {row.bench:<12} {row.run:<24} {wall} {cpu} {analysis}  {row.status}".rstrip())
 
     totals, whole = bench_totals(rows)
-    print("bench CPU (min), over the runs that report it:")
+    print("bench CPU (min) of the command benches, over the runs that report it:")
     for bench, (cpu, counted, runs) in totals.items():
         print(f"  {bench:<12} {cpu / 60:8.1f}  {counted} of {runs} runs")
     print(f"  {'total':<12} {whole[0] / 60:8.1f}  {whole[1]} of {whole[2]} runs")

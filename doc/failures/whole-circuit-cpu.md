@@ -78,3 +78,5 @@ The remaining large saving lies in the design and is not made here. Five of the 
 ## 5 KLU with the drawn integrator
 
 Once the drawn integrator entered the loop, the whole-circuit decks took `.option klu vntol=1e-4 chgtol=1e-13` at the 50 ps cap, without the 60 ps cap of Section 3. With the schematic integrator 1 the tt `wake` run stopped with "timestep too small" at 648 ns under these options, on the same step whether or not the bias currents were saved, and Gear integration ran through with the same bits up to that point. With the generated netlist of the drawn integrator the trapezoidal runs went through: `wake` at tt, ss_cold and ff_hot (0.250, 0.307 and 0.216 us, 257 to 264 s of CPU for 0.69 us) and `idle` at tt, ss_cold and ff_hot. The decks keep the trapezoidal rule, so a stop under these options is a failure of the run, and no bench retries it with other options.
+
+The decks print ngspice's `rusage time`, first taken for their CPU time. In the CI run of this version it equalled each run's wall time within 4 s while the machine ran about fourteen processes on eight cores (idle 1637 to 1687 s), against 828 to 835 s of CPU for the same runs made alone, so this ngspice build takes it from the wall clock. The bench-time report shows it apart as analysis time, and only the command benches' own CPU counts (cpu_s from the operating system's count of their children).
