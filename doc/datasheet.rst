@@ -83,9 +83,11 @@ The table below gives every row of the specification at each corner. The
 corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and
 ff_hot (ff, 1.32 V, 105 C, wcs passives). A code is the sinc2-weighted
 average of 512 clocks after 64 clocks of settling, scaled to +/-1, and a
-code error in % FS is 100 times the code difference. Transistor figures
-come from ngspice on the schematic, whose integrator 1 holds the drawn unit
-chain. Model figures come from the real-number model with parameters from
+code error in % FS is 100 times the code difference. Transistor figures of
+``idle``, ``dc``, ``offset``, ``wake`` and ``pd`` come from ngspice on the
+drawn integrator 1, simulated as the netlist generated from its extraction
+(Section 8), with the rest of the macro as schematic. ``stab1``, ``stab2``
+and ``startup`` run schematics. Model figures come from the real-number model with parameters from
 the block benches of the same corner. Every figure is from the CI run named
 in Section 9.
 
@@ -104,68 +106,63 @@ in Section 9.
      - 0
      - 0
      - 0
-     - ``idle``, schematic
+     - ``idle``, drawn integrator 1
    * - worst code error at -0.45, 0, +0.45 V (% FS)
      - <= 1
-     - 0.261
-     - 0.532
+     - 0.280
+     - 0.426
      - 0.392
-     - ``dc``, schematic
+     - ``dc``, drawn integrator 1
    * - gain error (%)
      - -1 to 1
-     - +0.349
-     - -0.687
-     - +0.511
-     - ``dc``, schematic
+     - +0.373
+     - -0.549
+     - +0.509
+     - ``dc``, drawn integrator 1
    * - offset, abs(mean) + 3 sigma, 30 samples (mV)
      - <= 6
      - 3.56
      -
      -
-     - ``offset``, schematic
-   * - offset of the drawn integrator 1 (mV)
-     - <= 6
-     - 4.30
-     -
-     -
-     - ``offset``, extracted integrator 1 with the comparator's schematic
+     - ``offset``, drawn integrator 1 with the comparator's schematic, in
+       both configurations
    * - SNDR over 2 MHz at -6 dBFS (dB)
      - >= 58
-     - 63.59
-     - 63.09
-     - 62.50
+     - 63.56
+     - 64.88
+     - 60.99
      - ``model``, model
    * - SNDR stretch (dB)
      - >= 64
-     - 63.59
-     - 63.09
-     - 62.50
+     - 63.56
+     - 64.88
+     - 60.99
      - ``model``, model, gates nothing
    * - model against transistors at -0.45, 0, +0.45 V (% FS)
      - <= 0.5
      - 0.046
-     - 0.106
-     - 0.006
-     - ``dc``, model and schematic
-   * - wake-up to biases within 2 % and runs of 4 (us)
+     - 0.055
+     - 0.082
+     - ``dc``, model and drawn integrator 1
+   * - wake-up to bias currents within 2 % and runs of 4 (us)
      - <= 2
-     - 0.689
-     - 0.689
-     - 0.689
-     - ``wake``, schematic; the figure is the length of the record
-       (Section 9)
+     - 0.250
+     - 0.307
+     - 0.216
+     - ``wake``, drawn integrator 1; bias currents at 0.224, 0.276 and
+       0.206 us
    * - PD current, clock stopped, 1.32 V, 105 C (uA)
      - <= 2
-     - 0.291
-     - 0.129
-     - 0.939
-     - ``pd``, schematic
+     - 0.342
+     - 0.136
+     - 1.227
+     - ``pd``, drawn integrator 1
    * - active power at zero input (mW)
      - <= 6 at tt
-     - 4.28
-     - (3.45)
-     - (5.92)
-     - ``idle``, schematic
+     - 4.83
+     - (3.86)
+     - (6.63)
+     - ``idle``, drawn integrator 1
    * - phase margin of integrator 1, differential and CM (deg)
      - >= 45
      - 59.9, 73.5
@@ -237,14 +234,14 @@ of Section 9 (``doc/curves.py codes`` and ``plots --wake``).
 .. figure:: plots/dc_error.png
 
    Code error against a DC input over the range, model (lines), with the
-   codes of the ``dc`` bench on the schematic at -0.45, 0 and +0.45 V
+   codes of the ``dc`` bench on the drawn integrator 1 at -0.45, 0 and +0.45 V
    (squares, the CI run of Section 9). Beyond about +/-0.5 V the runs of
    the cycle grow past 60 clocks and the code compresses, most at ss_cold.
 
 .. figure:: plots/wake.png
 
-   Wake-up from PD release at tt, schematic with the co-simulated control
-   logic (``wake`` run of the CI run of Section 9): RUN releases the loop
+   Wake-up from PD release at tt, drawn integrator 1 with the control
+   logic's gate netlist in d_cosim (``wake`` run of the CI run of Section 9): RUN releases the loop
    once the bias-ready flag is up. READY rises 300 clocks after RUN, at
    1.18 us, beyond this record (``wake_input`` runs of Section 9).
 
@@ -386,7 +383,9 @@ hysteresis lies below the 15.6 uV resolution of the ramp bench (1.3 to
 2.2 uV between the flip points), so it is no figure and is taken as zero.
 The parameters are recorded in ``doc/records/model_params.csv`` by ``make
 model-params``, whose ``model`` runs gave 63.59, 63.09 and 62.50 dB at tt,
-ss_cold and ff_hot. The integrator
+ss_cold and ff_hot on the schematic integrator 1 (63.56, 64.88 and 60.99
+dB on the drawn one in the CI run of Section 9, whose parameters are not
+recorded yet). The integrator
 gains come out 2 to 5 % below the ideal loop model's coefficients at the
 same passives, because of the opamps' finite gain-bandwidth.
 
@@ -461,10 +460,11 @@ Magic's netlist, whose fingers draw their mismatch one by one
 =====================
 
 The figures of Section 3 come from one CI run (``.ci/run`` on a clean
-clone of the version that locked the model to the clock and added the
-one-shot re-arm, eight cores). ``signoff run`` took 43 minutes on the
-modulator, whose verdict was SIGNOFF PASS with its three planted faults
-caught, and 8 on integrator 1, whose verdict was SIGNOFF OPEN. The rows and parts that are
+clone of the version that put the drawn integrator 1 and the control
+logic's gate netlist into every whole-circuit row, eight cores).
+``signoff run`` took 32 minutes on the modulator, whose verdict was SIGNOFF
+PASS with its three planted faults caught, and 38 s on integrator 1, whose
+verdict was SIGNOFF OPEN. The rows and parts that are
 not met or not built are listed below with their state.
 
 .. list-table::
@@ -474,7 +474,7 @@ not met or not built are listed below with their state.
    * - item
      - state
    * - ``offset`` of integrator 1
-     - Met on the extracted integrator (4.30 mV), open because the
+     - Met on the drawn integrator's generated netlist (3.56 mV), open because the
        comparator in its bench has no layout yet, which a configuration of
        kind analog requires.
    * - SNDR measure
@@ -488,13 +488,13 @@ not met or not built are listed below with their state.
        against 0.25 %); the specification's rows are met by the
        real-number model and the transistors.
    * - SNDR stretch (64 dB)
-     - Not met at any corner (63.59, 63.09 and 62.50 dB); it gates
+     - Met at ss_cold only (63.56, 64.88 and 60.99 dB); it gates
        nothing.
 
 The ``model`` bench was also run at the four crossings by ``make
-model-crossings`` (``doc/model_crossings.md``): 62.50, 64.43, 64.09 and
-60.25 dB at ss_cold_wcs, ff_hot_low, ff_cold_bcs and ss_hot_wcs, with no
-bad idle run.
+model-crossings`` (``doc/model_crossings.md``) on the schematic integrator
+1: 62.50, 64.43, 64.09 and 60.25 dB at ss_cold_wcs, ff_hot_low, ff_cold_bcs
+and ss_hot_wcs, with no bad idle run. It has not been run on the drawn one.
 
 Wake-up with a steady input was run on transistors at tt by ``make
 recovery`` (``benches/wake_input.sp``, schematic with the co-simulated

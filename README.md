@@ -15,21 +15,21 @@ The datasheet, `doc/datasheet.rst`, gives the components, pins, electrical chara
 
 ## 2 Results
 
-The table below gives every row of the specification with the figure of the CI run of the version that locked the model to the clock and added the one-shot re-arm (`.ci/run` on a clean clone, eight cores). Its verdict was SIGNOFF PASS on the modulator and SIGNOFF OPEN on integrator 1. An earlier run of the same circuits and logic, with four transistor runs of `make recovery` sharing the machine, gave the same figures. Transistor figures come from ngspice on the schematic, whose integrator 1 holds the drawn unit chain. The offset of the drawn integrator runs its extracted netlist. Model figures come from the real-number model with the parameters of the same corner's block benches.
+The table below gives every row of the specification with the figure of the CI run of the version that put the drawn integrator 1 and the control logic's gate netlist into every whole-circuit row (`.ci/run` on a clean clone of 328c8cb with an empty HOME, eight cores). Its verdict was SIGNOFF PASS on the modulator and SIGNOFF OPEN on integrator 1. Transistor figures of `idle`, `dc`, `wake`, `pd` and `offset` come from ngspice on the drawn integrator 1, simulated as the netlist generated from its layout's extraction, with the rest of the macro as schematic and the control logic as its gate netlist in d_cosim. `stab1`, `stab2` and `startup` run schematics. Model figures come from the real-number model with the parameters of the same corner's block benches, which take the drawn integrator too.
 
 | row | limit | tt | ss_cold | ff_hot | bench, source | status |
 |---|---|---|---|---|---|---|
-| idle_typical, idle: runs not 4 clocks long | 0 | 0 | 0 | 0 | `idle`, schematic | met |
-| convert_typical, convert: worst code error at -0.45, 0, +0.45 V | <= 1 % FS | 0.261 | 0.532 | 0.392 | `dc`, schematic | met |
-| gain_error | -1 to 1 % | 0.349 | -0.687 | 0.511 | `dc`, schematic | met |
-| offset (modulator): &#124;mean&#124; + 3 sigma, 30 samples | <= 6 mV | 3.56 | | | `offset`, schematic | met |
-| offset (integrator1): the same bench | <= 6 mV | 4.30 | | | `offset`, extracted integrator 1, comparator schematic | met on that netlist, open because the comparator has no layout (pending) |
-| sndr at -6 dBFS | >= 58 dB | 63.59 | 63.09 | 62.50 | `model`, model | met |
-| sndr_stretch | >= 64 dB | 63.59 | 63.09 | 62.50 | `model`, model | stretch, not met |
-| agreement: model against transistors at -0.45, 0, +0.45 V | <= 0.5 % FS | 0.046 | 0.106 | 0.006 | `dc`, model and schematic | met |
-| power, zero input | <= 6 mW | 4.28 | (3.45) | (5.92) | `idle`, schematic | met |
-| wake_up | <= 2 us | 0.689 | 0.689 | 0.689 | `wake`, schematic | met, but the figure is the length of the record (pending) |
-| pd_current at 1.32 V, 105 C | <= 2 uA | 0.291 | 0.129 | 0.939 | `pd`, schematic | met |
+| idle_typical, idle: runs not 4 clocks long | 0 | 0 | 0 | 0 | `idle`, drawn integrator 1 | met |
+| convert_typical, convert: worst code error at -0.45, 0, +0.45 V | <= 1 % FS | 0.280 | 0.426 | 0.392 | `dc`, drawn integrator 1 | met |
+| gain_error | -1 to 1 % | 0.373 | -0.549 | 0.509 | `dc`, drawn integrator 1 | met |
+| offset (modulator): &#124;mean&#124; + 3 sigma, 30 samples | <= 6 mV | 3.56 | | | `offset`, drawn integrator 1, comparator schematic | met |
+| offset (integrator1): the same bench | <= 6 mV | 3.56 | | | `offset`, the same | met on that netlist, open because the comparator has no layout (pending) |
+| sndr at -6 dBFS | >= 58 dB | 63.56 | 64.88 | 60.99 | `model`, model | met |
+| sndr_stretch | >= 64 dB | 63.56 | 64.88 | 60.99 | `model`, model | stretch, met at ss_cold only |
+| agreement: model against transistors at -0.45, 0, +0.45 V | <= 0.5 % FS | 0.046 | 0.055 | 0.082 | `dc`, model and drawn integrator 1 | met |
+| power, zero input | <= 6 mW | 4.83 | (3.86) | (6.63) | `idle`, drawn integrator 1 | met |
+| wake_up | <= 2 us | 0.250 | 0.307 | 0.216 | `wake`, drawn integrator 1 | met |
+| pd_current at 1.32 V, 105 C | <= 2 uA | 0.342 | 0.136 | 1.227 | `pd`, drawn integrator 1 | met |
 | stability_int1, stability_int1_cm | >= 45 deg | 59.9, 73.5 | 58.4, 69.2 | 62.0, 76.6 | `stab1`, schematic | met |
 | stability_int2, stability_int2_cm | >= 45 deg | 67.1, 74.3 | 69.6, 69.9 | 67.6, 77.3 | `stab2`, schematic | met |
 | startup | <= 2 us | 0.220 | 0.271 | 0.204 | `startup`, schematic | met |
@@ -38,7 +38,9 @@ The table below gives every row of the specification with the figure of the CI r
 | flow_route: route violations | 0 | 0 | | | `flow`, stock OpenROAD flow | met |
 | flow setup and hold slack, slow and fast, 5 % derate | >= 0 ns | 0.417, 0.236 (slow); 0.892, 0.072 (fast) | | | `flow` | met |
 
-The three planted faults were caught in the same run: the opamp without its nulling resistor by stability_int1 (6.3 deg at tt), the lock detector that takes runs of 4 for runs of 5 by logic_bench (502 failures), and R2 at twice its length by sndr (53.0 dB at tt).
+The wake-up is the later of the bias currents within 2 % of their final value (0.224, 0.276 and 0.206 us) and the start of the last stretch of runs of 4 (0.250, 0.307 and 0.216 us), from a 0.69 us record. The power at tt holds 0.39 mA on the control logic's rail from a stand-in for its cells, which run in d_cosim. The flow's power report gives the logic's own switching power (datasheet, Section 3). At ff_hot the active power is 6.63 mW, over the 6 mW that the specification holds at tt only.
+
+The three planted faults were caught in the same run: the opamp without its nulling resistor by stability_int1 (6.3 deg at tt), the lock detector that takes runs of 4 for runs of 5 by logic_bench (502 failures), and R2 at twice its length by sndr (52.4 dB at ff_hot).
 
 The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, wcs passives). The power row is held at tt alone, and every process corner of `pd` runs at 1.32 V and 105 C. The rows that are not met, and the parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -70,9 +72,11 @@ The longer runs are make targets whose results are committed with the run that m
 
 ## 4 Run time
 
-A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.7 to 2.2 s of CPU a clock in one ngspice thread on a shared eight-core machine, against a budget of about 1.1 s. KLU with looser node and charge floors and a 60 ps step cap brought a clock to 1.1 s, but one ff_hot run stopped with "timestep too small" under them, so the decks keep the 50 ps cap and default floors (see the failure notes on whole-circuit CPU time and time steps). In the CI run of this version the fifteen whole-circuit runs shared eight cores with nothing else. Each `idle` run took 39 to 40 minutes of wall time, `wake` 12 to 15, and each corner's three `dc` points 40 minutes (3861 to 4104 s of CPU together at a corner, the most at ff_hot), followed by block benches and model runs for the agreement row. The `model` bench took just over 2 minutes a corner, `flow` 3.5 minutes and `logic` 5.2 minutes (six model runs of about 2 CPU-minutes each, and the reset test). `signoff run` took 8 minutes on integrator 1 and 43 on the modulator, the faults included, and the whole CI run 54 minutes against the 30 that it aims at. With four transistor runs of `make recovery` sharing the machine the same run took 66 minutes (`idle` 47 to 48 minutes, `dc` 48 to 49). The time limits of `idle` (110 minutes), `dc` (145) and `wake` (40) are about twice the times of such shared runs. The nine `dc` points alone took 200 CPU-minutes, so two cores cannot finish CI inside its 120 minutes.
+A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.17 to 1.19 s of CPU a clock in one ngspice thread with KLU, vntol = 1e-4 and chgtol = 1e-13 at the 50 ps step cap, on the drawn integrator at every corner (runs made alone on an eight-core machine: `idle` 828 to 835 s, `wake` 257 to 264 s). The same runs need about twice the CPU time when fourteen of them share the eight cores. The bias start-up stays in every record, because a loop released from an operating point would start from flops and latches that no clock has set.
 
-The dc bench runs its three points as three single-thread ngspice runs side by side. It stops them five minutes before the time limit of its bench in `signoff/modulator.toml` (`minutes` times `patience`), so that a stuck point is named. CI prints the wall and CPU time of every run, and a run that signoff stopped at its time limit is shown as stopped, with no time.
+In the CI run of this version `.ci/run` took 34 minutes with 248 CPU-minutes, on eight cores with nothing else running. `signoff run` took 32 minutes on the modulator, the faults included, and 38 s on integrator 1. Each `idle` run took 27 to 28 minutes, `wake` 9 to 10, and each corner's `dc` bench 28 to 29 minutes with 46 CPU-minutes (three points and the model). `logic` took 4.8 minutes with 11.4 CPU-minutes, `model` just over 2 minutes a corner, `flow` 2.9 minutes, and the 30 offset samples 8 s each. The time limits of `idle` (60 minutes), `dc` (75) and `wake` (25) are four times the CPU time of a run made alone. The 200 CPU-minute aim is not met: the three `dc` benches alone took 139 CPU-minutes. CI needs at least four cores to end inside its 120 minutes. Two cores give 240 CPU-minutes in that time, less than the whole run needs.
+
+The dc bench runs its three points as three single-thread ngspice runs side by side. It stops them five minutes before the time limit of its bench in `signoff/modulator.toml` (`minutes` times `patience`), so that a stuck point is named. CI prints the wall time of every run, the CPU time of the command benches, and ngspice's analysis time of every deck, which this build takes from the wall clock. A run that signoff stopped at its time limit is shown as stopped, with no time.
 
 ## 5 Files
 
