@@ -34,9 +34,11 @@ XRINB4    RINB3    SUMB     VSS rsil w=0.5u l=109.1u
 * --------------------------------------------------------------- DAC1 ---
 * A tap (q1 to q4) is sixteen units and a trim of the same width. The trim
 * sets the Rin/Rdac1 ratio, which carries the gain correction. The loop
-* model's G = 0.99131 gives 24.13 kohm a tap; with it the dc bench gave a
+* model's G = 0.99131 gave 24.13 kohm a tap; with it the dc bench gave a
 * gain error of +0.62, -0.26 and +0.77 % at tt, ss_cold and ff_hot, so the
-* trim takes 0.255 % off (24.07 kohm, trim 286 ohm) to centre the corners.
+* trim took 0.255 % off (24.07 kohm) to centre the corners. With a0 raised
+* to 2.354 the model's G is 0.98977, and the tap follows it with the same
+* 0.255 % off: 24.11 kohm, trim 321 ohm (length from sizing/resistors.py).
 XRDA1_1   D1P1     TA1_1    VSS rsil w=0.5u l=109.1u
 XRDA1_2   TA1_1    TA1_2    VSS rsil w=0.5u l=109.1u
 XRDA1_3   TA1_2    TA1_3    VSS rsil w=0.5u l=109.1u
@@ -53,7 +55,7 @@ XRDA1_13  TA1_12   TA1_13   VSS rsil w=0.5u l=109.1u
 XRDA1_14  TA1_13   TA1_14   VSS rsil w=0.5u l=109.1u
 XRDA1_15  TA1_14   TA1_15   VSS rsil w=0.5u l=109.1u
 XRDA1_16  TA1_15   TA1_16   VSS rsil w=0.5u l=109.1u
-XRDA1_T   TA1_16   SUMA     VSS rsil w=0.5u l=19.94u
+XRDA1_T   TA1_16   SUMA     VSS rsil w=0.5u l=22.51u
 XRDA2_1   D1P2     TA2_1    VSS rsil w=0.5u l=109.1u
 XRDA2_2   TA2_1    TA2_2    VSS rsil w=0.5u l=109.1u
 XRDA2_3   TA2_2    TA2_3    VSS rsil w=0.5u l=109.1u
@@ -70,7 +72,7 @@ XRDA2_13  TA2_12   TA2_13   VSS rsil w=0.5u l=109.1u
 XRDA2_14  TA2_13   TA2_14   VSS rsil w=0.5u l=109.1u
 XRDA2_15  TA2_14   TA2_15   VSS rsil w=0.5u l=109.1u
 XRDA2_16  TA2_15   TA2_16   VSS rsil w=0.5u l=109.1u
-XRDA2_T   TA2_16   SUMA     VSS rsil w=0.5u l=19.94u
+XRDA2_T   TA2_16   SUMA     VSS rsil w=0.5u l=22.51u
 XRDA3_1   D1P3     TA3_1    VSS rsil w=0.5u l=109.1u
 XRDA3_2   TA3_1    TA3_2    VSS rsil w=0.5u l=109.1u
 XRDA3_3   TA3_2    TA3_3    VSS rsil w=0.5u l=109.1u
@@ -87,7 +89,7 @@ XRDA3_13  TA3_12   TA3_13   VSS rsil w=0.5u l=109.1u
 XRDA3_14  TA3_13   TA3_14   VSS rsil w=0.5u l=109.1u
 XRDA3_15  TA3_14   TA3_15   VSS rsil w=0.5u l=109.1u
 XRDA3_16  TA3_15   TA3_16   VSS rsil w=0.5u l=109.1u
-XRDA3_T   TA3_16   SUMA     VSS rsil w=0.5u l=19.94u
+XRDA3_T   TA3_16   SUMA     VSS rsil w=0.5u l=22.51u
 XRDA4_1   D1P4     TA4_1    VSS rsil w=0.5u l=109.1u
 XRDA4_2   TA4_1    TA4_2    VSS rsil w=0.5u l=109.1u
 XRDA4_3   TA4_2    TA4_3    VSS rsil w=0.5u l=109.1u
@@ -104,7 +106,7 @@ XRDA4_13  TA4_12   TA4_13   VSS rsil w=0.5u l=109.1u
 XRDA4_14  TA4_13   TA4_14   VSS rsil w=0.5u l=109.1u
 XRDA4_15  TA4_14   TA4_15   VSS rsil w=0.5u l=109.1u
 XRDA4_16  TA4_15   TA4_16   VSS rsil w=0.5u l=109.1u
-XRDA4_T   TA4_16   SUMA     VSS rsil w=0.5u l=19.94u
+XRDA4_T   TA4_16   SUMA     VSS rsil w=0.5u l=22.51u
 XRDB1_1   D1N1     TB1_1    VSS rsil w=0.5u l=109.1u
 XRDB1_2   TB1_1    TB1_2    VSS rsil w=0.5u l=109.1u
 XRDB1_3   TB1_2    TB1_3    VSS rsil w=0.5u l=109.1u
@@ -121,7 +123,7 @@ XRDB1_13  TB1_12   TB1_13   VSS rsil w=0.5u l=109.1u
 XRDB1_14  TB1_13   TB1_14   VSS rsil w=0.5u l=109.1u
 XRDB1_15  TB1_14   TB1_15   VSS rsil w=0.5u l=109.1u
 XRDB1_16  TB1_15   TB1_16   VSS rsil w=0.5u l=109.1u
-XRDB1_T   TB1_16   SUMB     VSS rsil w=0.5u l=19.94u
+XRDB1_T   TB1_16   SUMB     VSS rsil w=0.5u l=22.51u
 XRDB2_1   D1N2     TB2_1    VSS rsil w=0.5u l=109.1u
 XRDB2_2   TB2_1    TB2_2    VSS rsil w=0.5u l=109.1u
 XRDB2_3   TB2_2    TB2_3    VSS rsil w=0.5u l=109.1u
@@ -138,7 +140,7 @@ XRDB2_13  TB2_12   TB2_13   VSS rsil w=0.5u l=109.1u
 XRDB2_14  TB2_13   TB2_14   VSS rsil w=0.5u l=109.1u
 XRDB2_15  TB2_14   TB2_15   VSS rsil w=0.5u l=109.1u
 XRDB2_16  TB2_15   TB2_16   VSS rsil w=0.5u l=109.1u
-XRDB2_T   TB2_16   SUMB     VSS rsil w=0.5u l=19.94u
+XRDB2_T   TB2_16   SUMB     VSS rsil w=0.5u l=22.51u
 XRDB3_1   D1N3     TB3_1    VSS rsil w=0.5u l=109.1u
 XRDB3_2   TB3_1    TB3_2    VSS rsil w=0.5u l=109.1u
 XRDB3_3   TB3_2    TB3_3    VSS rsil w=0.5u l=109.1u
@@ -155,7 +157,7 @@ XRDB3_13  TB3_12   TB3_13   VSS rsil w=0.5u l=109.1u
 XRDB3_14  TB3_13   TB3_14   VSS rsil w=0.5u l=109.1u
 XRDB3_15  TB3_14   TB3_15   VSS rsil w=0.5u l=109.1u
 XRDB3_16  TB3_15   TB3_16   VSS rsil w=0.5u l=109.1u
-XRDB3_T   TB3_16   SUMB     VSS rsil w=0.5u l=19.94u
+XRDB3_T   TB3_16   SUMB     VSS rsil w=0.5u l=22.51u
 XRDB4_1   D1N4     TB4_1    VSS rsil w=0.5u l=109.1u
 XRDB4_2   TB4_1    TB4_2    VSS rsil w=0.5u l=109.1u
 XRDB4_3   TB4_2    TB4_3    VSS rsil w=0.5u l=109.1u
@@ -172,7 +174,7 @@ XRDB4_13  TB4_12   TB4_13   VSS rsil w=0.5u l=109.1u
 XRDB4_14  TB4_13   TB4_14   VSS rsil w=0.5u l=109.1u
 XRDB4_15  TB4_14   TB4_15   VSS rsil w=0.5u l=109.1u
 XRDB4_16  TB4_15   TB4_16   VSS rsil w=0.5u l=109.1u
-XRDB4_T   TB4_16   SUMB     VSS rsil w=0.5u l=19.94u
+XRDB4_T   TB4_16   SUMB     VSS rsil w=0.5u l=22.51u
 
 * ---------------------------------------------------------- resonator ---
 * Rg (rppd) = 42.65 kohm, four pieces of 10.66 kohm, narrow to fit a bank column

@@ -24,7 +24,9 @@ XR2D2     R2D1     SUMD     VSS rppd w=1u l=20.16u
 
 * -------------------------------------------------------------- DAC2 ---
 * rsil like Rin, so the inner loop gain tracks the input path. Tap q0 is
-* 21.37 kohm (a0 = 2.047) and tap q1 97.17 kohm differential (a1 = 0.45).
+* 18.58 kohm (a0 = 2.354, raised 15 % from the reviewed point so that the
+* inner path holds the bursts at ss_cold) and tap q1 97.17 kohm
+* differential (a1 = 0.45).
 * The kit model puts each unit's body capacitance on its heads, so a unit
 * chain lags like an RC line, about R C / 6, which grows as w^2 R^2. The
 * units are 0.5 um wide (the kit's least rsil width) to keep that lag a
@@ -32,15 +34,15 @@ XR2D2     R2D1     SUMD     VSS rppd w=1u l=20.16u
 * Tap q0: a T network, since a chain of four 5.343 kohm units lags 0.13 T
 * at tt, enough to break the runs of 4 at the corners. Series arms
 * Ra = Rb = 5.0 kohm (one unit each); the shunt between the two sides'
-* middle nodes, Rs = 4.39 kohm, is Rs/2 to the differential ground, so
-* R = Ra + Rb + Ra Rb / (Rs/2) = 21.37 kohm. A driver's on-resistance
-* counts 1 + Rb / (Rs/2) = 3.3 times (about 0.3 % of a0 at 20 ohm).
-* Steady current from the driver 46 uA a side.
+* middle nodes, Rs = 5.83 kohm, is Rs/2 to the differential ground, so
+* R = Ra + Rb + Ra Rb / (Rs/2) = 18.58 kohm. A driver's on-resistance
+* counts 1 + Rb / (Rs/2) = 2.7 times (about 0.3 % of a0 at 20 ohm).
+* Steady current from the driver 44 uA a side.
 XRDC0_1   D2P0     TNC      VSS rsil w=0.5u l=370.1u
 XRDC0_2   TNC      SUMC     VSS rsil w=0.5u l=370.1u
 XRDD0_1   D2N0     TND      VSS rsil w=0.5u l=370.1u
 XRDD0_2   TND      SUMD     VSS rsil w=0.5u l=370.1u
-XRTS0     TNC      TND      VSS rsil w=0.5u l=325.2u
+XRTS0     TNC      TND      VSS rsil w=0.5u l=431.4u
 * Tap q1: a T network too, since a 97 kohm chain of units lags 6.8 T at tt.
 * Series arms Ra = Rb = 10 kohm (two 5.0 kohm units each); the shunt
 * between the two sides' middle nodes, Rs = 2.59 kohm, is Rs/2 to the

@@ -90,9 +90,11 @@ def table(figures, rows, limits, benches, corners, run):
         "",
         "# Crossing runs",
         "",
-        f"The benches below were run on the schematic by {run} at the crossings of "
+        f"The benches below were run by {run} (signoff sim) at the crossings of "
         "process, supply, temperature and passives that the three sign-off corners "
-        "leave out. The corners are named in `crossings/crossings.toml`.",
+        "leave out, on the generated netlist of the drawn first integrator and the "
+        "schematics of the other blocks; signoff sim words every row as judged on the "
+        "schematic. The corners are named in `crossings/crossings.toml`.",
         "",
         "The locked rows read as follows at each crossing.",
         "",

@@ -25,7 +25,12 @@ from tools import measure, model_run  # noqa: E402
 RECORDS = ROOT / "doc" / "records"
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-LEVELS = (-60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2)
+CROSSINGS = ("ss_cold_wcs", "ff_hot_low", "ff_cold_bcs", "ss_hot_wcs")
+LEVELS = (-60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1)
+# the level sweep's tone, and the frequency sweep: every fourth odd bin to the band edge
+LEVEL_BIN = 31
+SWEEP_BINS = tuple(range(3, 102, 4))
+PROCESSES = 6
 TRANSFER_POINTS = np.round(np.arange(-0.575, 0.5751, 0.025), 3)
 WORK = ROOT / "build" / "curves"
 GENERATED = "# written by doc/curves.py"
@@ -60,13 +65,13 @@ def command_params(args):
         if not found:
             raise CurveError(f"no params.json under {folder}")
         for path in found:
-            corner = next((c for c in CORNERS if c in path.parts), None)
+            corner = next((c for c in CORNERS + CROSSINGS if c in path.parts), None)
             if corner is None:
                 raise CurveError(f"{path} names no corner")
             params = model_run.check_parameters(json.loads(path.read_text()))
             rows += [(corner, name, f"{value:.6g}") for name, value in params.items()]
     write_csv(RECORDS / "model_params.csv", ("corner", "name", "value"), rows,
-              "the model bench of signoff sim at each corner")
+              "the model bench of signoff sim at each corner and crossing")
 
 
 def command_codes(args):
@@ -87,28 +92,49 @@ def command_codes(args):
               "the dc bench of a CI run")
 
 
+def run_batches(vvp, folder, params, runs):
+    """Every run, PROCESSES at a time; {name: bits}."""
+    records = {}
+    for first in range(0, len(runs), PROCESSES):
+        batch = runs[first:first + PROCESSES]
+        found = model_run.run_all(vvp, folder, params, batch, minutes=30)
+        records.update({name: bits for name, (bits, _) in found.items()})
+    return records
+
+
 def command_records(args):
-    params = model_run.recorded_params(RECORDS / "model_params.csv", CORNERS)
-    sweep_rows, transfer_rows = [], []
-    for corner in CORNERS:
+    corners = CORNERS + CROSSINGS
+    params = model_run.recorded_params(RECORDS / "model_params.csv", corners)
+    level_rows, tone_rows, transfer_rows = [], [], []
+    for corner in corners:
         folder = WORK / corner
         vvp = model_run.build(folder)
-        runs = [model_run.sine_run(level, f"sine_{index}") for index, level in enumerate(LEVELS)]
-        records = model_run.run_all(vvp, folder, params[corner], runs, minutes=30)
-        for level, item in zip(LEVELS, runs):
-            sweep_rows.append((corner, level, f"{model_run.sine_sndr(records[item.name][0]):.2f}"))
-            if corner == "tt" and level == -6:
-                np.save(WORK / "spectrum_bits.npy", records[item.name][0])
-
+        levels = [model_run.sine_run(level, f"level_{index}", LEVEL_BIN)
+                  for index, level in enumerate(LEVELS)]
+        tones = [model_run.sine_run(model_run.SNDR_LEVEL_DBFS, f"tone_{bin_in}", bin_in)
+                 for bin_in in SWEEP_BINS]
+        records = run_batches(vvp, folder, params[corner], levels + tones)
+        for level, item in zip(LEVELS, levels):
+            level_rows.append((corner, level,
+                               f"{model_run.sine_sndr(records[item.name], LEVEL_BIN):.2f}"))
+            if corner == "tt" and level == model_run.SNDR_LEVEL_DBFS:
+                np.save(WORK / "spectrum_bits.npy", records[item.name])
+        for bin_in, item in zip(SWEEP_BINS, tones):
+            tone_rows.append((corner, f"{model_run.tone_khz(bin_in)}",
+                              f"{model_run.sine_sndr(records[item.name], bin_in):.2f}"))
+        if corner not in CORNERS:
+            continue
         points = [model_run.dc_run(volts) for volts in TRANSFER_POINTS]
-        for start in range(0, len(points), 8):
-            batch = points[start:start + 8]
-            codes = model_run.run_all(vvp, folder, params[corner], batch)
-            for volts, item in zip(TRANSFER_POINTS[start:start + 8], batch):
-                code = model_run.dc_code(codes[item.name][0])
-                transfer_rows.append((corner, f"{volts:.3f}", f"{code:.6f}"))
-    write_csv(RECORDS / "sndr_sweep.csv", ("corner", "level_dbfs", "sndr_db"), sweep_rows,
-              "the real-number model, 16384 clocks a level")
+        codes = run_batches(vvp, folder, params[corner], points)
+        for volts, item in zip(TRANSFER_POINTS, points):
+            transfer_rows.append((corner, f"{volts:.3f}", f"{model_run.dc_code(codes[item.name]):.6f}"))
+    tone = f"{model_run.tone_khz(LEVEL_BIN)} kHz"
+    write_csv(RECORDS / "sndr_sweep.csv", ("corner", "level_dbfs", "sndr_db"), level_rows,
+              f"the real-number model with doc/records/model_params.csv, a {tone} tone, "
+              f"16384 clocks a level, four-parameter sine fit")
+    write_csv(RECORDS / "sndr_tones.csv", ("corner", "tone_khz", "sndr_db"), tone_rows,
+              f"the real-number model with doc/records/model_params.csv, "
+              f"{model_run.SNDR_LEVEL_DBFS:.0f} dBFS, 16384 clocks a tone, four-parameter sine fit")
     write_csv(RECORDS / "dc_transfer.csv", ("corner", "input_v", "code"), transfer_rows,
               "the real-number model, sinc2 code of 512 clocks after 64")
 

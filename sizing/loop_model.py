@@ -35,7 +35,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tools import measure  # noqa: E402  the project's tested sinc2 and run lengths
+from tools import measure  # noqa: E402  the project's tested sinc2, run lengths and SNDR
+from tools.model_run import SNDR_TONES  # noqa: E402  the model bench's five tones
 
 STEPS = 32
 FS = 320e6
@@ -44,11 +45,15 @@ T = 1 / FS
 
 @dataclass(frozen=True)
 class Loop:
+    """The design point: the reviewed point with a0 raised from 2.047 to
+    2.354, which the search on the real-number model found to hold the
+    bursts at ss_cold (sizing/loop_search.py, failure note on the SNDR
+    margin of the sine-fit measure)."""
     k1: float = 0.2865
     k2: float = 0.2977
     g: float = 0.0084
     f: float = 2.708
-    a0: float = 2.047
+    a0: float = 2.354
     a1: float = 0.45
     dac1_gain: float = 1.0
     lag1: float = 0.18
@@ -68,6 +73,7 @@ class Case:
     latch: int = 0
     u: float = 0.0
     amplitude: float = 0.0
+    tone: int = 0
 
 
 # ------------------------------------------------------------ passive spread
@@ -123,7 +129,8 @@ def simulate(loop, cases, clocks, shape=None):
     """Run every case for `clocks` clocks from the PD preset.
 
     The input of a case is u + amplitude * shape, where shape holds
-    clocks * STEPS samples. Returns the q0 bits (cases by clocks) and the
+    clocks * STEPS samples, shared by every case, or one such row a case.
+    Returns the q0 bits (cases by clocks) and the
     peaks of |x1| and |x2| of each case.
     """
     n = len(cases)
@@ -142,8 +149,12 @@ def simulate(loop, cases, clocks, shape=None):
     amplitude = np.array([case.amplitude for case in cases])
     if shape is None:
         shape = np.zeros(clocks * STEPS)
-    if len(shape) < clocks * STEPS:
-        raise ValueError("input shape shorter than the run")
+    shape = np.asarray(shape, dtype=float)
+    if shape.ndim == 1:
+        shape = shape[np.newaxis, :]
+    if shape.shape[0] not in (1, n) or shape.shape[1] < clocks * STEPS:
+        raise ValueError("input shape shorter than the run, or not one row a case")
+    shape = np.ascontiguousarray(shape.T)
 
     chain = np.tile(2.0 * np.array(loop.preset, dtype=float) - 1.0, (n, 1))
     latch = 2.0 * np.array([case.latch for case in cases], dtype=float) - 1.0
@@ -200,11 +211,6 @@ sinc2_code = measure.sinc2_code
 sndr_db = measure.sndr_db
 
 
-def sine_shape(bin_in, clocks):
-    t = np.arange(clocks * STEPS) / STEPS
-    return np.sin(2 * np.pi * bin_in * t / clocks)
-
-
 # ------------------------------------------------------------ gates
 
 IDLE_LAGS = np.round(np.arange(0.05, 0.401, 0.05), 3)
@@ -213,7 +219,7 @@ IDLE_CLOCKS = 700
 IDLE_START = 100
 SNDR_LAGS = (0.15, 0.35)
 SNDR_CLOCKS = 16384
-SNDR_BIN = 29
+SNDR_SETTLE = 256
 SNDR_AMPLITUDE = 0.5
 DC_POINTS = (-0.45 / 0.6, 0.45 / 0.6)
 DC_CLOCKS = 3000
@@ -254,19 +260,24 @@ def gate_idle(loop, pool=None):
 
 class _SndrBatch(_Batch):
     def __call__(self, cases):
-        shape = sine_shape(SNDR_BIN, SNDR_CLOCKS)
-        bits, peak1, peak2 = simulate(self.loop, cases, SNDR_CLOCKS, shape)
-        return [(sndr_db(row, SNDR_BIN), p1, p2) for row, p1, p2 in zip(bits, peak1, peak2)]
+        clocks = SNDR_SETTLE + SNDR_CLOCKS
+        t = np.arange(clocks * STEPS) / STEPS
+        shapes = np.array([np.sin(2 * np.pi * case.tone * t / SNDR_CLOCKS) for case in cases])
+        bits, peak1, peak2 = simulate(self.loop, cases, clocks, shapes)
+        return [(sndr_db(row[SNDR_SETTLE:], case.tone), p1, p2)
+                for row, case, p1, p2 in zip(bits, cases, peak1, peak2)]
 
 
-def gate_sndr(loop, pool=None, lags=SNDR_LAGS):
-    """SNDR at -6 dBFS for every passive case at each lag; also the nominal."""
+def gate_sndr(loop, pool=None, lags=SNDR_LAGS, tones=SNDR_TONES):
+    """SNDR at -6 dBFS at each tone, for every passive case at each lag and
+    for the nominal passives: {(label, lag, tone): (sndr, peak1, peak2)}."""
     labels, cases = [], []
     for label, r, p, c in [("nominal", 1.0, 1.0, 1.0)] + spread():
         for lag in lags:
-            labels.append((label, lag))
-            cases.append(Case(r=r, p=p, c=c, lag=lag, amplitude=SNDR_AMPLITUDE))
-    return dict(zip(labels, _run(_SndrBatch(loop), cases, 28, pool)))
+            for tone in tones:
+                labels.append((label, lag, tone))
+                cases.append(Case(r=r, p=p, c=c, lag=lag, amplitude=SNDR_AMPLITUDE, tone=tone))
+    return dict(zip(labels, _run(_SndrBatch(loop), cases, 60, pool)))
 
 
 class _DcBatch(_Batch):
@@ -404,8 +415,10 @@ def write_table(loop, path, processes):
 
     verdict = {True: "met", False: "not met"}
     spread_sndr = {key: value for key, value in sndr.items() if key[0] != "nominal"}
-    worst_sndr = {lag: min((value[0], key[0]) for key, value in spread_sndr.items()
+    worst_sndr = {lag: min((value[0], key[0], key[2]) for key, value in spread_sndr.items()
                            if key[1] == lag) for lag in SNDR_LAGS}
+    nominal_sndr = {lag: min((value[0], key[2]) for key, value in sndr.items()
+                             if key[0] == "nominal" and key[1] == lag) for lag in SNDR_LAGS}
     errors = {}
     for (label, lag, u), (code, _, _) in dc.items():
         errors[(label, lag, u)] = abs(code - u) * 100
@@ -421,12 +434,13 @@ def write_table(loop, path, processes):
          f"{len(idle_fails)} of {idle_count} fail", verdict[not idle_fails]),
     ]
     for lag in SNDR_LAGS:
-        value, label = worst_sndr[lag]
-        rows.append((f"SNDR at -6 dBFS, lag {lag} T, worst of 81 cases",
-                     f">= {SNDR_MIN:.0f} dB", f"{value:.1f} dB ({label})",
+        value, label, tone = worst_sndr[lag]
+        rows.append((f"SNDR at -6 dBFS, lag {lag} T, worst of 81 cases and five tones",
+                     f">= {SNDR_MIN:.0f} dB", f"{value:.1f} dB ({label}, bin {tone})",
                      verdict[value >= SNDR_MIN]))
-        rows.append((f"SNDR at -6 dBFS, lag {lag} T, nominal passives", "recorded",
-                     f"{sndr[('nominal', lag)][0]:.1f} dB", "recorded"))
+        value, tone = nominal_sndr[lag]
+        rows.append((f"SNDR at -6 dBFS, lag {lag} T, nominal passives, worst of five tones",
+                     "recorded", f"{value:.1f} dB (bin {tone})", "recorded"))
     rows += [
         ("DC code error at +/-0.45 V after the gain correction, worst case",
          f"<= {DC_ERROR_MAX_PCT} % FS",
@@ -456,7 +470,9 @@ def write_table(loop, path, processes):
         "The passive spread is 81 cases: rsil, rppd and cap_cmim each at bcs, typ and "
         "wcs, crossed, at 0, 27 and 105 C. Idle cases sweep the extra lag from 0.05 to "
         "0.40 T, inputs of 0 and +/-10 uV, and both first comparator decisions. SNDR "
-        f"uses a {SNDR_CLOCKS}-clock coherent record, and DC codes are sinc2 averages "
+        f"uses a {SNDR_CLOCKS}-clock coherent record after {SNDR_SETTLE} clocks at each of the "
+        f"tones in bins {', '.join(str(b) for b in SNDR_TONES)} and a four-parameter sine "
+        "fit (the model bench's measure), and DC codes are sinc2 averages "
         f"of the last 512 of {DC_CLOCKS} clocks.",
         "",
         "The coefficients are listed below. G is the designed DAC1 gain, the Rin/Rdac1 "
@@ -516,9 +532,10 @@ def main(argv=None):
         return 0
     fails, count = gate_idle(loop)
     print(f"idle_failures = {len(fails)} of {count}")
-    for key, value in gate_sndr(loop, lags=(NOMINAL_LAG,)).items():
-        if key[0] == "nominal":
-            print(f"sndr_db_nominal = {value[0]:.2f}")
+    cases = [Case(lag=NOMINAL_LAG, amplitude=SNDR_AMPLITUDE, tone=tone) for tone in SNDR_TONES]
+    nominal = [value[0] for value in _SndrBatch(loop)(cases)]
+    print(f"sndr_db_nominal = {min(nominal):.2f} (worst of bins "
+          f"{', '.join(str(tone) for tone in SNDR_TONES)})")
     return 0
 
 

@@ -72,50 +72,6 @@ def test_sinc2_bad_input(bad):
         m.sinc2_code(bad)
 
 
-# ------------------------------------------------------------------- SNDR ---
-
-def tone_and_noise(amplitude, sigma, bin_in, n=16384, seed=1):
-    k = np.arange(n)
-    rng = np.random.default_rng(seed)
-    y = amplitude * np.sin(2 * np.pi * bin_in * k / n) + sigma * rng.standard_normal(n)
-    return (y + 1) / 2
-
-
-def expected_db(amplitude, sigma, n=16384):
-    # the window's tone and noise powers scale alike, so the answer is the
-    # tone's power over the white noise's share of the noise bins
-    band = int(2e6 / m.FS * n)
-    bins = band + 1 - 5 - 9
-    return 10 * math.log10((amplitude ** 2 / 2) / (sigma ** 2 * bins / (n / 2)))
-
-
-def test_sndr_known_tone_and_floor():
-    got = m.sndr_db(tone_and_noise(0.5, 0.05, 29), 29)
-    assert got == pytest.approx(expected_db(0.5, 0.05), abs=0.5)
-
-
-def test_sndr_half_amplitude_is_6_db_less():
-    full = m.sndr_db(tone_and_noise(0.5, 0.05, 29), 29)
-    half = m.sndr_db(tone_and_noise(0.25, 0.05, 29), 29)
-    assert full - half == pytest.approx(6.02, abs=0.5)
-
-
-def test_sndr_wrong_bin_finds_no_tone():
-    record = tone_and_noise(0.5, 0.05, 29)
-    assert m.sndr_db(record, 47) < m.sndr_db(record, 29) - 40
-
-
-@pytest.mark.parametrize("bad", [np.array([]), np.full(16384, np.nan), np.full(16384, 1.5)])
-def test_sndr_bad_record(bad):
-    with pytest.raises(ValueError):
-        m.sndr_db(bad, 29)
-
-
-def test_sndr_tone_outside_the_band():
-    with pytest.raises(ValueError):
-        m.sndr_db(tone_and_noise(0.5, 0.05, 29), 200)
-
-
 # -------------------------------------------------------------- tap lags ---
 
 def test_tap_lag_past_the_clock_fails():

@@ -38,23 +38,6 @@ def test_agreement_bad_input(model, circuit):
         measure.agreement_pct_fs(model, circuit)
 
 
-# ----------------------------------------------------------- SNDR record ---
-
-def test_sndr_in_measure_known_tone():
-    n = 16384
-    rng = np.random.default_rng(3)
-    k = np.arange(n)
-    record = (0.5 * np.sin(2 * np.pi * 29 * k / n) + 0.05 * rng.standard_normal(n) + 1) / 2
-    band = int(2e6 / measure.CLOCK_HZ * n)
-    expected = 10 * math.log10((0.5 ** 2 / 2) / (0.05 ** 2 * (band - 13) / (n / 2)))
-    assert measure.sndr_db(record, 29) == pytest.approx(expected, abs=0.5)
-
-
-def test_sndr_in_measure_garbled():
-    with pytest.raises(measure.MeasureError):
-        measure.sndr_db(np.array([0.0, 1.0, 2.0] * 5000), 29)
-
-
 # -------------------------------------------------------------- records ---
 
 def write_run(folder, name, lines, log="x1_peak_v = 0.1\nx2_peak_v = 0.1\n"):

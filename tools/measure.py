@@ -253,36 +253,86 @@ def agreement_pct_fs(model_codes, circuit_codes):
 
 # ------------------------------------------------------------------- SNDR ---
 
-def power_spectrum(bits):
-    """Power spectrum of a 0/1 record, mean removed, 4-term Blackman-Harris window."""
+def bipolar(bits):
+    """A 0/1 record as levels -1/+1."""
     y = np.asarray(bits, dtype=float)
     if y.ndim != 1 or len(y) == 0:
         raise MeasureError("a record is a non-empty 1-D array")
     if not np.all(np.isfinite(y)) or y.min() < 0 or y.max() > 1:
         raise MeasureError("a record holds levels from 0 to 1 only")
-    y = y * 2.0 - 1.0
-    y = y - y.mean()
-    n = len(y)
+    return y * 2.0 - 1.0
+
+
+def blackman_harris(n):
+    """4-term Blackman-Harris window of n samples."""
     k = np.arange(n)
-    w = (0.35875 - 0.48829 * np.cos(2 * np.pi * k / n)
-         + 0.14128 * np.cos(4 * np.pi * k / n) - 0.01168 * np.cos(6 * np.pi * k / n))
-    return np.abs(np.fft.rfft(y * w)) ** 2
+    return (0.35875 - 0.48829 * np.cos(2 * np.pi * k / n)
+            + 0.14128 * np.cos(4 * np.pi * k / n) - 0.01168 * np.cos(6 * np.pi * k / n))
+
+
+def power_spectrum(bits):
+    """Power spectrum of a 0/1 record, mean removed, 4-term Blackman-Harris window."""
+    y = bipolar(bits)
+    y = y - y.mean()
+    return np.abs(np.fft.rfft(y * blackman_harris(len(y)))) ** 2
+
+
+FIT_ITERATIONS = 8
+FIT_FREQUENCY_BINS = 0.01
+
+
+def sine_fit(y, cycles):
+    """Four-parameter least-squares sine fit (IEEE 1057).
+
+    y is the record, cycles the tone's cycles over it (its coherent bin).
+    The fit starts from the three-parameter fit at that frequency and then
+    moves the frequency as a fourth parameter. Returns the fitted sine, its
+    amplitude and its frequency in cycles over the record.
+    """
+    n = len(y)
+    t = np.arange(n) / n
+    omega = 2 * np.pi * cycles
+    basis = np.column_stack([np.cos(omega * t), np.sin(omega * t), np.ones(n)])
+    a, b, c = np.linalg.lstsq(basis, y, rcond=None)[0]
+    for _ in range(FIT_ITERATIONS):
+        cosine, sine = np.cos(omega * t), np.sin(omega * t)
+        slope = t * (-a * sine + b * cosine)
+        basis = np.column_stack([cosine, sine, np.ones(n), slope])
+        a, b, c, step = np.linalg.lstsq(basis, y, rcond=None)[0]
+        omega += step
+        if abs(step) < 1e-9:
+            break
+    cosine, sine = np.cos(omega * t), np.sin(omega * t)
+    return a * cosine + b * sine + c, math.hypot(a, b), omega / (2 * np.pi)
 
 
 def sndr_db(bits, bin_in, band_hz=2e6):
-    """SNDR of a coherent record.
+    """SNDR of a coherent record from a four-parameter sine fit.
 
-    The tone takes bins bin_in - 4 to bin_in + 4; the noise is every other
-    bin from 5 up to band_hz.
+    The signal is the fitted sine's power. The noise and distortion are
+    the in-band power of the residual, from the first bin to band_hz,
+    taken from its Blackman-Harris spectrum. The record fails when the fit
+    leaves the coherent bin or when a line of the residual in the band
+    holds more power than the fitted tone (the tone lies in another bin).
     """
-    spectrum = power_spectrum(bits)
-    band = int(band_hz / CLOCK_HZ * len(bits))
-    if not 9 <= bin_in <= band - 4:
-        raise MeasureError(f"tone bin {bin_in} must lie from 9 to {band - 4}")
-    signal = spectrum[bin_in - 4:bin_in + 5].sum()
-    noise = spectrum[5:band + 1].sum() - signal
+    y = bipolar(bits)
+    n = len(y)
+    band = int(band_hz / CLOCK_HZ * n)
+    if not 1 <= bin_in <= band:
+        raise MeasureError(f"tone bin {bin_in} must lie from 1 to {band}")
+    fitted, amplitude, cycles = sine_fit(y, bin_in)
+    if abs(cycles - bin_in) > FIT_FREQUENCY_BINS:
+        raise MeasureError(f"the fit left bin {bin_in} for {cycles:.3f}: no coherent tone there")
+    window = blackman_harris(n)
+    lines = np.abs(np.fft.rfft((y - fitted) * window)) ** 2 * 2 / (n * np.sum(window ** 2))
+    noise = lines[1:band + 1].sum()
+    signal = amplitude ** 2 / 2
+    # a tone in another bin spreads over the window's main lobe of 9 lines
+    strongest = np.convolve(lines[1:band + 1], np.ones(9), mode="same").max()
     if signal <= 0 or noise <= 0:
         raise MeasureError("no tone or no noise in the band")
+    if strongest > signal:
+        raise MeasureError(f"a line in the band holds more power than the tone in bin {bin_in}")
     return 10 * math.log10(signal / noise)
 
 

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 """Real-number model runs and the model command bench.
 
-    python3 -m tools.model_run model [--params FILE]   SNDR at -6 dBFS (command bench)
-    python3 -m tools.model_run sweep --params FILE --out FILE   SNDR against input level
+    python3 -m tools.model_run model [--params FILE]   SNDR at -6 dBFS, worst of five tones (command bench)
+    python3 -m tools.model_run sweep --params FILE --out FILE   SNDR against input level at one tone
     python3 -m tools.model_run steps --out FILE        return from large inputs, every corner
 """
 
@@ -34,7 +34,9 @@ PARAMETERS = ("w_in1", "w_d1", "w_g", "tau_leak1", "tau_bw1", "x1_clip",
 
 FULL_SCALE = 0.6
 SNDR_CLOCKS = 16384
-SNDR_BIN = 29
+# coherent tones spread over the 2 MHz band (bin k is k * 19.53 kHz): odd bins,
+# so that each is prime to the record, near 0.2, 0.6, 1.0, 1.4 and 1.9 MHz
+SNDR_TONES = (11, 31, 51, 71, 97)
 SNDR_LEVEL_DBFS = -6.0
 SETTLE_CLOCKS = 256
 DC_SETTLE_CLOCKS = 64
@@ -169,10 +171,23 @@ def read_record(folder, item):
 
 # ---------------------------------------------------------------- figures
 
-def sine_run(level_dbfs=SNDR_LEVEL_DBFS, name=None):
+def tone_khz(bin_in):
+    """Frequency of a coherent tone in kHz, rounded."""
+    return round(bin_in * measure.CLOCK_HZ / SNDR_CLOCKS / 1e3)
+
+
+def tone_name(bin_in):
+    return f"sndr_{tone_khz(bin_in)}khz_db"
+
+
+def sine_run(level_dbfs=SNDR_LEVEL_DBFS, name=None, bin_in=SNDR_TONES[1]):
+    """A coherent tone of bin_in cycles over the record at level_dbfs."""
     amplitude = FULL_SCALE * 10 ** (level_dbfs / 20)
-    return Run(name or f"sine_{level_dbfs:+.0f}dbfs", SETTLE_CLOCKS + SNDR_CLOCKS,
-               amplitude=amplitude, cycles=SNDR_BIN, period_clocks=SNDR_CLOCKS)
+    run = Run(name or f"sine_{tone_khz(bin_in)}khz_{level_dbfs:+.0f}dbfs",
+              SETTLE_CLOCKS + SNDR_CLOCKS, amplitude=amplitude, cycles=bin_in,
+              period_clocks=SNDR_CLOCKS)
+    run.bin_in = bin_in
+    return run
 
 
 def sine_record(bits):
@@ -180,8 +195,17 @@ def sine_record(bits):
     return bits[SETTLE_CLOCKS:SETTLE_CLOCKS + SNDR_CLOCKS, 0]
 
 
-def sine_sndr(bits):
-    return measure.sndr_db(sine_record(bits), SNDR_BIN)
+def sine_sndr(bits, bin_in):
+    return measure.sndr_db(sine_record(bits), bin_in)
+
+
+def tone_figures(records, runs):
+    """SNDR of each tone run under its tone's name, and the worst of them."""
+    figures = {tone_name(item.bin_in): sine_sndr(records[item.name][0], item.bin_in)
+               for item in runs}
+    if len(figures) != len(runs):
+        raise ModelError("two tone runs share a tone")
+    return min(figures.values()), figures
 
 
 def dc_run(volts):
@@ -277,13 +301,15 @@ def command_model(args):
     folder.mkdir(parents=True, exist_ok=True)
     params = corner_params(folder, args.params)
     vvp = build(folder)
-    sine = sine_run()
+    tones = [sine_run(bin_in=bin_in) for bin_in in SNDR_TONES]
     idle = Run("idle", SETTLE_CLOCKS + measure.SINC2_LENGTH)
-    records = run_all(vvp, folder, params, [sine, idle])
-    bits, peaks = records[sine.name]
-    print(f"sndr_db = {sine_sndr(bits):.2f}")
-    print(f"x1_peak_v = {peaks['x1_peak_v']:.4f}")
-    print(f"x2_peak_v = {peaks['x2_peak_v']:.4f}")
+    records = run_all(vvp, folder, params, tones + [idle])
+    worst, figures = tone_figures(records, tones)
+    print(f"sndr_db = {worst:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
+    for peak in ("x1_peak_v", "x2_peak_v"):
+        print(f"{peak} = {max(records[item.name][1][peak] for item in tones):.4f}")
     idle_bits = records[idle.name][0][SETTLE_CLOCKS:, 0]
     print(f"idle_bad_runs = {measure.bad_runs(idle_bits)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
@@ -294,9 +320,10 @@ def command_sweep(args):
     folder.mkdir(parents=True, exist_ok=True)
     params = read_params(args.params)
     vvp = build(folder)
-    runs = [sine_run(level, f"sine_{index}") for index, level in enumerate(args.levels)]
+    runs = [sine_run(level, f"sine_{index}", args.bin) for index, level in enumerate(args.levels)]
     records = run_all(vvp, folder, params, runs, minutes=args.minutes)
-    rows = [(level, sine_sndr(records[item.name][0])) for level, item in zip(args.levels, runs)]
+    rows = [(level, sine_sndr(records[item.name][0], args.bin))
+            for level, item in zip(args.levels, runs)]
     with open(args.out, "w") as handle:
         handle.write("level_dbfs,sndr_db\n")
         for level, sndr in rows:
@@ -347,7 +374,8 @@ def main(argv=None):
     sweep.add_argument("--folder", default="build/model/sweep")
     sweep.add_argument("--out", required=True)
     sweep.add_argument("--levels", type=float, nargs="+",
-                       default=[-60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2])
+                       default=[-60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1])
+    sweep.add_argument("--bin", type=int, default=SNDR_TONES[1], help="the tone's coherent bin")
     sweep.add_argument("--minutes", type=int, default=20)
     steps = modes.add_parser("steps")
     steps.add_argument("--out", required=True)

@@ -2,7 +2,7 @@
 
 # Loop model gates
 
-The ideal time-step loop model (32 steps a clock, ideal integrators, comparator and DAC levels) gives the following figures for the chosen coefficients. The passive spread is 81 cases: rsil, rppd and cap_cmim each at bcs, typ and wcs, crossed, at 0, 27 and 105 C. Idle cases sweep the extra lag from 0.05 to 0.40 T, inputs of 0 and +/-10 uV, and both first comparator decisions. SNDR uses a 16384-clock coherent record, and DC codes are sinc2 averages of the last 512 of 3000 clocks.
+The ideal time-step loop model (32 steps a clock, ideal integrators, comparator and DAC levels) gives the following figures for the chosen coefficients. The passive spread is 81 cases: rsil, rppd and cap_cmim each at bcs, typ and wcs, crossed, at 0, 27 and 105 C. Idle cases sweep the extra lag from 0.05 to 0.40 T, inputs of 0 and +/-10 uV, and both first comparator decisions. SNDR uses a 16384-clock coherent record after 256 clocks at each of the tones in bins 11, 31, 51, 71, 97 and a four-parameter sine fit (the model bench's measure), and DC codes are sinc2 averages of the last 512 of 3000 clocks.
 
 The coefficients are listed below. G is the designed DAC1 gain, the Rin/Rdac1 ratio that zeroes the nominal code error at lag 0.25 T.
 
@@ -12,7 +12,7 @@ The coefficients are listed below. G is the designed DAC1 gain, the Rin/Rdac1 ra
 | k2 | 0.2977 |
 | g | 0.0084 |
 | f | 2.708 |
-| a0 | 2.047 |
+| a0 | 2.354 |
 | a1 | 0.45 |
 | lag1 | 0.18 |
 | lag20 | 0.014 |
@@ -20,20 +20,20 @@ The coefficients are listed below. G is the designed DAC1 gain, the Rin/Rdac1 ra
 | preset | (0, 0, 1, 1, 0) |
 | s1 | 0.24 |
 | s2 | 0.06 |
-| G | 0.99131 |
+| G | 0.98977 |
 
 The gates are met or not as follows.
 
 | gate | limit | model | verdict |
 |---|---|---|---|
 | runs of exactly 4 from the PD preset | 0 of 3888 cases fail | 0 of 3888 fail | met |
-| SNDR at -6 dBFS, lag 0.15 T, worst of 81 cases | >= 60 dB | 57.8 dB (rsil bcs rppd wcs cap wcs 27 C) | not met |
-| SNDR at -6 dBFS, lag 0.15 T, nominal passives | recorded | 63.6 dB | recorded |
-| SNDR at -6 dBFS, lag 0.35 T, worst of 81 cases | >= 60 dB | 58.1 dB (rsil typ rppd wcs cap wcs 27 C) | not met |
-| SNDR at -6 dBFS, lag 0.35 T, nominal passives | recorded | 63.9 dB | recorded |
-| DC code error at +/-0.45 V after the gain correction, worst case | <= 0.25 % FS | 0.872 % FS (rsil wcs rppd bcs cap bcs 27 C, lag 0.35 T) | not met |
-| integrator 1 peak, a side, worst case | <= 0.2 V | 0.165 V | met |
-| integrator 2 peak, a side, worst case | <= 0.2 V | 0.187 V | met |
+| SNDR at -6 dBFS, lag 0.15 T, worst of 81 cases and five tones | >= 60 dB | 55.4 dB (rsil typ rppd wcs cap wcs 0 C, bin 31) | not met |
+| SNDR at -6 dBFS, lag 0.15 T, nominal passives, worst of five tones | recorded | 57.8 dB (bin 11) | recorded |
+| SNDR at -6 dBFS, lag 0.35 T, worst of 81 cases and five tones | >= 60 dB | 54.9 dB (rsil wcs rppd wcs cap wcs 105 C, bin 31) | not met |
+| SNDR at -6 dBFS, lag 0.35 T, nominal passives, worst of five tones | recorded | 57.0 dB (bin 31) | recorded |
+| DC code error at +/-0.45 V after the gain correction, worst case | <= 0.25 % FS | 0.842 % FS (rsil bcs rppd bcs cap bcs 27 C, lag 0.35 T) | not met |
+| integrator 1 peak, a side, worst case | <= 0.2 V | 0.151 V | met |
+| integrator 2 peak, a side, worst case | <= 0.2 V | 0.158 V | met |
 
 The idle window is the largest DC input, on the grid 2, 5, 10, 20, 40, 70, 100, 150, 200, 300, 400, 600, 800, 1000 uV, at which every smaller grid point keeps runs of exactly 4 from the preset at nominal passives.
 
@@ -44,28 +44,28 @@ The idle window is the largest DC input, on the grid 2, 5, 10, 20, 40, 70, 100, 
 | 0.15 | 100 |
 | 0.20 | 100 |
 | 0.25 | 100 |
-| 0.30 | 200 |
-| 0.35 | 400 |
-| 0.40 | 300 |
+| 0.30 | 100 |
+| 0.35 | 600 |
+| 0.40 | 400 |
 
 After a held input (203 clocks) and 3000 clocks at zero input, these cases still hold runs other than 4 in their last 300 clocks (every passive case and idle lag, both signs).
 
 | held input | cases out of fs/8 |
 |---|---|
-| +/-0.45 V | 252 of 1296 |
-| +/-0.72 V | 287 of 1296 |
+| +/-0.45 V | 236 of 1296 |
+| +/-0.72 V | 357 of 1296 |
 
 The scaled coefficients give these component values per side.
 
 | component | value |
 |---|---|
 | Rin | 5.980 kohm |
-| DAC1 tap (4 Rin / G) | 24.131 kohm |
+| DAC1 tap (4 Rin / G) | 24.168 kohm |
 | C1 | 7.600 pF |
 | Rg | 42.716 kohm |
 | R2 | 10.497 kohm |
 | C2 | 4.000 pF |
-| Rdac2 q0 | 21.367 kohm |
+| Rdac2 q0 | 18.580 kohm |
 | Rdac2 q1 | 97.196 kohm |
 | Rff | 16.151 kohm |
 | resonator zero | 1.363 MHz |

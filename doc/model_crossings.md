@@ -2,24 +2,24 @@
 
 # Crossing runs
 
-The benches below were run on the schematic by `make model-crossings` at the crossings of process, supply, temperature and passives that the three sign-off corners leave out. The corners are named in `crossings/crossings.toml`.
+The benches below were run by `make model-crossings` (signoff sim) at the crossings of process, supply, temperature and passives that the three sign-off corners leave out, on the generated netlist of the drawn first integrator and the schematics of the other blocks; signoff sim words every row as judged on the schematic. The corners are named in `crossings/crossings.toml`.
 
 The locked rows read as follows at each crossing.
 
 | row | limit | ss_cold_wcs | ff_hot_low | ff_cold_bcs | ss_hot_wcs |
 |---|---|---|---|---|---|
-| sndr | >= 58 dB | 62.5 | 64.43 | 64.09 | 60.25 |
-| sndr_stretch | >= 64 dB | 62.5 | 64.43 | 64.09 | 60.25 |
+| sndr | >= 58 dB | 56.26 | 57.56 | 57.13 | 56.84 |
+| sndr_stretch | >= 64 dB | 56.26 | 57.56 | 57.13 | 56.84 |
 
 Block figures that no locked row names are listed below.
 
 | bench | figure | ss_cold_wcs | ff_hot_low | ff_cold_bcs | ss_hot_wcs |
 |---|---|---|---|---|---|
-| model | x1_peak_v | 0.0852 | 0.0788 | 0.1318 | 0.0646 |
-| model | x2_peak_v | 0.0677 | 0.0628 | 0.1065 | 0.0515 |
+| model | x1_peak_v | 0.1045 | 0.0867 | 0.1335 | 0.0723 |
+| model | x2_peak_v | 0.0802 | 0.0733 | 0.1227 | 0.06 |
 | model | idle_bad_runs | 0 | 0 | 0 | 0 |
 
 The sign-off command judged each row over these corners as follows.
 
-- sndr: met on the schematic: 60.25 dB (at least 58) at ss_hot_wcs; 4 values from 60.25 to 64.43
-- sndr_stretch: missed on the schematic: 60.25 dB (at least 64) at ss_hot_wcs; 4 values from 60.25 to 64.43, 2 outside
+- sndr: missed on the schematic: 56.26 dB (at least 58) at ss_cold_wcs; 4 values from 56.26 to 57.56, 4 outside
+- sndr_stretch: missed on the schematic: 56.26 dB (at least 64) at ss_cold_wcs; 4 values from 56.26 to 57.56, 4 outside
