@@ -102,6 +102,14 @@ def run_batches(vvp, folder, params, runs):
     return records
 
 
+def sndr_or_failure(bits, bin_in):
+    """(figure, "") of a record, or ("", reason) where the measure refuses it."""
+    try:
+        return f"{model_run.sine_sndr(bits, bin_in):.2f}", ""
+    except measure.MeasureError as error:
+        return "", str(error)
+
+
 def command_records(args):
     corners = CORNERS + CROSSINGS
     params = model_run.recorded_params(RECORDS / "model_params.csv", corners)
@@ -115,13 +123,12 @@ def command_records(args):
                  for bin_in in SWEEP_BINS]
         records = run_batches(vvp, folder, params[corner], levels + tones)
         for level, item in zip(LEVELS, levels):
-            level_rows.append((corner, level,
-                               f"{model_run.sine_sndr(records[item.name], LEVEL_BIN):.2f}"))
+            level_rows.append((corner, level, *sndr_or_failure(records[item.name], LEVEL_BIN)))
             if corner == "tt" and level == model_run.SNDR_LEVEL_DBFS:
                 np.save(WORK / "spectrum_bits.npy", records[item.name])
         for bin_in, item in zip(SWEEP_BINS, tones):
             tone_rows.append((corner, f"{model_run.tone_khz(bin_in)}",
-                              f"{model_run.sine_sndr(records[item.name], bin_in):.2f}"))
+                              *sndr_or_failure(records[item.name], bin_in)))
         if corner not in CORNERS:
             continue
         points = [model_run.dc_run(volts) for volts in TRANSFER_POINTS]
@@ -129,10 +136,10 @@ def command_records(args):
         for volts, item in zip(TRANSFER_POINTS, points):
             transfer_rows.append((corner, f"{volts:.3f}", f"{model_run.dc_code(codes[item.name]):.6f}"))
     tone = f"{model_run.tone_khz(LEVEL_BIN)} kHz"
-    write_csv(RECORDS / "sndr_sweep.csv", ("corner", "level_dbfs", "sndr_db"), level_rows,
+    write_csv(RECORDS / "sndr_sweep.csv", ("corner", "level_dbfs", "sndr_db", "failure"), level_rows,
               f"the real-number model with doc/records/model_params.csv, a {tone} tone, "
               f"16384 clocks a level, four-parameter sine fit")
-    write_csv(RECORDS / "sndr_tones.csv", ("corner", "tone_khz", "sndr_db"), tone_rows,
+    write_csv(RECORDS / "sndr_tones.csv", ("corner", "tone_khz", "sndr_db", "failure"), tone_rows,
               f"the real-number model with doc/records/model_params.csv, "
               f"{model_run.SNDR_LEVEL_DBFS:.0f} dBFS, 16384 clocks a tone, four-parameter sine fit")
     write_csv(RECORDS / "dc_transfer.csv", ("corner", "input_v", "code"), transfer_rows,
@@ -167,22 +174,37 @@ def plot_spectrum():
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("power (dB, tone at 0)")
     axis.set_ylim(-140, 5)
-    axis.set_title("Output spectrum, -6 dBFS, model at tt", fontsize=9)
+    axis.set_title(f"Output spectrum, {model_run.tone_khz(LEVEL_BIN)} kHz at -6 dBFS, model at tt",
+                   fontsize=9)
     save(plt, fig, "spectrum.png")
 
 
-def plot_sweep():
-    rows = read_csv(RECORDS / "sndr_sweep.csv")
+def plot_by_corner(record, column, scale, name, xlabel, title):
+    """SNDR of a record against one of its columns, a line per corner and
+    a dotted line per crossing; refused records are left out."""
+    rows = read_csv(RECORDS / record)
     plt, fig, axis = figure()
-    for corner in CORNERS:
-        points = [(float(r["level_dbfs"]), float(r["sndr_db"])) for r in rows if r["corner"] == corner]
-        axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
+    for corner in CORNERS + CROSSINGS:
+        points = [(float(r[column]) * scale, float(r["sndr_db"])) for r in rows
+                  if r["corner"] == corner and r["sndr_db"]]
+        axis.plot(*zip(*points), marker="o", markersize=2, label=corner,
+                  linestyle="-" if corner in CORNERS else ":")
     axis.axhline(58, color="k", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("input level (dBFS)")
+    axis.set_xlabel(xlabel)
     axis.set_ylabel("SNDR over 2 MHz (dB)")
-    axis.legend(fontsize=8)
-    axis.set_title("SNDR against input level, model", fontsize=9)
-    save(plt, fig, "sndr_sweep.png")
+    axis.legend(fontsize=6, ncol=2)
+    axis.set_title(title, fontsize=9)
+    save(plt, fig, name)
+
+
+def plot_sweep():
+    plot_by_corner("sndr_sweep.csv", "level_dbfs", 1.0, "sndr_sweep.png", "input level (dBFS)",
+                   f"SNDR against input level, {model_run.tone_khz(LEVEL_BIN)} kHz tone, model")
+
+
+def plot_tones():
+    plot_by_corner("sndr_tones.csv", "tone_khz", 1e-3, "sndr_tones.png", "tone frequency (MHz)",
+                   "SNDR against tone frequency, -6 dBFS, model")
 
 
 def plot_transfer():
@@ -230,6 +252,7 @@ def plot_wake(folder):
 def command_plots(args):
     plot_spectrum()
     plot_sweep()
+    plot_tones()
     plot_transfer()
     if args.wake:
         plot_wake(args.wake)

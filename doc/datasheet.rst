@@ -42,18 +42,21 @@ The components of one side are listed below.
 component                     device                                      value
 ============================  ==========================================  =======================
 Rin                           rsil, 4 units of 1486.5 ohm (0.5 x 109.1)   5.95 kohm
-DAC1 tap (q1 to q4)           rsil, 16 units and a trim                   24.07 kohm
+DAC1 tap (q1 to q4)           rsil, 16 units and a trim                   24.11 kohm
 Rg                            rppd                                        42.7 kohm
 C1                            cap_cmim, 6 units                           7.60 pF
 R2                            rppd                                        10.5 kohm
-DAC2 taps q0, q1              rsil T networks of 0.5 um units             21.4 and 97.2 kohm
+DAC2 taps q0, q1              rsil T networks of 0.5 um units             18.6 and 97.2 kohm
 Rff                           rsil, 4 units                               16.06 kohm
 C2                            cap_cmim, 2 units                           4.0 pF
 ============================  ==========================================  =======================
 
 The loop coefficients come from the ideal loop model of the sizing scripts
-(k1 = 0.2865, k2 = 0.2977, g = 0.0084, f = 2.708, a0 = 2.047, a1 = 0.45,
-preset q0 to q4 = 0 0 1 1 0). The DAC1 ratio carries the designed gain
+(k1 = 0.2865, k2 = 0.2977, g = 0.0084, f = 2.708, a1 = 0.45, preset q0 to
+q4 = 0 0 1 1 0), with a0 raised from 2.047 to 2.354 by the search on the
+real-number model (``sizing/loop_search.py``), which holds the bursts of
+error that the reviewed point gave at ss_cold (failure note on the SNDR
+margin of the sine-fit measure). The DAC1 ratio carries the designed gain
 correction of the resonator's DC error and the reference drop, and is not
 a trim.
 
@@ -109,15 +112,15 @@ in Section 9.
      - ``idle``, drawn integrator 1
    * - worst code error at -0.45, 0, +0.45 V (% FS)
      - <= 1
-     - 0.280
-     - 0.426
-     - 0.392
+     - 0.265
+     - 0.195
+     - 0.395
      - ``dc``, drawn integrator 1
    * - gain error (%)
      - -1 to 1
-     - +0.373
-     - -0.549
-     - +0.509
+     - +0.351
+     - -0.205
+     - +0.523
      - ``dc``, drawn integrator 1
    * - offset, abs(mean) + 3 sigma, 30 samples (mV)
      - <= 6
@@ -126,23 +129,23 @@ in Section 9.
      -
      - ``offset``, drawn integrator 1 with the comparator's schematic, in
        both configurations
-   * - SNDR over 2 MHz at -6 dBFS (dB)
+   * - SNDR over 2 MHz at -6 dBFS, worst of five tones, sine fit (dB)
      - >= 58
-     - 63.56
-     - 64.88
-     - 60.99
-     - ``model``, model
+     - 57.94
+     - 55.63
+     - 58.37
+     - ``model``, model; missed at tt and ss_cold (pending)
    * - SNDR stretch (dB)
      - >= 64
-     - 63.56
-     - 64.88
-     - 60.99
+     - 57.94
+     - 55.63
+     - 58.37
      - ``model``, model, gates nothing
    * - model against transistors at -0.45, 0, +0.45 V (% FS)
      - <= 0.5
-     - 0.046
-     - 0.055
-     - 0.082
+     - 0.070
+     - 0.413
+     - 0.094
      - ``dc``, model and drawn integrator 1
    * - wake-up to bias currents within 2 % and runs of 4 (us)
      - <= 2
@@ -213,23 +216,41 @@ figures.
 ============================
 
 The curves below are made by ``doc/curves.py`` from the records in
-``doc/records``. The spectrum, the SNDR sweep and the DC transfer come from
-the real-number model with the parameters of each corner's ``model`` bench
-(``make model-params model-records datasheet-plots``). The transistor
-codes and the wake-up come from the ``dc`` and ``wake`` runs of the CI run
-of Section 9 (``doc/curves.py codes`` and ``plots --wake``).
+``doc/records``. The spectrum, the SNDR sweeps and the DC transfer come from
+the real-number model with the parameters that each corner's and
+crossing's ``model`` bench recorded (``make model-params model-records
+datasheet-plots``), rounded to six digits in the record. SNDR is the
+four-parameter sine fit of the ``model`` bench. Because the figure of one
+record moves by about 2 dB with such small changes, a point of these
+curves at -6 dBFS can differ from the ``model`` bench's own figure at the
+same tone (58.92 dB at 605 kHz at tt in both; 59.50 against 57.46 dB at
+ss_cold). The transistor codes and the wake-up come from the ``dc`` and
+``wake`` runs of the CI run of Section 9 (``doc/curves.py codes`` and
+``plots --wake``).
 
 .. figure:: plots/spectrum.png
 
-   Output spectrum at -6 dBFS, 16384 clocks, model at tt. The dashed line
-   marks the 2 MHz band edge.
+   Output spectrum of a 605 kHz tone at -6 dBFS, 16384 clocks, model at tt.
+   The dashed line marks the 2 MHz band edge.
 
 .. figure:: plots/sndr_sweep.png
 
-   SNDR over 2 MHz against the input level, model. From -50 to -6 dBFS
-   the in-band error stays near -67 dBFS, so the SNDR falls dB for dB
-   below -6 dBFS. At -60 dBFS it reads -11.7 to 0.5 dB, which was not
-   studied.
+   SNDR over 2 MHz against the input level of a 605 kHz tone, model, at
+   each corner (lines) and crossing (dotted). The SNDR rises dB for dB up
+   to about -6 dBFS. Above it the records scatter: 60.6 and 60.9 dB at -4
+   dBFS at tt and ss_cold but 53.3 dB at ff_hot, and 49.5 dB at -1 dBFS
+   at ss_cold. At -60 dBFS the measure refuses the records of ss_cold,
+   ff_hot and ss_hot_wcs: a line of the error in the band holds more power
+   than the tone (``doc/records/sndr_sweep.csv`` keeps the reason).
+
+.. figure:: plots/sndr_tones.png
+
+   SNDR over 2 MHz at -6 dBFS against the tone's frequency, every fourth
+   odd bin from 59 kHz to 1.93 MHz, model, at each corner and crossing.
+   The medians lie at 59.5 to 61.2 dB, and single tones fall to 55.6 dB
+   (ss_cold, 215 kHz); the scatter from tone to tone is the margin
+   problem of the SNDR row (failure note on the SNDR margin of the
+   sine-fit measure).
 
 .. figure:: plots/dc_error.png
 
@@ -342,37 +363,37 @@ flop-and-driver delay, the tap lags and the comparator's ramps).
      - ss_cold
      - ff_hot
    * - w_in1, w_d1, w_g (1/us)
-     - 21.5, -5.33, 3.01
-     - 29.9, -7.45, 3.70
-     - 13.9, -3.44, 2.47
+     - 21.2, -5.27, 2.98
+     - 29.6, -7.35, 3.66
+     - 13.7, -3.40, 2.44
    * - tau_leak1, tau_bw1
-     - 15.3 us, 0.554 ns
-     - 8.53 us, 0.529 ns
-     - 24.3 us, 0.596 ns
+     - 15.5 us, 0.614 ns
+     - 8.66 us, 0.590 ns
+     - 24.6 us, 0.656 ns
    * - w_x1, w_d20, w_d21, w_ff (1/us)
-     - 22.9, -11.2, -2.47, 14.9
-     - 28.0, -15.7, -3.45, 20.7
-     - 18.8, -7.27, -1.60, 9.64
+     - 22.9, -12.9, -2.47, 14.9
+     - 28.1, -18.0, -3.45, 20.7
+     - 18.8, -8.37, -1.60, 9.65
    * - tau_leak2, tau_bw2
-     - 7.73 us, 0.478 ns
-     - 4.54 us, 0.467 ns
-     - 11.6 us, 0.502 ns
+     - 7.85 us, 0.478 ns
+     - 4.62 us, 0.467 ns
+     - 11.8 us, 0.502 ns
    * - x1_clip, x2_clip (V)
      - 1.14, 1.14
-     - 1.01, 1.01
+     - 1.01, 1.02
      - 1.25, 1.25
    * - vd1_level, vd2_level (V)
-     - 0.5964, 0.5950
-     - 0.5953, 0.5926
-     - 0.5974, 0.5967
+     - 0.5965, 0.5952
+     - 0.5953, 0.5928
+     - 0.5975, 0.5967
    * - t_rise, t_fall (ns)
      - 0.579, 0.593
      - 0.912, 0.965
      - 0.419, 0.416
    * - lag1, lag20, lag21 (ns)
-     - 0.562, 0.043, 0.209
-     - 0.444, 0.035, 0.165
-     - 0.796, 0.060, 0.295
+     - 0.741, 0.054, 0.209
+     - 0.585, 0.043, 0.165
+     - 1.049, 0.075, 0.295
    * - cmp_hysteresis, cmp_delay (ns)
      - 0, 0.547
      - 0, 0.896
@@ -382,10 +403,11 @@ The comparator's offset is zero at every corner with no mismatch. Its
 hysteresis lies below the 15.6 uV resolution of the ramp bench (1.3 to
 2.2 uV between the flip points), so it is no figure and is taken as zero.
 The parameters are recorded in ``doc/records/model_params.csv`` by ``make
-model-params``, whose ``model`` runs gave 63.59, 63.09 and 62.50 dB at tt,
-ss_cold and ff_hot on the schematic integrator 1 (63.56, 64.88 and 60.99
-dB on the drawn one in the CI run of Section 9, whose parameters are not
-recorded yet). The integrator
+model-params``, from the generated netlist of the drawn integrator 1, at
+the three corners and the four crossings. The ``model`` runs that recorded
+them gave 57.94, 55.63 and 58.37 dB at tt, ss_cold and ff_hot (worst of
+five tones, four-parameter sine fit), the same figures as the CI run of
+Section 9. The integrator
 gains come out 2 to 5 % below the ideal loop model's coefficients at the
 same passives, because of the opamps' finite gain-bandwidth.
 
@@ -460,12 +482,15 @@ Magic's netlist, whose fingers draw their mismatch one by one
 =====================
 
 The figures of Section 3 come from one CI run (``.ci/run`` on a clean
-clone of the version that put the drawn integrator 1 and the control
-logic's gate netlist into every whole-circuit row, eight cores).
-``signoff run`` took 32 minutes on the modulator, whose verdict was SIGNOFF
-PASS with its three planted faults caught, and 38 s on integrator 1, whose
-verdict was SIGNOFF OPEN. The rows and parts that are
-not met or not built are listed below with their state.
+clone of the version that brought the sine-fit SNDR measure and the loop
+point with a0 = 2.354, eight cores, shared with the model records for its
+first 40 minutes). The modulator's verdict was SIGNOFF OPEN: the sndr row is
+missed and the planted fault aimed at it cannot be judged, both on the
+pending list, and the other two faults were caught. Integrator 1's verdict
+was SIGNOFF OPEN (offset). The wake, pd, power, stability and start-up
+figures are the same, to the digits shown, as in the run of the version
+before. The rows and parts that are not met or not built are listed below
+with their state.
 
 .. list-table::
    :header-rows: 1
@@ -477,24 +502,30 @@ not met or not built are listed below with their state.
      - Met on the drawn integrator's generated netlist (3.56 mV), open because the
        comparator in its bench has no layout yet, which a configuration of
        kind analog requires.
-   * - SNDR measure
-     - The row is judged on a measure that takes the tone's bin +/- 4 as
-       signal at one tone. The sine fit over five tones is not built yet.
+   * - SNDR (58 dB)
+     - Missed: 57.94, 55.63 and 58.37 dB at tt, ss_cold and ff_hot, worst
+       of five tones by the four-parameter sine fit. The loop's in-band
+       floor lies near 60 dB and the worst tone scatters about 2 dB under
+       it; three attempts are in the failure note on the SNDR margin of the
+       sine-fit measure. The planted fault aimed at this row cannot be
+       judged while the row is missed (50.34 to 55.93 dB with it).
    * - common-centroid resistor bank
      - Integrator 1's resistor bank is interleaved A B A B, not drawn
        common-centroid yet.
    * - ideal loop model gates
-     - Not met (57.8 dB against the model's own 60 dB gate, 0.87 % DC error
-       against 0.25 %); the specification's rows are met by the
-       real-number model and the transistors.
+     - Not met (55.4 and 54.9 dB at lags 0.15 and 0.35 T, worst of 81
+       passive cases and five tones, against the model's own 60 dB gate;
+       0.84 % DC error against 0.25 %); runs of 4 hold in all 3888 idle
+       cases.
    * - SNDR stretch (64 dB)
-     - Met at ss_cold only (63.56, 64.88 and 60.99 dB); it gates
-       nothing.
+     - Met nowhere; it gates nothing.
 
 The ``model`` bench was also run at the four crossings by ``make
-model-crossings`` (``doc/model_crossings.md``) on the schematic integrator
-1: 62.50, 64.43, 64.09 and 60.25 dB at ss_cold_wcs, ff_hot_low, ff_cold_bcs
-and ss_hot_wcs, with no bad idle run. It has not been run on the drawn one.
+model-crossings`` (``doc/model_crossings.md``) on the drawn integrator 1:
+56.26, 57.56, 57.13 and 56.84 dB at ss_cold_wcs, ff_hot_low, ff_cold_bcs
+and ss_hot_wcs, with no bad idle run. The block benches and ``idle`` at the
+crossings (``doc/crossings.md``) were run on the schematic integrator 1
+with the reviewed a0 and were not run again at the built point.
 
 Wake-up with a steady input was run on transistors at tt by ``make
 recovery`` (``benches/wake_input.sp``, schematic with the co-simulated
@@ -537,4 +568,8 @@ taken for a lasting cycle. It settles before the last quarter of the
 one-shot check's window, so the check does not fire. In the model the
 same steps at eight clock phases and every corner all return to runs of 4
 (``make model-steps``, ``doc/records/model_steps.csv``), the longest after
-1190 clocks, and the one-shot check fires in 32 of the 192 cases.
+1190 clocks, and the one-shot check fires in 32 of the 192 cases. These
+step runs, the transistor runs of ``make recovery`` above and the slow-sine
+study of Section 5 were made at the reviewed a0 = 2.047 and were not run
+again at the built point. The ``logic`` bench, with its large-input, forced
+and mixed-cycle cases, passed at the built point at every corner.

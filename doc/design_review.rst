@@ -333,7 +333,12 @@ Those marked *not run yet* belong to later work, and their state stands in
      - The SNDR measure takes bins bin_in +/- 4 as signal at one tone.
      - high
      - A four-parameter sine fit over at least five tones (R33).
-     - Not run yet. The measure is kept in this version, as R33 asks.
+     - ``measure.sndr_db`` fits four parameters (IEEE 1057) and takes the
+       residual's in-band Blackman-Harris power from bin 1 to 2 MHz
+       (``tests/test_sndr.py``: error lines of known power within 0.2 dB,
+       3.01 dB for twice the noise, a tone in another bin, missing and
+       garbled records fail). The ``model`` bench prints the worst of bins
+       11, 31, 51, 71 and 97 (215 to 1895 kHz) and each tone by name.
    * - R27
      - The model's grid drifts 8 fs a clock against the clock, and DAC edges
        snap to a grid that moves.
@@ -393,9 +398,17 @@ Those marked *not run yet* belong to later work, and their state stands in
      - The sine-fit measure landed alone turns the met SNDR row into a miss.
      - high
      - The measure lands with the loop point searched for it.
-     - Not run yet. The ``model`` bench at the four crossings
-       (``doc/model_crossings.md``) gives 60.25 to 64.43 dB with today's
-       measure.
+     - Landed together. The reviewed point gave 58.12, 56.45 and 58.88 dB
+       (and bursts to 41 dB at -5.95 dBFS at ss_cold). Three attempts (ideal
+       model search; ``sizing/loop_search.py`` on the real-number model,
+       ``doc/records/loop_search.csv``; points at the reviewed k1 through
+       the logic bench) are in the failure note on the SNDR margin of the
+       sine-fit measure. The built point (a0 = 2.354) gives 57.94, 55.63
+       and 58.37 dB by the ``model`` bench, and 56.26 to 57.56 dB at the
+       crossings (``make model-crossings``); the row and the sndr fault
+       are on the pending list. The best point of the search (61.00,
+       59.96, 59.54 dB) holds a mixed cycle at ss_cold that the logic
+       bench fails, so it was not kept.
    * - R34
      - A fixed-period re-arm misses the real cycles or fires on a part's
        own offset for ever.

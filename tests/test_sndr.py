@@ -152,3 +152,12 @@ def test_two_runs_of_one_tone_fail():
     runs, records = tone_runs(31, 31)
     with pytest.raises(model_run.ModelError):
         model_run.tone_figures(records, runs)
+
+
+def test_low_level_tone_near_0_db():
+    # error lines of the tone's total power, each a seventh of it, and a
+    # large line far above the band: the fit holds the bin and reads 0 dB
+    amplitude = 1e-3
+    error = lines(ERROR_BINS, [amplitude / math.sqrt(7)] * 7)
+    y = tone(29, amplitude) + error + OUT_OF_BAND
+    assert measure.sndr_db(record(y), 29) == pytest.approx(0.0, abs=0.3)

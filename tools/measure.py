@@ -278,7 +278,10 @@ def power_spectrum(bits):
 
 
 FIT_ITERATIONS = 8
-FIT_FREQUENCY_BINS = 0.01
+# the fit may move the frequency within half a bin (at -60 dBFS the error
+# near the tone moves it by about 0.1 bin); a tone in a neighbouring bin
+# takes it a whole bin away
+FIT_FREQUENCY_BINS = 0.5
 
 
 def sine_fit(y, cycles):
