@@ -94,12 +94,8 @@ def command_codes(args):
 
 def run_batches(vvp, folder, params, runs):
     """Every run, PROCESSES at a time; {name: bits}."""
-    records = {}
-    for first in range(0, len(runs), PROCESSES):
-        batch = runs[first:first + PROCESSES]
-        found = model_run.run_all(vvp, folder, params, batch, minutes=30)
-        records.update({name: bits for name, (bits, _) in found.items()})
-    return records
+    found = model_run.run_batched(vvp, folder, params, runs, PROCESSES, minutes=30)
+    return {name: bits for name, (bits, _) in found.items()}
 
 
 def sndr_or_failure(bits, bin_in):

@@ -147,6 +147,17 @@ def run_all(vvp, folder, params, runs, minutes=RUN_MINUTES):
     return {item.name: read_record(folder, item) for item in runs}
 
 
+def run_batched(vvp, folder, params, runs, processes, minutes=RUN_MINUTES):
+    """Every run, `processes` at a time, each batch within `minutes`.
+
+    Returns {name: (bits, peaks)} as run_all does.
+    """
+    records = {}
+    for first in range(0, len(runs), processes):
+        records.update(run_all(vvp, folder, params, runs[first:first + processes], minutes))
+    return records
+
+
 def read_record(folder, item):
     folder = pathlib.Path(folder)
     log = (folder / f"{item.name}.log").read_text(errors="replace")
@@ -341,14 +352,12 @@ def command_steps(args):
     for corner in CORNERS:
         runs = [step_run(corner, start, volts, phase) for start in STEP_STARTS
                 for volts in STEP_LEVELS for phase in range(STEP_PHASES)]
-        for first in range(0, len(runs), args.processes):
-            batch = runs[first:first + args.processes]
-            records = run_all(vvp, folder, params[corner], batch, minutes=args.minutes)
-            for item in batch:
-                step = item.bench
-                found = step_figures(records[item.name][0], step["step_at"], step["step_clocks"])
-                rows.append([corner, step["start_clocks"], f"{step['step_volts']:+.2f}",
-                             step["step_at"] - STEP_AT, *found.values()])
+        records = run_batched(vvp, folder, params[corner], runs, args.processes, args.minutes)
+        for item in runs:
+            step = item.bench
+            found = step_figures(records[item.name][0], step["step_at"], step["step_clocks"])
+            rows.append([corner, step["start_clocks"], f"{step['step_volts']:+.2f}",
+                         step["step_at"] - STEP_AT, *found.values()])
     with open(args.out, "w", newline="") as handle:
         handle.write(f"# written by tools/model_run.py steps from the real-number model with "
                      f"{RECORDED.relative_to(ROOT)}; each step held {STEP_CLOCKS} clocks\n")
