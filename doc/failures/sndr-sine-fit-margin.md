@@ -34,3 +34,12 @@ Raising a0 by 15 % removes the bursts that the reviewed point has at ss_cold. Ov
 - The loop is built at the point of attempt 3. The sndr row is missed at tt and ss_cold and is listed in the pending list with its figures. The planted fault aimed at that row can no longer be judged, and is listed there too: with it, the bench gives 50.34, 55.93 and 51.44 dB.
 - The 60 dB design target, at every corner and crossing, was met by no point that holds the logic bench. Meeting it needs an in-band floor about 3 dB lower than this loop structure gives with runs of 4 held. A change of structure is not built.
 - The stretch row (64 dB) is met nowhere.
+
+## 5 The fit at -60 dBFS
+
+- **What failed.** The first `make model-records` stopped at a -60 dBFS record. The measure refused it: "the fit left bin 31 for 31.089".
+- **Cause.** The measure refused any fit that moved more than 0.01 bin. At -60 dBFS the in-band error near the tone is as strong as the tone, and it moves the fitted frequency by about 0.1 bin.
+- **Fix.**
+  - The fit may now move by up to half a bin. A tone in a neighbouring bin still takes it a whole bin away and fails, as the tests for bins 27, 30 and 47 show. A test of a tone at 0 dB SNDR was added.
+  - `doc/curves.py` keeps a refused record in the CSV with its reason instead of stopping.
+  - The -6 dBFS figures do not change, since the fit there moves by about 1e-4 bin.
