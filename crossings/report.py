@@ -25,6 +25,9 @@ EXTRA = {
 }
 
 
+# locked rows on the dc bench's 0 V point, read from the idle deck here
+STAND_IN = {("dc", "bad_runs"): "idle", ("dc", "power_mw"): "idle"}
+
 FAILED = "run failed"
 
 
@@ -65,6 +68,7 @@ def locked_rows(limits_path, benches):
     rows = []
     for spec in limits.get("spec", []):
         bench, name = spec["figure"].split(".", 1)
+        bench = STAND_IN.get((bench, name), bench)
         if bench not in benches or spec.get("corners"):
             continue
         bounds = []

@@ -104,3 +104,35 @@ def test_failed_run_is_recorded(tmp_path):
     text = out.read_text()
     assert "| stability_int1 | >= 45 deg | failed | 44.0 |" in text
     assert "- stab1 at ss_cold_wcs: the post of bench stab1 exited with 1: no margin" in text
+
+
+ZERO_INPUT_LIMITS = """\
+[[spec]]
+name = "idle"
+figure = "dc.bad_runs"
+max = 0
+unit = "runs"
+
+[[spec]]
+name = "convert"
+figure = "dc.error_pct_fs"
+max = 1.0
+"""
+
+IDLE_LOG = """\
+idle ss_cold_wcs: bad_runs=0, code=0.000122, power_mw=4.1, int1_peak_v=0.02, int2_peak_v=0.1
+idle ff_hot_low: bad_runs=3, code=-0.00061, power_mw=5.2, int1_peak_v=0.03, int2_peak_v=0.2
+"""
+
+
+def test_zero_input_row_is_read_from_the_idle_deck(tmp_path):
+    (tmp_path / "sim.log").write_text(IDLE_LOG)
+    (tmp_path / "limits.toml").write_text(ZERO_INPUT_LIMITS)
+    out = tmp_path / "table.md"
+    code = report.main([str(tmp_path / "sim.log"), "--benches", "idle",
+                        "--corners", "ss_cold_wcs,ff_hot_low",
+                        "--limits", str(tmp_path / "limits.toml"), "--out", str(out)])
+    assert code == 0
+    text = out.read_text()
+    assert "| idle | <= 0 runs | 0 | 3 |" in text
+    assert "convert" not in text
