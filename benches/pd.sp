@@ -1,4 +1,4 @@
-pd: whole modulator with PD asserted and the clock stopped
+pd: whole modulator with PD asserted and the clock stopped low, then high
 * ----------------------------------------------------------------------------
 * pd.sp : power-down supply current
 * ----------------------------------------------------------------------------
@@ -12,18 +12,22 @@ pd: whole modulator with PD asserted and the clock stopped
 
 * ---------------------------------------------------------------- supplies ---
 
+.param vin=0
+
 vdd       vdd       0 {vdd}
 vrefp_src vrefp_bus 0 {vrefp}
 vrefn_src vrefn_bus 0 {vrefn}
 rrefp     vrefp_bus vrefp 10
 rrefn     vrefn_bus vrefn 10
-vinp      inp_src   0 {vcm}
-vinn      inn_src   0 {vcm}
+vinp      inp_src   0 {vcm + vin/2}
+vinn      inn_src   0 {vcm - vin/2}
 rinp      inp_src   inp 25
 rinn      inn_src   inn 25
 
-* clock stopped low, PD held high
-vclk      clk_src   0 0
+* Low at the operating point, one rising edge at 400 ns, then held high.
+* tools/benches.py averages the 100 ns before the edge and 250 to 300 ns
+* after it.
+vclk      clk_src   0 pwl(0 0 400n 0 400.05n {vdd})
 rclk      clk_src   clk 50
 vpd       pd        0 {vdd}
 
@@ -40,19 +44,16 @@ xdoutload dout_load dout vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 set xtrtol=7
-save i(vdd) i(vrefp_src) i(vrefn_src)
-tran 1n 400n
-meas tran ivdd   avg i(vdd)       from=300n to=400n
-meas tran ivrefp avg i(vrefp_src) from=300n to=400n
-meas tran ivrefn avg i(vrefn_src) from=300n to=400n
-let vdd_ua   = abs(ivdd) * 1e6
-let vrefp_ua = abs(ivrefp) * 1e6
-let vrefn_ua = abs(ivrefn) * 1e6
-let current_ua = vdd_ua + vrefp_ua + vrefn_ua
-echo "vdd_ua = $&vdd_ua"
-echo "vrefp_ua = $&vrefp_ua"
-echo "vrefn_ua = $&vrefn_ua"
-echo "current_ua = $&current_ua"
+save v(clk) i(vdd) i(vrefp_src) i(vrefn_src)
+
+* one operating point and edge for each differential input
+foreach input -0.3 0 0.3
+  alterparam vin = $input
+  reset
+  tran 1n 710n
+  wrdata pd_{$input}.txt v(clk) i(vdd) i(vrefp_src) i(vrefn_src)
+end
+
 rusage time
 .endc
 .end

@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from tools import benches
+from tools import benches, measure
 
 T = benches.PERIOD
 VDD = 1.2
@@ -296,6 +296,135 @@ def test_wake_short_row_fails(folder):
 def test_usage_is_refused():
     assert benches.main(["benches"]) == 2
     assert benches.main(["benches", "noise"]) == 2
+
+
+# --------------------------------------------------------------------- pd ---
+
+PD_EDGE = 400e-9
+PD_STOP = 710e-9
+
+
+def pd_record(path, before, after, edges=(PD_EDGE,), starts_high=False, stop=PD_STOP):
+    """Clock low, rising at each edge time; VDD, VREFP and VREFN currents
+    step from their `before` to their `after` values at the first edge."""
+    time = np.linspace(0, stop, 7101)
+    clk = np.full(len(time), VDD if starts_high else 0.0)
+    for number, edge in enumerate(edges):
+        level = 0.0 if number % 2 else VDD
+        ramp = np.clip((time - edge) / 50e-12 + 0.5, 0, 1)
+        clk = np.where(time > edge - 25e-12, level * ramp + (VDD - level) * (1 - ramp), clk)
+    step = time > edges[0] if edges else np.zeros(len(time), dtype=bool)
+    currents = [np.where(step, a, b) for b, a in zip(before, after)]
+    write(path, time, clk, *currents)
+
+
+QUIET = (-1.2e-6, -0.1e-6, 0.05e-6)
+
+
+def pd_records(folder, worst_input, after=(-600e-6, -0.1e-6, 0.05e-6)):
+    for vin in benches.PD_INPUTS:
+        pd_record(folder / f"pd_{vin:g}.txt", QUIET, after if vin == worst_input else QUIET)
+
+
+def pd_output(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_pd_sums_source_magnitudes_before_and_after_the_edge(folder, capsys):
+    pd_records(folder, worst_input=-0.3)
+    benches.pd()
+    out = pd_output(capsys)
+    # 1.2 uA from VDD, 0.1 uA from VREFP, 0.05 uA into VREFN
+    assert out["current_low_m0p30_ua"] == pytest.approx(1.35, rel=1e-6)
+    assert out["current_high_m0p30_ua"] == pytest.approx(600.15, rel=1e-6)
+    assert out["current_high_p0p30_ua"] == pytest.approx(1.35, rel=1e-6)
+    assert out["current_ua"] == pytest.approx(600.15, rel=1e-6)
+
+
+def test_pd_low_window_ends_at_the_edge(folder, capsys):
+    # the clock-high current leaks into neither window of the other level
+    for vin in benches.PD_INPUTS:
+        pd_record(folder / f"pd_{vin:g}.txt", (-1e-6, 0, 0), (-1e-3, 0, 0))
+    benches.pd()
+    out = pd_output(capsys)
+    assert out["current_low_p0p00_ua"] == pytest.approx(1.0, rel=1e-6)
+    assert out["current_high_p0p00_ua"] == pytest.approx(1000.0, rel=1e-6)
+
+
+def test_pd_high_window_is_250_to_300_ns_after_the_edge(folder, capsys):
+    time = np.linspace(0, PD_STOP, 7101)
+    clk = np.where(time > PD_EDGE, VDD, 0.0)
+    # 2 uA in the window, 50 uA just before and just after it
+    inside = (time >= PD_EDGE + 250e-9) & (time <= PD_EDGE + 300e-9)
+    vdd = np.where(inside, -2e-6, -50e-6)
+    vdd = np.where(time < PD_EDGE, -1e-6, vdd)
+    for vin in benches.PD_INPUTS:
+        write(folder / f"pd_{vin:g}.txt", time, clk, vdd, 0 * time, 0 * time)
+    benches.pd()
+    assert pd_output(capsys)["current_high_p0p30_ua"] == pytest.approx(2.0, rel=0.05)
+
+
+@pytest.mark.parametrize("worst_input", [-0.3, 0.3])
+def test_pd_takes_the_worst_case_in_either_order(folder, capsys, worst_input):
+    pd_records(folder, worst_input)
+    benches.pd()
+    assert pd_output(capsys)["current_ua"] == pytest.approx(600.15, rel=1e-6)
+
+
+@pytest.mark.parametrize("level", ["low", "high"])
+def test_pd_worst_may_be_the_clock_low_case(folder, capsys, level):
+    for vin in benches.PD_INPUTS:
+        high = (-3e-6, 0, 0) if level == "high" and vin == 0 else QUIET
+        before = (-4e-6, 0, 0) if level == "low" and vin == 0.3 else QUIET
+        pd_record(folder / f"pd_{vin:g}.txt", before, high)
+    benches.pd()
+    assert pd_output(capsys)["current_ua"] == pytest.approx(4.0 if level == "low" else 3.0,
+                                                             rel=1e-6)
+
+
+@pytest.mark.parametrize("edges, starts_high, match", [
+    ((), False, "rises 0 times"),
+    ((PD_EDGE, 500e-9, 550e-9), False, "rises 2 times"),
+    ((PD_EDGE,), True, "starts high"),
+])
+def test_pd_needs_one_rising_edge_from_low(folder, edges, starts_high, match):
+    for vin in benches.PD_INPUTS:
+        pd_record(folder / f"pd_{vin:g}.txt", QUIET, QUIET, edges=edges, starts_high=starts_high)
+    with pytest.raises(benches.BenchError, match=match):
+        benches.pd()
+
+
+def test_pd_record_ending_before_its_window_fails(folder):
+    for vin in benches.PD_INPUTS:
+        pd_record(folder / f"pd_{vin:g}.txt", QUIET, QUIET, stop=690e-9)
+    with pytest.raises(measure.MeasureError, match="leaves the record"):
+        benches.pd()
+
+
+def test_pd_missing_case_fails(folder):
+    pd_records(folder, worst_input=0.3)
+    (folder / "pd_0.txt").unlink()
+    assert benches.main(["benches", "pd"]) == 1
+
+
+def test_pd_garbled_record_fails(folder):
+    pd_records(folder, worst_input=0.3)
+    with open(folder / "pd_-0.3.txt", "a") as handle:
+        handle.write(" 7.2e-7 0.0 nan\n")
+    assert benches.main(["benches", "pd"]) == 1
+
+
+def test_pd_nan_current_fails(folder):
+    pd_records(folder, worst_input=0.3)
+    path = folder / "pd_0.3.txt"
+    lines = path.read_text().splitlines()
+    words = lines[10].split()
+    words[3] = "nan"
+    lines[10] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="NaN"):
+        benches.pd()
 
 
 # --------------------------------------------------------------------- dc ---

@@ -5,6 +5,7 @@
 
     python3 -m tools.benches idle          post script of benches/idle.sp
     python3 -m tools.benches wake          post script of benches/wake.sp
+    python3 -m tools.benches pd            post script of benches/pd.sp
     python3 -m tools.benches dc CONFIG     command bench: three DC points in
                                            parallel, within the bench's time
                                            limit in CONFIG
@@ -40,6 +41,12 @@ FINAL_CLOCKS = 64
 BIAS_BAND = 0.02
 DRIFT_LIMIT = 0.005
 CYCLE_RUNS = 16
+
+# power-down, clock stopped low and then high
+PD_INPUTS = (-0.3, 0.0, 0.3)
+PD_LOW_WINDOW = 100e-9
+PD_HIGH_WINDOW = (250e-9, 300e-9)
+PD_SOURCES = ("vdd", "vrefp", "vrefn")
 
 
 class BenchError(RuntimeError):
@@ -213,6 +220,55 @@ def wake():
         print(f"{name} = {figures[name]:.4f}")
 
 
+# ---------------------------------------------------------------- pd
+
+def rising_edge(time, clock, vdd):
+    """Time of the one rising crossing of vdd/2, the clock low before it."""
+    time = measure.check_time(time)
+    clock = measure.check_signal(time, clock, "clock")
+    high = clock > vdd / 2
+    if high[0]:
+        raise BenchError("the clock starts high, so no operating point had it low")
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    if len(rises) != 1:
+        raise BenchError(f"the clock rises {len(rises)} times, once expected")
+    k = rises[0]
+    share = (vdd / 2 - clock[k]) / (clock[k + 1] - clock[k])
+    return time[k] + share * (time[k + 1] - time[k])
+
+
+def supply_ua(time, currents, start, stop):
+    """Sum of the magnitudes of the mean source currents, in uA."""
+    return 1e6 * sum(abs(measure.window_mean(time, current, start, stop))
+                     for current in currents)
+
+
+def pd_case(path, vdd):
+    """Currents with the clock stopped low, before the edge, and high, after it."""
+    columns = _read(path, ["clk", *PD_SOURCES])
+    edge = rising_edge(columns["time"], columns["clk"], vdd)
+    currents = [measure.check_signal(columns["time"], columns[name], name)
+                for name in PD_SOURCES]
+    return {"low": supply_ua(columns["time"], currents, edge - PD_LOW_WINDOW, edge),
+            "high": supply_ua(columns["time"], currents,
+                              edge + PD_HIGH_WINDOW[0], edge + PD_HIGH_WINDOW[1])}
+
+
+def pd_figures(folder, vdd):
+    figures = {}
+    for vin in PD_INPUTS:
+        case = pd_case(folder / f"pd_{vin:g}.txt", vdd)
+        for level, current in case.items():
+            figures[f"current_{level}_{_label(vin)}_ua"] = current
+    figures["current_ua"] = max(figures.values())
+    return figures
+
+
+def pd():
+    for name, value in pd_figures(_run_dir(), _vdd()).items():
+        print(f"{name} = {value:.4f}")
+
+
 # ---------------------------------------------------------------- dc
 
 # solver options and the 50 ps step cap as in benches/idle.sp
@@ -377,7 +433,7 @@ def dc(config):
 
 
 def main(argv):
-    commands = {"idle": (idle, 0), "wake": (wake, 0), "dc": (dc, 1)}
+    commands = {"idle": (idle, 0), "wake": (wake, 0), "pd": (pd, 0), "dc": (dc, 1)}
     if len(argv) < 2 or argv[1] not in commands or len(argv) != 2 + commands[argv[1]][1]:
         print(__doc__, file=sys.stderr)
         return 2
