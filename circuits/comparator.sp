@@ -4,7 +4,8 @@
 .subckt comparator INP INN CLK PD OUTP OUTN VDD VSS
 
 * ---------------------------------------------------------- input pair ---
-XTAIL  TAIL  CLK   VSS   VSS   sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.76u $ on only while CLK is high
+XTAIL  TAIL  CLK   FOOT  VSS   sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.76u $ on only while CLK is high
+XFOOT  FOOT  PDB   VSS   VSS   sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ adds 11 ps to the 1 mV decision at ss_cold (24u: 20)
 XIN_P  DP    INP   TAIL  VSS   sg13_lv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=18.9u pd=2.28u  $ 12 um2 a side, 1.6 mV sigma
 XIN_N  DN    INN   TAIL  VSS   sg13_lv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=18.9u pd=2.28u
 
@@ -44,6 +45,13 @@ XSN_NA OUTN  SETP  VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 XSN_NB OUTN  OUTP  VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------- power-down ---
+* PD opens the footer and holds both latch nodes high, so the comparator
+* stays in its reset state whatever level the stopped clock has.
+XPDI_P  PDB   PD    VDD   VDD   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPDI_N  PDB   PD    VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPU_LN  LN    PDB   VDD   VDD   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPU_LP  LP    PDB   VDD   VDD   sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * The symmetric latch has a metastable DC solution near 0.7 V, where the
 * output inverters would draw about 0.15 mA in PD. PD pulls OUTP low, so the
 * pair rests in one state. The dummy keeps the drain loads equal.

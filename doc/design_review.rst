@@ -451,6 +451,12 @@ Those marked *not run yet* belong to later work, and their state stands in
        mV) on the generated netlist and 4.30 mV (sigma 1.43 mV) on Magic's,
        a variance ratio of 1.49 against 2.10 for a 5 % F test. Magic's
        netlist draws once per finger, which widens its scatter.
+   * - R45
+     - Clock stopped high in PD: the comparator evaluated, and its
+       set-reset stage fought the PD pull-down (596 uA, ff_hot).
+     - high
+     - PD opens a tail footer and holds the latch nodes high.
+     - ``pd`` at both clock levels and three inputs.
 
 The minor findings are covered as follows. The comparator bench reports a
 hysteresis below its ramp resolution (15.6 uV) as such, and the model
