@@ -8,18 +8,18 @@ The locked rows read as follows at each crossing.
 
 | row | limit | ss_cold_wcs | ff_hot_low | ff_cold_bcs | ss_hot_wcs |
 |---|---|---|---|---|---|
-| sndr | >= 58 dB | 56.26 | 57.56 | 57.13 | 56.84 |
-| sndr_stretch | >= 64 dB | 56.26 | 57.56 | 57.13 | 56.84 |
+| sndr | >= 58 dB | 56.26 | 59.52 | 57.13 | 56.13 |
+| sndr_stretch | >= 64 dB | 56.26 | 59.52 | 57.13 | 56.13 |
 
 Block figures that no locked row names are listed below.
 
 | bench | figure | ss_cold_wcs | ff_hot_low | ff_cold_bcs | ss_hot_wcs |
 |---|---|---|---|---|---|
-| model | x1_peak_v | 0.1045 | 0.0867 | 0.1335 | 0.0723 |
-| model | x2_peak_v | 0.0802 | 0.0733 | 0.1227 | 0.06 |
+| model | x1_peak_v | 0.1009 | 0.0872 | 0.1334 | 0.0721 |
+| model | x2_peak_v | 0.0809 | 0.074 | 0.1227 | 0.0599 |
 | model | idle_bad_runs | 0 | 0 | 0 | 0 |
 
 The sign-off command judged each row over these corners as follows.
 
-- sndr: missed on the schematic: 56.26 dB (at least 58) at ss_cold_wcs; 4 values from 56.26 to 57.56, 4 outside
-- sndr_stretch: missed on the schematic: 56.26 dB (at least 64) at ss_cold_wcs; 4 values from 56.26 to 57.56, 4 outside
+- sndr: missed on the schematic: 56.13 dB (at least 58) at ss_hot_wcs; 4 values from 56.13 to 59.52, 3 outside
+- sndr_stretch: missed on the schematic: 56.13 dB (at least 64) at ss_hot_wcs; 4 values from 56.13 to 59.52, 4 outside
