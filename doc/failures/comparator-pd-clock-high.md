@@ -16,6 +16,6 @@ PD now holds the comparator in its reset state at either clock level. An inverte
 
 The footer's width was set from the 1 mV decision time of the `comparator_decision` bench at ss_cold (0.801 ns without a footer): 12 um added 38 ps, 24 um 20 ps, 48 um 11 ps and 96 um 6.6 ps. The footer is 48 um wide. Its gate is static while the loop runs, so only its series resistance is felt.
 
-After the fix the `pd` bench reads 1.345 uA at ff_hot, 0.372 uA at tt and 0.136 uA at ss_cold (each at 1.32 V, 105 C, worst of the six cases, the clock-high cases about 0.14 uA over the clock-low ones at ff_hot). At ss_cold the model's comparator delay moved from 895.5 to 906.5 ps. It is still well inside one clock, so the model's bits and the SNDR did not change (55.63 dB). The offset bench gives 3.63 mV at tt (30 samples) against 3.56 mV before.
+After the fix the `pd` bench reads 1.345 uA at ff_hot, 0.372 uA at tt and 0.136 uA at ss_cold (each at 1.32 V, 105 C, worst of the six cases, the clock-high cases about 0.14 uA over the clock-low ones at ff_hot). The model's comparator delay grew by 9 to 11 ps at the three corners (906.5 ps at ss_cold), still well inside one clock, and its input-edge times moved by under 0.5 ps. The worst-tone SNDR of the `model` bench moved from 57.94 to 59.77 dB at tt and from 58.37 to 58.21 dB at ff_hot, and stayed at 55.63 dB at ss_cold. The worst of five tones scatters about 2 dB under the loop's floor near 60 dB (failure note on the SNDR margin of the sine-fit measure), so this move is no gain of the fix. The offset bench gives 3.63 mV at tt (30 samples) against 3.56 mV before, and the `logic` bench at the new parameters has no failure in 7482 checks.
 
 The bench does not run mismatch samples. With the footer open, no tail current flows whatever the offset, and the +/-0.3 V cases put about 12 mV across the comparator in each direction, which is more than its offset.
