@@ -44,7 +44,10 @@ PERIOD = 3.125e-9
 # longest first, so that the three slots empty together
 DECKS = ("comparator", "int1_ac", "lags", "dac_timing", "int2_ac", "clip", "refs")
 PARALLEL = 3
-MINUTES = 5
+# The comparator deck, the longest, takes 1.6 minutes alone at ss_cold on a
+# 2 GHz core and passed 5 minutes when CI's whole-circuit runs shared the
+# machine.
+MINUTES = 10
 
 MID_BAND = (1e6, 10e6)
 MID_FREQUENCY = 10 ** 6.5

@@ -80,3 +80,9 @@ The remaining large saving lies in the design and is not made here. Five of the 
 Once the drawn integrator entered the loop, the whole-circuit decks took `.option klu vntol=1e-4 chgtol=1e-13` at the 50 ps cap, without the 60 ps cap of Section 3. With the schematic integrator 1 the tt `wake` run stopped with "timestep too small" at 648 ns under these options, on the same step whether or not the bias currents were saved, and Gear integration ran through with the same bits up to that point. With the generated netlist of the drawn integrator the trapezoidal runs went through: `wake` at tt, ss_cold and ff_hot (0.250, 0.307 and 0.216 us, 257 to 264 s of CPU for 0.69 us) and `idle` at tt, ss_cold and ff_hot. The decks keep the trapezoidal rule, so a stop under these options is a failure of the run, and no bench retries it with other options.
 
 The decks print ngspice's `rusage time`, first taken for their CPU time. In the CI run of this version it equalled each run's wall time within 4 s while the machine ran about fourteen processes on eight cores (idle 1637 to 1687 s), against 828 to 835 s of CPU for the same runs made alone, so this ngspice build takes it from the wall clock. The bench-time report shows it apart as analysis time, and only the command benches' own CPU counts (cpu_s from the operating system's count of their children).
+
+## 6 A slower machine
+
+On a machine with 2 GHz cores the same whole-circuit decks ran about 2.2 times slower than the figures above. A 0.6 us zero-input run at tt took 554 s of CPU alone, and a `wake` run 576 s (analysis time, tt) against 257 to 264 s before. In the CI run of the version with the comparator's PD footer, each `dc` point took about 51 minutes against its 70-minute limit and `wake` 20 to 22 minutes against 25. The model bench failed at every corner: its comparator deck, 1.6 minutes alone at ss_cold, passed the 5-minute limit of each parameter deck while the `dc` points shared the cores. The comparator's footer, pull-ups and PD inverter add 2 % to the CPU time of a whole-circuit run (554 against 544 s, the same time points) and 17 % to that of its own parameter deck (96 against 82 s).
+
+The parameter decks now have 10 minutes each and `wake` 40 minutes, four times its run alone on that machine. The `dc` limit is left at 75 minutes, because four times a point's CPU there would pass CI's own 120 minutes.
