@@ -87,7 +87,7 @@ corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and
 ff_hot (ff, 1.32 V, 105 C, wcs passives). A code is the sinc2-weighted
 average of 512 clocks after 64 clocks of settling, scaled to +/-1, and a
 code error in % FS is 100 times the code difference. Transistor figures of
-``idle``, ``dc``, ``offset``, ``wake`` and ``pd`` come from ngspice on the
+``dc``, ``offset``, ``wake`` and ``pd`` come from ngspice on the
 drawn integrator 1, simulated as the netlist generated from its extraction
 (Section 8), with the rest of the macro as schematic. ``stab1``, ``stab2``
 and ``startup`` run schematics. Model figures come from the real-number model with parameters from
@@ -109,7 +109,7 @@ in Section 9.
      - 0
      - 0
      - 0
-     - ``idle``, drawn integrator 1
+     - ``dc`` at 0 V, drawn integrator 1
    * - worst code error at -0.45, 0, +0.45 V (% FS)
      - <= 1
      - 0.265
@@ -124,28 +124,28 @@ in Section 9.
      - ``dc``, drawn integrator 1
    * - offset, abs(mean) + 3 sigma, 30 samples (mV)
      - <= 6
-     - 3.56
+     - 3.63
      -
      -
      - ``offset``, drawn integrator 1 with the comparator's schematic, in
        both configurations
    * - SNDR over 2 MHz at -6 dBFS, worst of five tones, sine fit (dB)
      - >= 58
-     - 57.94
+     - 59.77
      - 55.63
-     - 58.37
-     - ``model``, model; missed at tt and ss_cold (pending)
+     - 58.21
+     - ``model``, model; missed at ss_cold (pending)
    * - SNDR stretch (dB)
      - >= 64
-     - 57.94
+     - 59.77
      - 55.63
-     - 58.37
+     - 58.21
      - ``model``, model, gates nothing
    * - model against transistors at -0.45, 0, +0.45 V (% FS)
      - <= 0.5
-     - 0.070
+     - 0.079
      - 0.413
-     - 0.094
+     - 0.088
      - ``dc``, model and drawn integrator 1
    * - wake-up to bias currents within 2 % and runs of 4 (us)
      - <= 2
@@ -154,18 +154,19 @@ in Section 9.
      - 0.216
      - ``wake``, drawn integrator 1; bias currents at 0.224, 0.276 and
        0.206 us
-   * - PD current, clock stopped, 1.32 V, 105 C (uA)
+   * - PD current, clock stopped low or high, 1.32 V, 105 C (uA)
      - <= 2
-     - 0.342
+     - 0.372
      - 0.136
-     - 1.227
-     - ``pd``, drawn integrator 1
+     - 1.345
+     - ``pd``, drawn integrator 1; worst of both clock levels at -0.3, 0
+       and +0.3 V (Section 5)
    * - active power at zero input (mW)
      - <= 6 at tt
      - 4.83
-     - (3.86)
+     - (3.85)
      - (6.63)
-     - ``idle``, drawn integrator 1
+     - ``dc`` at 0 V, drawn integrator 1
    * - phase margin of integrator 1, differential and CM (deg)
      - >= 45
      - 59.9, 73.5
@@ -199,8 +200,8 @@ in Section 9.
      - ``flow``, stock OpenROAD flow
 
 The power row is held at tt alone; the figures in parentheses are printed
-by the same bench at the other corners. Every process corner of ``pd`` runs
-at 1.32 V and 105 C. The control logic sits on a rail of its own (VDDC)
+by the same bench at the other corners. Section 5 gives the PD current at
+each clock level. The control logic sits on a rail of its own (VDDC)
 behind a PD-gated header, which the ``pd`` figure holds. Its cells run in
 d_cosim and draw no current themselves, so two stand-ins on VDDC take their
 place in the transistor figures. A buf_8 that charges 1 pF on every clock
@@ -223,8 +224,8 @@ datasheet-plots``), rounded to six digits in the record. SNDR is the
 four-parameter sine fit of the ``model`` bench. Because the figure of one
 record moves by about 2 dB with such small changes, a point of these
 curves at -6 dBFS can differ from the ``model`` bench's own figure at the
-same tone (58.92 dB at 605 kHz at tt in both; 59.50 against 57.46 dB at
-ss_cold). The transistor codes and the wake-up come from the ``dc`` and
+same tone (58.21 dB at 605 kHz at ff_hot in both; 58.14 against 60.13 dB
+at tt). The transistor codes and the wake-up come from the ``dc`` and
 ``wake`` runs of the CI run of Section 9 (``doc/curves.py codes`` and
 ``plots --wake``).
 
@@ -237,17 +238,17 @@ ss_cold). The transistor codes and the wake-up come from the ``dc`` and
 
    SNDR over 2 MHz against the input level of a 605 kHz tone, model, at
    each corner (lines) and crossing (dotted). The SNDR rises dB for dB up
-   to about -6 dBFS. Above it the records scatter: 60.6 and 60.9 dB at -4
-   dBFS at tt and ss_cold but 53.3 dB at ff_hot, and 49.5 dB at -1 dBFS
-   at ss_cold. At -60 dBFS the measure refuses the records of ss_cold,
-   ff_hot and ss_hot_wcs: a line of the error in the band holds more power
-   than the tone (``doc/records/sndr_sweep.csv`` keeps the reason).
+   to about -6 dBFS. Above it the records scatter: 60.1 and 60.9 dB at -4
+   dBFS at tt and ss_cold but 55.0 dB at ff_hot, and 49.5 dB at -1 dBFS
+   at ss_cold. At -60 dBFS the measure refuses the records of ss_cold and
+   ff_hot: a line of the error in the band holds more power than the
+   tone (``doc/records/sndr_sweep.csv`` keeps the reason).
 
 .. figure:: plots/sndr_tones.png
 
    SNDR over 2 MHz at -6 dBFS against the tone's frequency, every fourth
    odd bin from 59 kHz to 1.93 MHz, model, at each corner and crossing.
-   The medians lie at 59.5 to 61.2 dB, and single tones fall to 55.6 dB
+   The medians lie at 59.2 to 60.9 dB, and single tones fall to 55.6 dB
    (ss_cold, 215 kHz); the scatter from tone to tone is the margin
    problem of the SNDR row (failure note on the SNDR margin of the
    sine-fit measure).
@@ -277,6 +278,25 @@ READY low. On PD release the logic rail and the bias come up with the
 registers held. Once the bias-ready flag rises, the preset and both
 integrator switches are released on one rising CLK edge after a two-flop
 synchroniser, and the loop starts in the middle of its 4/4 cycle.
+
+The clock may be stopped at either level in PD. PD opens a footer under the
+comparator's clocked tail and holds both of its latch nodes high, so the
+comparator stays in its reset state and its output latch holds OUTP low
+whatever the clock does. The table below gives the PD current at both
+clock levels, from VDD and both reference pins, with each corner's process
+and passives at 1.32 V and 105 C. Each
+figure is the worst of -0.3, 0 and +0.3 V differential input. The clock is
+low at the operating point and is raised by one edge, and the clock-high
+current is averaged from 250 to 300 ns after that edge (``pd`` bench, drawn
+integrator 1, the CI run of Section 9).
+
+=========  ===================  ====================
+corner     clock low (uA)       clock high (uA)
+=========  ===================  ====================
+tt         0.327                0.372
+ss_cold    0.124                0.136
+ff_hot     1.204                1.345
+=========  ===================  ====================
 
 The control logic raises READY a fixed number of clocks after the release
 and re-arms the preset only on the patterns below. It never acts on runs
@@ -395,9 +415,9 @@ flop-and-driver delay, the tap lags and the comparator's ramps).
      - 0.585, 0.043, 0.165
      - 1.049, 0.075, 0.295
    * - cmp_hysteresis, cmp_delay (ns)
-     - 0, 0.547
-     - 0, 0.896
-     - 0, 0.426
+     - 0, 0.556
+     - 0, 0.906
+     - 0, 0.435
 
 The comparator's offset is zero at every corner with no mismatch. Its
 hysteresis lies below the 15.6 uV resolution of the ramp bench (1.3 to
@@ -405,7 +425,7 @@ hysteresis lies below the 15.6 uV resolution of the ramp bench (1.3 to
 The parameters are recorded in ``doc/records/model_params.csv`` by ``make
 model-params``, from the generated netlist of the drawn integrator 1, at
 the three corners and the four crossings. The ``model`` runs that recorded
-them gave 57.94, 55.63 and 58.37 dB at tt, ss_cold and ff_hot (worst of
+them gave 59.77, 55.63 and 58.21 dB at tt, ss_cold and ff_hot (worst of
 five tones, four-parameter sine fit), the same figures as the CI run of
 Section 9. The integrator
 gains come out 2 to 5 % below the ideal loop model's coefficients at the
@@ -482,15 +502,15 @@ Magic's netlist, whose fingers draw their mismatch one by one
 =====================
 
 The figures of Section 3 come from one CI run (``.ci/run`` on a clean
-clone of the version that brought the sine-fit SNDR measure and the loop
-point with a0 = 2.354, eight cores, shared with the model records for its
-first 40 minutes). The modulator's verdict was SIGNOFF OPEN: the sndr row is
-missed and the planted fault aimed at it cannot be judged, both on the
-pending list, and the other two faults were caught. Integrator 1's verdict
-was SIGNOFF OPEN (offset). The wake, pd, power, stability and start-up
-figures are the same, to the digits shown, as in the run of the version
-before. The rows and parts that are not met or not built are listed below
-with their state.
+clone of the version that brought the comparator's PD footer and the PD
+bench at both clock levels, eight cores, nothing else running). The
+modulator's verdict was SIGNOFF OPEN: the sndr row is missed at ss_cold and
+the planted fault aimed at it cannot be judged, both on the pending list,
+and the other two faults were caught. Integrator 1's verdict was SIGNOFF
+OPEN (offset). The transistor codes at -0.45, 0 and +0.45 V, the wake-up,
+the power and the stability and start-up figures are the same, to the
+digits shown, as in the run of the version before the footer. The rows and
+parts that are not met or not built are listed below with their state.
 
 .. list-table::
    :header-rows: 1
@@ -499,16 +519,16 @@ with their state.
    * - item
      - state
    * - ``offset`` of integrator 1
-     - Met on the drawn integrator's generated netlist (3.56 mV), open because the
+     - Met on the drawn integrator's generated netlist (3.63 mV), open because the
        comparator in its bench has no layout yet, which a configuration of
        kind analog requires.
    * - SNDR (58 dB)
-     - Missed: 57.94, 55.63 and 58.37 dB at tt, ss_cold and ff_hot, worst
-       of five tones by the four-parameter sine fit. The loop's in-band
+     - Missed at ss_cold: 59.77, 55.63 and 58.21 dB at tt, ss_cold and
+       ff_hot, worst of five tones by the four-parameter sine fit. The loop's in-band
        floor lies near 60 dB and the worst tone scatters about 2 dB under
        it; three attempts are in the failure note on the SNDR margin of the
        sine-fit measure. The planted fault aimed at this row cannot be
-       judged while the row is missed (50.34 to 55.93 dB with it).
+       judged while the row is missed (51.21 to 55.93 dB with it).
    * - common-centroid resistor bank
      - Integrator 1's resistor bank is interleaved A B A B, not drawn
        common-centroid yet.
@@ -522,7 +542,7 @@ with their state.
 
 The ``model`` bench was also run at the four crossings by ``make
 model-crossings`` (``doc/model_crossings.md``) on the drawn integrator 1:
-56.26, 57.56, 57.13 and 56.84 dB at ss_cold_wcs, ff_hot_low, ff_cold_bcs
+56.26, 59.52, 57.13 and 56.13 dB at ss_cold_wcs, ff_hot_low, ff_cold_bcs
 and ss_hot_wcs, with no bad idle run. The block benches and ``idle`` at the
 crossings (``doc/crossings.md``) were run on the schematic integrator 1
 with the reviewed a0 and were not run again at the built point.

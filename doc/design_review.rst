@@ -403,8 +403,8 @@ Those marked *not run yet* belong to later work, and their state stands in
        model search; ``sizing/loop_search.py`` on the real-number model,
        ``doc/records/loop_search.csv``; points at the reviewed k1 through
        the logic bench) are in the failure note on the SNDR margin of the
-       sine-fit measure. The built point (a0 = 2.354) gives 57.94, 55.63
-       and 58.37 dB by the ``model`` bench, and 56.26 to 57.56 dB at the
+       sine-fit measure. The built point (a0 = 2.354) gives 59.77, 55.63
+       and 58.21 dB by the ``model`` bench, and 56.13 to 59.52 dB at the
        crossings (``make model-crossings``); the row and the sndr fault
        are on the pending list. The best point of the search (61.00,
        59.96, 59.54 dB) holds a mixed cycle at ss_cold that the logic

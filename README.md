@@ -15,21 +15,21 @@ The datasheet, `doc/datasheet.rst`, gives the components, pins, electrical chara
 
 ## 2 Results
 
-The table below gives every row of the specification with the figure of the CI run of the version that brought the sine-fit SNDR measure and the loop point with a0 = 2.354 (`.ci/run` on a clean clone of 8cb606b with an empty HOME, eight cores). Its verdict was SIGNOFF OPEN on the modulator (the sndr row and the fault aimed at it, both on the pending list) and SIGNOFF OPEN on integrator 1 (offset, pending until the comparator is drawn). Transistor figures of `idle`, `dc`, `wake`, `pd` and `offset` come from ngspice on the drawn integrator 1, simulated as the netlist generated from its layout's extraction, with the rest of the macro as schematic and the control logic as its gate netlist in d_cosim. `stab1`, `stab2` and `startup` run schematics. Model figures come from the real-number model with the parameters of the same corner's block benches, which take the drawn integrator too.
+The table below gives every row of the specification with the figure of the CI run of the version that brought the comparator's PD footer and the PD bench at both clock levels (`.ci/run` on a clean clone with an empty HOME, eight cores, nothing else running). Its verdict was SIGNOFF OPEN on the modulator (the sndr row, missed at ss_cold, and the fault aimed at it, both on the pending list) and SIGNOFF OPEN on integrator 1 (offset, pending until the comparator is drawn). Transistor figures of `dc`, `wake`, `pd` and `offset` come from ngspice on the drawn integrator 1, simulated as the netlist generated from its layout's extraction, with the rest of the macro as schematic and the control logic as its gate netlist in d_cosim. `stab1`, `stab2` and `startup` run schematics. Model figures come from the real-number model with the parameters of the same corner's block benches, which take the drawn integrator too.
 
 | row | limit | tt | ss_cold | ff_hot | bench, source | status |
 |---|---|---|---|---|---|---|
-| idle_typical, idle: runs not 4 clocks long | 0 | 0 | 0 | 0 | `idle`, drawn integrator 1 | met |
+| idle_typical, idle: runs not 4 clocks long | 0 | 0 | 0 | 0 | `dc` at 0 V, drawn integrator 1 | met |
 | convert_typical, convert: worst code error at -0.45, 0, +0.45 V | <= 1 % FS | 0.265 | 0.195 | 0.395 | `dc`, drawn integrator 1 | met |
 | gain_error | -1 to 1 % | 0.351 | -0.205 | 0.523 | `dc`, drawn integrator 1 | met |
-| offset (modulator): &#124;mean&#124; + 3 sigma, 30 samples | <= 6 mV | 3.56 | | | `offset`, drawn integrator 1, comparator schematic | met |
-| offset (integrator1): the same bench | <= 6 mV | 3.56 | | | `offset`, the same | met on that netlist, open because the comparator has no layout (pending) |
-| sndr at -6 dBFS, worst of five tones, sine fit | >= 58 dB | 57.94 | 55.63 | 58.37 | `model`, model | missed at tt and ss_cold (pending, three attempts) |
-| sndr_stretch | >= 64 dB | 57.94 | 55.63 | 58.37 | `model`, model | stretch, met nowhere |
-| agreement: model against transistors at -0.45, 0, +0.45 V | <= 0.5 % FS | 0.070 | 0.413 | 0.094 | `dc`, model and drawn integrator 1 | met |
-| power, zero input | <= 6 mW | 4.83 | (3.86) | (6.63) | `idle`, drawn integrator 1 | met |
+| offset (modulator): &#124;mean&#124; + 3 sigma, 30 samples | <= 6 mV | 3.63 | | | `offset`, drawn integrator 1, comparator schematic | met |
+| offset (integrator1): the same bench | <= 6 mV | 3.63 | | | `offset`, the same | met on that netlist, open because the comparator has no layout (pending) |
+| sndr at -6 dBFS, worst of five tones, sine fit | >= 58 dB | 59.77 | 55.63 | 58.21 | `model`, model | missed at ss_cold (pending, three attempts) |
+| sndr_stretch | >= 64 dB | 59.77 | 55.63 | 58.21 | `model`, model | stretch, met nowhere |
+| agreement: model against transistors at -0.45, 0, +0.45 V | <= 0.5 % FS | 0.079 | 0.413 | 0.088 | `dc`, model and drawn integrator 1 | met |
+| power, zero input | <= 6 mW | 4.83 | (3.85) | (6.63) | `dc` at 0 V, drawn integrator 1 | met |
 | wake_up | <= 2 us | 0.250 | 0.307 | 0.216 | `wake`, drawn integrator 1 | met |
-| pd_current at 1.32 V, 105 C | <= 2 uA | 0.342 | 0.136 | 1.227 | `pd`, drawn integrator 1 | met |
+| pd_current at 1.32 V, 105 C, clock stopped low or high | <= 2 uA | 0.372 | 0.136 | 1.345 | `pd`, drawn integrator 1 | met |
 | stability_int1, stability_int1_cm | >= 45 deg | 59.9, 73.5 | 58.4, 69.2 | 62.0, 76.6 | `stab1`, schematic | met |
 | stability_int2, stability_int2_cm | >= 45 deg | 67.1, 74.3 | 69.6, 69.9 | 67.6, 77.3 | `stab2`, schematic | met |
 | startup | <= 2 us | 0.220 | 0.271 | 0.204 | `startup`, schematic | met |
@@ -40,11 +40,11 @@ The table below gives every row of the specification with the figure of the CI r
 
 The wake-up is the later of the bias currents within 2 % of their final value (0.224, 0.276 and 0.206 us) and the start of the last stretch of runs of 4 (0.250, 0.307 and 0.216 us), from a 0.69 us record. The power at tt holds 0.39 mA on the control logic's rail from a stand-in for its cells, which run in d_cosim. The flow's power report gives the logic's own switching power (datasheet, Section 3). At ff_hot the active power is 6.63 mW, over the 6 mW that the specification holds at tt only.
 
-Two of the three planted faults were caught in the same run: the opamp without its nulling resistor by stability_int1, and the lock detector that takes runs of 4 for runs of 5 by logic_bench. R2 at twice its length gives 50.34, 55.93 and 51.44 dB (`model` bench), but the sndr row that it aims at is missed without it, so signoff cannot judge it; it is on the pending list.
+Two of the three planted faults were caught in the same run: the opamp without its nulling resistor by stability_int1, and the lock detector that takes runs of 4 for runs of 5 by logic_bench. R2 at twice its length gives 51.21, 55.93 and 51.93 dB (`model` bench, `signoff sim` on a patched copy), but the sndr row that it aims at is missed without it, so signoff cannot judge it; it is on the pending list.
 
-The SNDR is the worst of five coherent tones (215, 605, 996, 1387 and 1895 kHz) at -6 dBFS, each measured by a four-parameter sine fit and the in-band power of the residual. The loop's in-band floor lies near 60 dB, and the worst tone scatters about 2 dB under it. At ss_cold the model's code at +/-0.45 V moved by 0.4 % with a0, so the agreement row there is 0.413 % FS against 0.5. The failure note on the SNDR margin of the sine-fit measure holds the three attempts at a loop point with margin. The model bench gives 56.26 to 57.56 dB at the four crossings (`doc/model_crossings.md`).
+The SNDR is the worst of five coherent tones (215, 605, 996, 1387 and 1895 kHz) at -6 dBFS, each measured by a four-parameter sine fit and the in-band power of the residual. The loop's in-band floor lies near 60 dB, and the worst tone scatters about 2 dB under it. At ss_cold the model's code at +/-0.45 V moved by 0.4 % with a0, so the agreement row there is 0.413 % FS against 0.5. The failure note on the SNDR margin of the sine-fit measure holds the three attempts at a loop point with margin. The model bench gives 56.13 to 59.52 dB at the four crossings (`doc/model_crossings.md`). The comparator's PD footer moved the model's comparator delay by 9 to 11 ps and its edge times by under 0.5 ps, and with them the worst tone at tt from 57.94 to 59.77 dB. That is the scatter of the worst tone, not a gain of the footer.
 
-The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, wcs passives). The power row is held at tt alone, and every process corner of `pd` runs at 1.32 V and 105 C. The rows that are not met, and the parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
+The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C, bcs passives) and ff_hot (ff, 1.32 V, 105 C, wcs passives). The power row is held at tt alone, and every process corner of `pd` runs at 1.32 V and 105 C. Its figure is the worst of the clock stopped low and stopped high, each at -0.3, 0 and +0.3 V (datasheet, Section 5). The zero-input and power rows take the `dc` bench's 0 V point. The rows that are not met, and the parts that are not built, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## 3 Setup and run
 
@@ -75,9 +75,11 @@ The longer runs are make targets whose results are committed with the run that m
 
 ## 4 Run time
 
-A whole-circuit transient holds about 1100 devices, the standard cells included, and takes 1.17 to 1.19 s of CPU a clock in one ngspice thread with KLU, vntol = 1e-4 and chgtol = 1e-13 at the 50 ps step cap, on the drawn integrator at every corner (runs made alone on an eight-core machine: `idle` 828 to 835 s, `wake` 257 to 264 s). The same runs need about twice the CPU time when fourteen of them share the eight cores. The bias start-up stays in every record, because a loop released from an operating point would start from flops and latches that no clock has set.
+A whole-circuit transient holds about 1100 devices, the standard cells included, and took 1.17 to 1.19 s of CPU a clock in one ngspice thread with KLU, vntol = 1e-4 and chgtol = 1e-13 at the 50 ps step cap, on the drawn integrator at every corner, on the machines of earlier CI runs (runs made alone: `idle` 828 to 835 s, `wake` 257 to 264 s). On a machine with eight 2 GHz cores the same decks run about 2.2 times slower (a 0.6 us zero-input run 554 s alone at tt, `wake` 576 s), and a `dc` point takes about 33 CPU-minutes, alone or in CI. The bias start-up stays in every record, because a loop released from an operating point would start from flops and latches that no clock has set.
 
-The CI run of the version before (328c8cb) had the machine to itself. In it, `.ci/run` took 34 minutes with 248 CPU-minutes on eight cores, and the figures below are from that run. The CI run of this version (8cb606b) shared the eight cores with the model records, six processes, for its first 40 minutes. It took 60 minutes and 326 CPU-minutes, with `idle` at 53 minutes against its 60-minute limit, so its times are not the CI's own. `signoff run` took 32 minutes on the modulator, the faults included, and 38 s on integrator 1. Each `idle` run took 27 to 28 minutes, `wake` 9 to 10, and each corner's `dc` bench 28 to 29 minutes with 46 CPU-minutes (three points and the model). `logic` took 4.8 minutes with 11.4 CPU-minutes, `model` just over 2 minutes a corner, `flow` 2.9 minutes, and the 30 offset samples 8 s each. The time limits of `idle` (60 minutes), `dc` (75) and `wake` (25) are four times the CPU time of a run made alone. The 200 CPU-minute aim is not met: the three `dc` benches alone took 139 CPU-minutes. CI needs at least four cores to end inside its 120 minutes. Two cores give 240 CPU-minutes in that time, less than the whole run needs.
+The idle bench has left CI, because the zero-input and power rows take the `dc` bench's 0 V point, which is the same circuit, stimulus and stop. The crossing runs (`make crossings`) still define it and read their zero-input row from it.
+
+The CI run of 9b02d75, the version with the comparator's PD footer before the time limits below, had a machine of eight 2 GHz cores to itself. `.ci/run` took 65 minutes, `signoff run` 61 minutes on the modulator, the faults included, and 81 s on integrator 1. Each corner's `dc` bench took 51 to 52 minutes and 100 to 101 CPU-minutes (three points and the model), `wake` 20 to 22 minutes, `pd` 2.3 to 2.8 minutes, `logic` 9.6 minutes with 23 CPU-minutes, `flow` 8.5 minutes, and the 30 offset samples 25 to 62 s each. In that run the `model` bench stopped at every corner, because its comparator deck passed the 5 minutes that each parameter deck had. The parameter decks now have 10 minutes and `wake` 40, four times its run alone on that machine. The `dc` limit stays at 75 minutes. The 200 CPU-minute aim is not met: the three `dc` benches alone took 303 CPU-minutes. Eight such cores end CI in about 65 minutes, and fewer were not tried. Two cores give 240 CPU-minutes in CI's 120 minutes, less than the whole run needs.
 
 The dc bench runs its three points as three single-thread ngspice runs side by side. It stops them five minutes before the time limit of its bench in `signoff/modulator.toml` (`minutes` times `patience`), so that a stuck point is named. CI prints the wall time of every run, the CPU time of the command benches, and ngspice's analysis time of every deck, which this build takes from the wall clock. A run that signoff stopped at its time limit is shown as stopped, with no time.
 
