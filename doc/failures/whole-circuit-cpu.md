@@ -85,4 +85,4 @@ The decks print ngspice's `rusage time`, first taken for their CPU time. In the 
 
 On a machine with 2 GHz cores the same whole-circuit decks ran about 2.2 times slower than the figures above. A 0.6 us zero-input run at tt took 554 s of CPU alone, and a `wake` run 576 s (analysis time, tt) against 257 to 264 s before. In the CI run of the version with the comparator's PD footer, each `dc` point took about 51 minutes against its 70-minute limit and `wake` 20 to 22 minutes against 25. The model bench failed at every corner: its comparator deck, 1.6 minutes alone at ss_cold, passed the 5-minute limit of each parameter deck while the `dc` points shared the cores. The comparator's footer, pull-ups and PD inverter add 2 % to the CPU time of a whole-circuit run (554 against 544 s, the same time points) and 17 % to that of its own parameter deck (96 against 82 s).
 
-The parameter decks now have 10 minutes each and `wake` 40 minutes, four times its run alone on that machine. The `dc` limit is left at 75 minutes, because four times a point's CPU there would pass CI's own 120 minutes.
+The parameter decks now have 10 minutes each and `wake` 40 minutes, four times its run alone on that machine. In the next CI run `wake` took 25.2 minutes at tt, which the old limit would have stopped. The `dc` limit is left at 75 minutes, because four times a point's CPU there would pass CI's own 120 minutes.
