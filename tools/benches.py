@@ -226,15 +226,12 @@ def rising_edge(time, clock, vdd):
     """Time of the one rising crossing of vdd/2, the clock low before it."""
     time = measure.check_time(time)
     clock = measure.check_signal(time, clock, "clock")
-    high = clock > vdd / 2
-    if high[0]:
+    if clock[0] > vdd / 2:
         raise BenchError("the clock starts high, so no operating point had it low")
-    rises = np.flatnonzero(~high[:-1] & high[1:])
+    rises = measure.rising_edges(time, clock, vdd / 2)
     if len(rises) != 1:
         raise BenchError(f"the clock rises {len(rises)} times, once expected")
-    k = rises[0]
-    share = (vdd / 2 - clock[k]) / (clock[k + 1] - clock[k])
-    return time[k] + share * (time[k + 1] - time[k])
+    return float(rises[0])
 
 
 def supply_ua(time, currents, start, stop):
