@@ -79,7 +79,7 @@ A whole-circuit transient holds about 1100 devices, the standard cells included,
 
 The idle bench has left CI, because the zero-input and power rows take the `dc` bench's 0 V point, which is the same circuit, stimulus and stop. The crossing runs (`make crossings`) still define it and read their zero-input row from it.
 
-The CI run of 9b02d75, the version with the comparator's PD footer before the time limits below, had a machine of eight 2 GHz cores to itself. `.ci/run` took 65 minutes, `signoff run` 61 minutes on the modulator, the faults included, and 81 s on integrator 1. Each corner's `dc` bench took 51 to 52 minutes and 100 to 101 CPU-minutes (three points and the model), `wake` 20 to 22 minutes, `pd` 2.3 to 2.8 minutes, `logic` 9.6 minutes with 23 CPU-minutes, `flow` 8.5 minutes, and the 30 offset samples 25 to 62 s each. In that run the `model` bench stopped at every corner, because its comparator deck passed the 5 minutes that each parameter deck had. The parameter decks now have 10 minutes and `wake` 40, four times its run alone on that machine. In the CI run of this version (737ef41, 66 minutes) `wake` took 21.6 to 25.2 minutes, past its old 25-minute limit at tt, `model` 7.1 to 7.5 minutes, and each `dc` bench 52 to 53 minutes with 98 to 99 CPU-minutes. The `dc` limit stays at 75 minutes. The 200 CPU-minute aim is not met: the three `dc` benches alone took 303 CPU-minutes. Eight such cores end CI in about 65 minutes, and fewer were not tried. Two cores give 240 CPU-minutes in CI's 120 minutes, less than the whole run needs.
+The CI run of 9b02d75, the version with the comparator's PD footer before the time limits below, had a machine of eight 2 GHz cores to itself. `.ci/run` took 65 minutes, `signoff run` 61 minutes on the modulator, the faults included, and 81 s on integrator 1. Each corner's `dc` bench took 51 to 52 minutes and 100 to 101 CPU-minutes (three points and the model), `wake` 20 to 22 minutes, `pd` 2.3 to 2.8 minutes, `logic` 9.6 minutes with 23 CPU-minutes, `flow` 8.5 minutes, and the 30 offset samples 25 to 62 s each. In that run the `model` bench stopped at every corner, because its comparator deck passed the 5 minutes that each parameter deck had. The parameter decks now have 10 minutes and `wake` 40, four times its run alone on that machine. In the CI run of this version (737ef41, 66 minutes) `wake` took 21.6 to 25.2 minutes, past its old 25-minute limit at tt, `model` 7.1 to 7.5 minutes, and each `dc` bench 52 to 53 minutes with 98 to 99 CPU-minutes. The `dc` limit stays at 75 minutes. The 200 CPU-minute aim is not met: the three `dc` benches alone took 303 and 295 CPU-minutes in these two runs. Eight such cores ended CI in 65 and 66 minutes, and fewer were not tried. Two cores give 240 CPU-minutes in CI's 120 minutes, less than the whole run needs.
 
 The dc bench runs its three points as three single-thread ngspice runs side by side. It stops them five minutes before the time limit of its bench in `signoff/modulator.toml` (`minutes` times `patience`), so that a stuck point is named. CI prints the wall time of every run, the CPU time of the command benches, and ngspice's analysis time of every deck, which this build takes from the wall clock. A run that signoff stopped at its time limit is shown as stopped, with no time.
 
